@@ -1,0 +1,121 @@
+Design review
+=============
+
+This table carries every finding of the design review of the plan (the livote architecture) as one row, with the fix the plan took and the result as it stands now. If you change the architecture, the change gets the same kind of review, and its findings are added here as new rows. Every row that is still open is also a row of ``signoff/pending``, the project's list of unmet items, which CI prints.
+
+Rows 14 to 17 come from a second review of the plan. They were found by reading the plan, and nothing was simulated for them. Their fix column gives the rule that the part must follow when it is built.
+
+The status column reflects the first landing. It contains the voter cells (livote_maj3_x1 and livote_maj3n_x1), the Rust crate with its technology module, stick parser, grid router and GDS and LEF writers, the signoff configuration ``signoff/livote.toml``, and CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 17 17
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status now
+   * - 1
+     - Characterisation does not fit in CI. With the kit's 4 x 4 constraint grids and bisection on whole redundant cells, about 1,000 searches per corner give 25,000 to 40,000 ngspice runs of about 2 s for three corners. That is 106 to 140 minutes on 8 cores against a 15-minute stage.
+     - blocks
+     - Constraint tables are 3 x 3 for livote_dfr_x1 and 2 x 2 for redundant cells. They are searched on the replica core and confirmed on the whole cell with two runs per point. One ngspice process sweeps a whole table, and the budget of 400 transients per redundant cell and corner is counted and printed.
+     - Characteriser run-count report in CI, checked against the budget
+     - Open until the characteriser is built.
+   * - 2
+     - A planted layout fault loses the storage-net names. Under a layout fault, signoff lets benches probe only nets labelled in the top cell. With the voter-B cut fault the bench's pulses would land on unknown nets and the run would be void (a crash is no catch).
+     - blocks
+     - Every storage net, replica output and voter output carries a text label on a layer that is no pin, in the top cell. The first labelled cell shows that the lvs and lef checks still see only the pins.
+     - Fault entry for the voter-B cut, and the lvs and lef items of the first labelled cell
+     - Open. The first cell with storage-net labels (livote_dfr_x1) is not drawn yet.
+   * - 3
+     - Minimum-area and end-cap rules are missing. A one-track Metal2 jog is 0.142 um2 against the Metal2 minimum area of 0.144 um2, and a contact pad straight up to Via1 leaves 0.061 um2 of Metal1 against 0.09 um2 (M1.d). Every cell would fail DRC.
+     - blocks
+     - The technology module holds widths, spacings, enclosures, end caps and minimum areas under the kit's rule names. The router pads stubs and via landings up to the minimum areas.
+     - Cargo tests ``router_m2_jog_meets_m2_area``, ``router_contact_to_via1_keeps_m1_landing`` and ``padding_lifts_a_metal2_jog_just_under_the_minimum``, and the signoff drc item on both voter cells
+     - Closed. The technology module holds the rules under the kit's names (M1.d and M2.d among them, and pSD.i and pSD.j, which the first DRC run of the voters found missing). With the landing pads the generator draws (Metal2 0.29 x 0.20 um over each Via1), a one-track Metal2 jog comes out at 0.154 um2 without padding, so ``padding_lifts_a_metal2_jog_just_under_the_minimum`` pads a 0.142 um2 piece apart from the router. A contact straight up to Via1 starts at 0.061 um2 and is padded to 0.091 um2. Signoff drc and abutment pass on both voters (``make test``, 22 December 2026).
+   * - 4
+     - No routed block exists while only the central cells do. The only livote block used all ten cells and was built after the library's sign-off, so the routed check failed on every landing and the central cells could not be shown to route in a block.
+     - blocks
+     - The register map of the livote FIFO grows with the library, starting with the central cells. The block flow runs on the committed Liberty, in parallel with characterisation.
+     - Signoff routed item, from the first landing with the central cells
+     - Open until the FIFO and the central flip-flops are built.
+   * - 5
+     - Half of the double-upset pairs are single upsets, and some hits are judged too early. A master node and a slave node never hold at once, so 24 of the 48 pairs flip only one replica. A master hit late in the high phase is judged at the falling edge, so a faulty cell whose Q crosses 511 ps (typical) or 774 ps (slow) after the hit passes. A floating cut input settles at 0.5 to 0.73 V and catches the fault in one case only.
+     - wrong result
+     - Hits are placed at mid-phase with at least 1 ns left, and Q is judged until the next rising edge. Every pair is tried in both phases, and the 24 effective pairs have their own spec row. Mixed pairs are reported apart, and the cut input is tied to VSS.
+     - Spec rows dcu_sv_pairs_upset and dcu_sv_effective_pairs, and the fault entry for the voter-B cut
+     - Open until the double-cell-upset bench and livote_svdfr_x1 are built.
+   * - 6
+     - One upset just after a data-changing edge keeps the old value for a cycle. While the replicas change, the loop makes the voters act as a C-element. A 20 fC hit on replica A's master 20 to 220 ps after the edge (typical, 300 ps at slow) leaves Q at its old value until the next edge, where plain TMR switches. No bench held a changing value.
+     - wrong result
+     - The bench sweeps the hit time after a data-changing edge and reports the window for both cells. The plan and the datasheets state the property instead of claiming unconditional masking.
+     - Stretch spec row dcu_sv_window, and the datasheet entry
+     - Open until the double-cell-upset bench and the datasheets are built.
+   * - 7
+     - A shared enable hold path is a single point of failure. With one DE multiplexer recirculating Q into all three replicas, a transient on its output or on Q across the capture window is written into every replica and stays until the word is rewritten.
+     - wrong result
+     - No internal node is shared by the state paths of two replicas. Each replica has its own input multiplexer, and the hold paths of replicas A, B and C come from VA, VB and VC.
+     - Voter-sensitivity bench hits on the multiplexer nodes, with DE low across a rising edge
+     - Open until livote_svedfr_x1 and the voter-sensitivity bench are built.
+   * - 8
+     - Planted faults act on stale copies or redo hours of work. Without a build step the patched stick source never reaches the GDS and the fault passes. With a full build each copy characterises and flows again. A function patch under the characteriser breaks the build, which is no catch.
+     - blocks
+     - Each fault has a narrow build (the one cell's GDS, or none). The set and scan swaps are planted in the model that gate-level simulation reads.
+     - Signoff faults check
+     - Open until the fault entries and the cells they patch are built.
+   * - 9
+     - The stage table had no margin and no meaning on 2 cores. It summed to 54 of 60 minutes on 8 cores and about 170 minutes on 2, with three whole block sign-offs of the same RTL.
+     - costly
+     - Budgets are stated in core-minutes (200 in all). The livote FIFO is signed off whole, and the regular and kit_tmr variants run with ``--only timing,layout``. The breach on 2 cores is written down.
+     - CI timing line per stage
+     - Open until CI runs the full flow with characterisation, FIFO flows and block sign-off.
+   * - 10
+     - One row has too few horizontal tracks for the redundant cells. Six Metal1 tracks are usable, and seven to eight nets cross replica B in the best block order. The overflow goes to Metal2, where it can block the block router's pin access.
+     - costly
+     - Horizontal Metal2 runs on fixed tracks inside cells and stays clear above pins. Pin access is proven with livote_tmrdfr_x1 in the FIFO before any self-voting cell is drawn.
+     - Cargo test ``router_keeps_metal2_off_pins``, and FIFO routing with livote_tmrdfr_x1 (signoff routed item)
+     - Partly addressed. Horizontal Metal2 is allowed on the six Metal1 routing tracks (0.84 to 2.94 um) and only for nets that are no pin. Metal2 over a pin's Metal1 is a conflict that the router negotiates away, and ``router_keeps_metal2_off_pins`` checks both voters. livote_maj3n_x1 needed Metal2 on more than two tracks to route at all. Pin access in a block is open until the FIFO exists.
+   * - 11
+     - The kit_tmr baseline collapses. Written in RTL as three equal registers, it is merged into one register by Yosys.
+     - wrong result
+     - Replicas and voters are instantiated after synthesis and kept.
+     - Cell count of the kit_tmr netlist, three flip-flops per register
+     - Open until the FIFO variants and their flows are built.
+   * - 12
+     - FIFO timing could not be judged, because no clock period was stated.
+     - costly
+     - Both FIFO clocks are unrelated, each with a 10 ns period.
+     - Block sign-off timing at the slow corner
+     - Open until the block sign-off of the livote FIFO is built.
+   * - 13
+     - Signoff refuses a bench that never reads ``$SIGNOFF_NETLIST`` ("its figures are not this circuit's"). A fault-injection structure taken from the CDL alone could not stand as a spec row, and a wiring patch to the CDL alone would not reach the layout.
+     - blocks
+     - The fault-injection structures are recovered from the extracted netlists. The voter-A fault is planted in the stick source and the CDL together.
+     - Spec row fi_agreement and its fault entry
+     - Open until the fault-injection bench and livote_svdfr_x1 are built.
+   * - 14
+     - One strike can upset a replica and voter D together. In livote_svdfr_x1 holding 0, charge shared between a storage drain of replica A and the output drain of voter D flips replica A and pulses Q to 1 for longer than the voter loop delay. Voters A and C then see two ones (VA = 1, VC = 1), so voter D keeps Q at 1. The separation script measures only from replica to replica and misses this.
+     - wrong result
+     - The separation script counts every drain of voter D (Q and any internal stage) as sensitive, and holds it 2 um from the storage drains of every replica.
+     - Replica separation script (spec row replica_spacing)
+     - Not built yet; listed in ``signoff/pending``.
+   * - 15
+     - One upset at a data-changing edge can lose a write for good. livote_svedfr_x1 writes 1 with DE high, and replica A is upset before Q switches, so Q stays 0. At the next edge DE is low, and the hold paths load A = 0, B = 1 and C = 0. All three replicas then settle at 0 and the write is lost. A FIFO pointer on livote_svdfr_x1 can skip in the same way, because 0111 to 1000 with the top bit missed gives 0000. Row 6 treats this window as a one-cycle lapse only.
+     - wrong result
+     - For a fixed time after each rising clock edge, longer than CLK-to-Q, each self-voter takes the third replica in place of Q. The switch is inside each voter, so no node is shared between replicas.
+     - Data-change window bench (stretch spec row dcu_sv_window), extended to livote_svedfr_x1 and to a FIFO pointer case
+     - Not built yet; listed in ``signoff/pending``.
+   * - 16
+     - A constraint confirmed at Q alone can pass while replicas capture the wrong value. Removal on livote_svdfr_x1 and setup on livote_tmrdfr_x1 can both look right at Q while a replica holds the wrong value, so the cell works at that point without its redundancy.
+     - wrong result
+     - In the whole-cell confirmation and search, a point counts as working only when Q and all three replica outputs are correct.
+     - Characteriser's whole-cell confirmation and search, with the replica outputs probed in the extracted netlist
+     - Not built yet; listed in ``signoff/pending``.
+   * - 17
+     - Upset masking is checked on livote_svdfr_x1 only, while the FIFO relies on the other self-voting cells too. A livote_svdfs_x1 with voter A wired to replica A twice passes every check.
+     - wrong result
+     - Fault injection recovers the voter structure from the extracted netlist of every self-voting cell and runs on each. The figure fi.max_abs_z is the largest over all of them.
+     - Spec row fi_agreement, taken over every self-voting cell
+     - Not built yet; listed in ``signoff/pending``.

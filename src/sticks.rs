@@ -1,0 +1,336 @@
+// Stick source parser
+
+use std::collections::{BTreeMap, BTreeSet};
+
+use crate::geom::{Nm, PinUse};
+use crate::tech::{RowGeometry, ACT_B};
+
+pub const SUPPLIES: [&str; 2] = ["VDD", "VSS"];
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Device {
+    pub left: String,
+    pub right: String,
+    pub width: Nm,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Column {
+    pub line: usize,
+    /// Grid slot of the gate, x = slot * site.
+    pub slot: usize,
+    pub gate: String,
+    pub pmos: Device,
+    pub nmos: Device,
+    /// The right-hand diffusion continues into the next column's device.
+    pub share_pmos: bool,
+    pub share_nmos: bool,
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Sticks {
+    pub file: String,
+    pub cell: String,
+    pub sites: usize,
+    /// Signal pins in port order; VDD and VSS follow them.
+    pub pins: Vec<(String, PinUse)>,
+    pub nets: Vec<String>,
+    pub columns: Vec<Column>,
+}
+
+impl Sticks {
+    pub fn is_pin(&self, net: &str) -> bool {
+        self.pins.iter().any(|(name, _)| name == net)
+    }
+}
+
+struct Parser<'a> {
+    file: &'a str,
+}
+
+impl Parser<'_> {
+    fn error(&self, line: usize, problem: impl std::fmt::Display) -> String {
+        format!("{}:{}: {}", self.file, line, problem)
+    }
+
+    fn micron(&self, line: usize, field: &str, word: &str) -> Result<Nm, String> {
+        let bad = || self.error(line, format!("{field} '{word}' is not a length in um with at most three decimals"));
+        let (whole, fraction) = word.split_once('.').unwrap_or((word, ""));
+        if whole.is_empty() || fraction.len() > 3 || !whole.bytes().all(|b| b.is_ascii_digit()) || !fraction.bytes().all(|b| b.is_ascii_digit()) {
+            return Err(bad());
+        }
+        let whole: Nm = whole.parse().map_err(|_| bad())?;
+        let fraction: Nm = format!("{fraction:0<3}").parse().map_err(|_| bad())?;
+        Ok(whole * 1000 + fraction)
+    }
+}
+
+/// Reads a stick source. Every error names the file, the line and the problem.
+pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String> {
+    let parser = Parser { file };
+    let mut cell: Option<String> = None;
+    let mut sites: Option<usize> = None;
+    let mut pins: Vec<(String, PinUse, usize)> = Vec::new();
+    let mut nets: Vec<(String, usize)> = Vec::new();
+    let mut columns: Vec<Column> = Vec::new();
+    let mut last_line = 0;
+
+    // Read the lines
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        last_line = line;
+        let content = raw.split('#').next().unwrap_or("").trim();
+        if content.is_empty() {
+            continue;
+        }
+        let words: Vec<&str> = content.split_whitespace().collect();
+        let expect = |count: usize, form: &str| -> Result<(), String> {
+            if words.len() < count {
+                Err(parser.error(line, format!("missing field: '{}' needs {form}", words[0])))
+            } else if words.len() > count && count > 0 {
+                Err(parser.error(line, format!("'{}' has {} fields, expected {form}", words[0], words.len() - 1)))
+            } else {
+                Ok(())
+            }
+        };
+        match words[0] {
+            "cell" => {
+                expect(2, "a name")?;
+                if cell.is_some() {
+                    return Err(parser.error(line, "a second 'cell' line"));
+                }
+                cell = Some(words[1].to_string());
+            }
+            "sites" => {
+                expect(2, "a whole number of sites")?;
+                let count: usize = words[1]
+                    .parse()
+                    .map_err(|_| parser.error(line, format!("sites '{}' is not a whole number", words[1])))?;
+                if count < 3 {
+                    return Err(parser.error(line, format!("a cell of {count} sites holds no device")));
+                }
+                sites = Some(count);
+            }
+            "input" | "output" => {
+                if words.len() < 2 {
+                    return Err(parser.error(line, format!("missing field: '{}' needs at least one pin name", words[0])));
+                }
+                let use_ = if words[0] == "input" { PinUse::Input } else { PinUse::Output };
+                for name in &words[1..] {
+                    pins.push((name.to_string(), use_, line));
+                }
+            }
+            "nets" => {
+                for name in &words[1..] {
+                    nets.push((name.to_string(), line));
+                }
+            }
+            "col" => {
+                expect(10, "x, gate, PMOS left, right and width, NMOS left, right and width, and the shared rows (-, p, n or pn)")?;
+                let x = parser.micron(line, "x", words[1])?;
+                if x % row.site != 0 {
+                    return Err(parser.error(line, format!("column at {} um is off the {} um grid", words[1], row.site as f64 / 1000.0)));
+                }
+                let pmos = Device {
+                    left: words[3].to_string(),
+                    right: words[4].to_string(),
+                    width: parser.micron(line, "PMOS width", words[5])?,
+                };
+                let nmos = Device {
+                    left: words[6].to_string(),
+                    right: words[7].to_string(),
+                    width: parser.micron(line, "NMOS width", words[8])?,
+                };
+                let (share_pmos, share_nmos) = match words[9] {
+                    "-" => (false, false),
+                    "p" => (true, false),
+                    "n" => (false, true),
+                    "pn" => (true, true),
+                    other => return Err(parser.error(line, format!("shared rows '{other}' is none of -, p, n, pn"))),
+                };
+                columns.push(Column {
+                    line,
+                    slot: (x / row.site) as usize,
+                    gate: words[2].to_string(),
+                    pmos,
+                    nmos,
+                    share_pmos,
+                    share_nmos,
+                });
+            }
+            other => return Err(parser.error(line, format!("unknown keyword '{other}'"))),
+        }
+    }
+
+    // Check the header
+    let end = last_line.max(1);
+    let cell = cell.ok_or_else(|| parser.error(end, "missing field: no 'cell' line"))?;
+    let sites = sites.ok_or_else(|| parser.error(end, "missing field: no 'sites' line"))?;
+    if pins.is_empty() {
+        return Err(parser.error(end, "missing field: no 'input' or 'output' line"));
+    }
+    if columns.is_empty() {
+        return Err(parser.error(end, "missing field: no 'col' line"));
+    }
+
+    // Check that every name is declared once
+    let mut declared: BTreeMap<String, usize> = BTreeMap::new();
+    for name in SUPPLIES {
+        declared.insert(name.to_string(), 0);
+    }
+    for (name, line) in pins.iter().map(|(n, _, l)| (n, l)).chain(nets.iter().map(|(n, l)| (n, l))) {
+        if declared.contains_key(name) {
+            return Err(parser.error(*line, format!("net '{name}' is declared twice")));
+        }
+        declared.insert(name.clone(), *line);
+    }
+
+    // Check each column
+    for column in &columns {
+        for net in [&column.gate, &column.pmos.left, &column.pmos.right, &column.nmos.left, &column.nmos.right] {
+            if !declared.contains_key(net.as_str()) {
+                return Err(parser.error(column.line, format!("unknown net '{net}'")));
+            }
+        }
+        if SUPPLIES.contains(&column.gate.as_str()) {
+            return Err(parser.error(column.line, format!("gate on supply net '{}'", column.gate)));
+        }
+        if column.slot < 2 || column.slot + 2 > sites {
+            return Err(parser.error(column.line, format!("column at slot {} leaves no room for its diffusion inside {sites} sites", column.slot)));
+        }
+        let (low, high) = (row.nmos_width_min(), row.nmos_width_max());
+        if column.nmos.width < low || column.nmos.width > high {
+            return Err(parser.error(column.line, format!("NMOS width {} um is outside {} to {} um", column.nmos.width as f64 / 1000.0, low as f64 / 1000.0, high as f64 / 1000.0)));
+        }
+        let (low, high) = (row.pmos_width_min(), row.pmos_width_max());
+        if column.pmos.width < low || column.pmos.width > high {
+            return Err(parser.error(column.line, format!("PMOS width {} um is outside {} to {} um", column.pmos.width as f64 / 1000.0, low as f64 / 1000.0, high as f64 / 1000.0)));
+        }
+    }
+
+    // Check neighbouring columns, sharing and diffusion breaks
+    for pair in columns.windows(2) {
+        let (left, right) = (&pair[0], &pair[1]);
+        if right.slot <= left.slot {
+            return Err(parser.error(right.line, "columns must be in increasing x"));
+        }
+        let pitch = (right.slot - left.slot) as Nm * row.site;
+        for (shared, a, b, name) in [
+            (left.share_pmos, &left.pmos, &right.pmos, "PMOS"),
+            (left.share_nmos, &left.nmos, &right.nmos, "NMOS"),
+        ] {
+            if shared {
+                if a.right != b.left {
+                    return Err(parser.error(right.line, format!("{name} diffusion shared with the previous column, but its nets differ ('{}' and '{}')", a.right, b.left)));
+                }
+                if a.width != b.width {
+                    return Err(parser.error(right.line, format!("{name} diffusion shared with the previous column, but the widths differ")));
+                }
+            } else {
+                let gap = pitch - 2 * row.site - 2 * row.diffusion_end;
+                if gap < ACT_B.value {
+                    return Err(parser.error(right.line, format!("{name} diffusion break needs {} um of {} between the ends, the columns give {} um", ACT_B.value as f64 / 1000.0, ACT_B.name, gap as f64 / 1000.0)));
+                }
+            }
+        }
+    }
+    if let Some(last) = columns.last() {
+        if last.share_pmos || last.share_nmos {
+            return Err(parser.error(last.line, "the last column shares its diffusion with no column"));
+        }
+    }
+
+    // Check that every pin and net reaches a device
+    let mut used: BTreeSet<&str> = BTreeSet::new();
+    for column in &columns {
+        for net in [&column.gate, &column.pmos.left, &column.pmos.right, &column.nmos.left, &column.nmos.right] {
+            used.insert(net.as_str());
+        }
+    }
+    for (name, _, line) in &pins {
+        if !used.contains(name.as_str()) {
+            return Err(parser.error(*line, format!("pin '{name}' touches no device")));
+        }
+    }
+    for (name, line) in &nets {
+        if !used.contains(name.as_str()) {
+            return Err(parser.error(*line, format!("net '{name}' touches no device")));
+        }
+    }
+
+    Ok(Sticks {
+        file: file.to_string(),
+        cell,
+        sites,
+        pins: pins.into_iter().map(|(name, use_, _)| (name, use_)).collect(),
+        nets: nets.into_iter().map(|(name, _)| name).collect(),
+        columns,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::template::Template;
+
+    fn row() -> RowGeometry {
+        let template = Template::from_fixture(include_str!("../tests/fixtures/kit_template.txt")).unwrap();
+        RowGeometry::new(&template).unwrap()
+    }
+
+    const INVERTER: &str = "cell inv\nsites 4\noutput Y\ninput A\ncol 0.96 A VDD Y 1.12 VSS Y 0.74 -\n";
+
+    fn fails_with(text: &str, expected: &str) {
+        let error = parse("case.sticks", text, &row()).unwrap_err();
+        println!("  refused: {error}");
+        assert!(error.contains(expected), "expected '{expected}' in '{error}'");
+    }
+
+    #[test]
+    fn parser_reads_an_inverter() {
+        println!("parser: a one-column inverter is read with its pins and devices");
+        let sticks = parse("inv.sticks", INVERTER, &row()).unwrap();
+        assert_eq!(sticks.columns.len(), 1);
+        assert_eq!(sticks.columns[0].slot, 2);
+        assert_eq!(sticks.columns[0].pmos.width, 1120);
+        assert_eq!(sticks.pins[0], ("Y".to_string(), PinUse::Output));
+    }
+
+    #[test]
+    fn parser_refuses_a_missing_field() {
+        println!("parser: a column line with its shared field missing fails on line 5");
+        fails_with(&INVERTER.replace(" 0.74 -", " 0.74"), "case.sticks:5: missing field");
+    }
+
+    #[test]
+    fn parser_refuses_garbled_lines() {
+        println!("parser: garbled width, unknown keyword and unknown shared field fail with their lines");
+        fails_with(&INVERTER.replace("1.12", "1.1x"), "case.sticks:5: PMOS width '1.1x'");
+        fails_with(&INVERTER.replace("input A", "inptu A"), "case.sticks:4: unknown keyword 'inptu'");
+        fails_with(&INVERTER.replace(" -\n", " q\n"), "case.sticks:5: shared rows 'q'");
+    }
+
+    #[test]
+    fn parser_refuses_inconsistent_sources() {
+        println!("parser: unknown net, off-grid column, lonely pin and missing header fail");
+        fails_with(&INVERTER.replace("VSS Y 0.74", "VSS Z 0.74"), "case.sticks:5: unknown net 'Z'");
+        fails_with(&INVERTER.replace("col 0.96", "col 1.00"), "case.sticks:5: column at 1.00 um is off the 0.48 um grid");
+        fails_with(&INVERTER.replace("input A", "input A B"), "case.sticks:4: pin 'B' touches no device");
+        fails_with(&INVERTER.replace("cell inv\n", ""), "no 'cell' line");
+    }
+
+    #[test]
+    fn parser_checks_widths_and_breaks_at_their_limits() {
+        println!("parser: widths and diffusion breaks just inside and just past their limits");
+        let width = |w: &str| INVERTER.replace("0.74", w);
+        assert!(parse("w.sticks", &width("0.51"), &row()).is_ok());
+        fails_with(&width("0.505"), "NMOS width 0.505 um is outside");
+        assert!(parse("w.sticks", &width("0.96"), &row()).is_ok());
+        fails_with(&width("0.965"), "NMOS width 0.965 um is outside");
+        let two = |x: &str| {
+            format!("cell two\nsites 8\noutput Y\ninput A\nnets M\ncol 0.96 A VDD M 1.12 VSS M 0.74 -\ncol {x} A M Y 1.12 M Y 0.74 -\n")
+        };
+        assert!(parse("b.sticks", &two("2.88"), &row()).is_ok());
+        fails_with(&two("2.40"), "case.sticks:7: PMOS diffusion break needs 0.21 um of Act.b");
+    }
+}
