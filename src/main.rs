@@ -4,11 +4,20 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use livote::{cell, gds, lef, sticks, tech::RowGeometry, template::Template};
+use livote::characterise::{self, Settings};
+use livote::model::{LibraryModel, LOAD_INDEX, SLEW_INDEX};
+use livote::{cell, datasheet, gds, lef, liberty, library, sticks, tech::RowGeometry, template::Template, verilog};
 
 const USAGE: &str = "usage:
   livote build CELL.sticks --gds OUT.gds --lef OUT.lef   route one cell and write its GDS and LEF
+  livote characterise CONFIG --corner NAME --lib OUT.lib [--cells FILE] [--run DIR] [--workers N]
+                                                         characterise the extracted netlists at one corner
+  livote verilog CONFIG --lib TYP.lib --out DIR          write each cell's Verilog model
+  livote datasheet CONFIG --cell NAME --out FILE.md      write a cell's datasheet from lib/*/livote.lib
+  livote compare CONFIG --kit DIR --out FILE.md          compare the voters with the kit-gate majorities
   livote template                                        print the row template measured from the kit";
+
+const GENERATOR: &str = concat!("livote ", env!("CARGO_PKG_VERSION"));
 
 fn write_file(path: &Path, bytes: &[u8]) -> Result<(), String> {
     if let Some(folder) = path.parent() {
@@ -76,10 +85,174 @@ fn build(arguments: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// Options of the form --name value, and the one plain argument.
+fn options(arguments: &[String], names: &[&str]) -> Result<(Option<String>, std::collections::BTreeMap<String, String>), String> {
+    let mut plain = None;
+    let mut values = std::collections::BTreeMap::new();
+    let mut words = arguments.iter();
+    while let Some(word) = words.next() {
+        if let Some(name) = word.strip_prefix("--") {
+            if !names.contains(&name) {
+                return Err(format!("unknown option {word}\n{USAGE}"));
+            }
+            let value = words.next().ok_or(format!("{word} needs a value"))?;
+            values.insert(name.to_string(), value.clone());
+        } else if plain.replace(word.clone()).is_some() {
+            return Err(format!("more than one plain argument\n{USAGE}"));
+        }
+    }
+    Ok((plain, values))
+}
+
+fn characterise_command(arguments: &[String]) -> Result<(), String> {
+    let (config_path, values) = options(arguments, &["corner", "lib", "cells", "run", "workers"])?;
+    let config_path = PathBuf::from(config_path.ok_or(format!("no configuration given\n{USAGE}"))?);
+    let root = PathBuf::from(".");
+    let config = library::read_config(&config_path, &root)?;
+    let corner_name = values.get("corner").ok_or("no --corner given")?;
+    let corner = config.corners.iter().find(|c| &c.name == corner_name).ok_or(format!("corner {corner_name} is not in {}", config_path.display()))?.clone();
+    let lib_path = PathBuf::from(values.get("lib").ok_or("no --lib given")?);
+    let workers = match values.get("workers") {
+        Some(text) => text.parse().map_err(|_| format!("--workers {text} is no whole number"))?,
+        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+    };
+    let run_root = PathBuf::from(values.get("run").cloned().unwrap_or(format!("build/char/{}", corner.name)));
+    let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set")?);
+
+    // Describe the cells
+    let netlists = library::netlist_folder(&root);
+    let specs = match values.get("cells") {
+        Some(file) => library::specs_from_description(Path::new(file), &netlists)?,
+        None => {
+            let row = row_geometry()?;
+            config.cells.iter().map(|cell| library::spec_from_sticks(cell, &root, &netlists, &row)).collect::<Result<Vec<_>, _>>()?
+        }
+    };
+
+    // Characterise and report the effort
+    let settings = Settings { workers, run_root: run_root.clone(), pdk_root, slews: SLEW_INDEX.to_vec(), loads: LOAD_INDEX.to_vec() };
+    let start = Instant::now();
+    let cells = characterise::characterise(&specs, &corner, &settings)?;
+    let mut report = format!("# Characterisation effort at {}, {} workers\n# cell transients cpu_s\n", corner.name, workers);
+    let (mut runs, mut cpu) = (0, 0.0);
+    for cell in &cells {
+        println!("characterise: {} {}: {} transient runs, {:.1} s CPU", cell.name, corner.name, cell.stats.transients, cell.stats.cpu_seconds);
+        report.push_str(&format!("{} {} {:.1}\n", cell.name, cell.stats.transients, cell.stats.cpu_seconds));
+        runs += cell.stats.transients;
+        cpu += cell.stats.cpu_seconds;
+    }
+    let wall = start.elapsed().as_secs_f64();
+    report.push_str(&format!("total {runs} {cpu:.1}\nwall_s {wall:.1}\n"));
+    println!("characterise: {}: {runs} transient runs, {cpu:.1} s CPU, {wall:.1} s on {workers} workers", corner.name);
+    write_file(&run_root.join("effort.txt"), report.as_bytes())?;
+
+    // Write the whole library
+    let model = LibraryModel { name: format!("livote_{}", corner.name), corner, cells };
+    let text = liberty::write_liberty(&model, GENERATOR)?;
+    write_file(&lib_path, text.as_bytes())?;
+    println!("characterise: wrote {}", lib_path.display());
+    Ok(())
+}
+
+fn read_library(path: &Path) -> Result<LibraryModel, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    liberty::read_liberty(&text).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Signal ports of a cell in schematic order: outputs, then inputs, as its stick source lists them.
+fn signal_ports(cell: &str, row: &RowGeometry) -> Result<Vec<String>, String> {
+    let path = format!("cells/{cell}.sticks");
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{path}: {e}"))?;
+    Ok(sticks::parse(&path, &text, row)?.pins.into_iter().map(|(name, _)| name).collect())
+}
+
+fn verilog_command(arguments: &[String]) -> Result<(), String> {
+    let (config_path, values) = options(arguments, &["lib", "out"])?;
+    let config = library::read_config(Path::new(&config_path.ok_or("no configuration given")?), Path::new("."))?;
+    let model = read_library(Path::new(values.get("lib").ok_or("no --lib given")?))?;
+    let out = PathBuf::from(values.get("out").ok_or("no --out given")?);
+    let row = row_geometry()?;
+    for name in &config.cells {
+        let cell = model.cells.iter().find(|c| &c.name == name).ok_or(format!("{name} is not in the typical Liberty"))?;
+        let text = verilog::write_verilog(cell, &signal_ports(name, &row)?, GENERATOR)?;
+        let path = out.join(format!("{name}.v"));
+        write_file(&path, text.as_bytes())?;
+        println!("verilog: wrote {}", path.display());
+    }
+    Ok(())
+}
+
+fn datasheet_command(arguments: &[String]) -> Result<(), String> {
+    let (config_path, values) = options(arguments, &["cell", "out", "run"])?;
+    let config = library::read_config(Path::new(&config_path.ok_or("no configuration given")?), Path::new("."))?;
+    let name = values.get("cell").ok_or("no --cell given")?;
+    let out = PathBuf::from(values.get("out").ok_or("no --out given")?);
+    let models: Vec<LibraryModel> = config.corners.iter().map(|c| read_library(&Path::new("lib").join(&c.name).join("livote.lib"))).collect::<Result<_, _>>()?;
+
+    // Take the description from the stick source's first comment line
+    let row = row_geometry()?;
+    let path = format!("cells/{name}.sticks");
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{path}: {e}"))?;
+    let source = sticks::parse(&path, &text, &row)?;
+    let description = text.lines().next().and_then(|l| l.strip_prefix('#')).map(|l| l.trim().to_string()).unwrap_or_default();
+    let width = source.sites as f64 * row.site as f64 / 1000.0;
+    let height = row.height as f64 / 1000.0;
+    let picture = format!("../../build/datasheets/{name}.png");
+    let run = values.get("run").cloned().unwrap_or_else(|| "make views (lib/*/livote.lib)".to_string());
+    let sheet = datasheet::write_datasheet(name, &description, &models, width, height, &picture, &run)?;
+    write_file(&out, sheet.as_bytes())?;
+    println!("datasheet: wrote {}", out.display());
+    Ok(())
+}
+
+/// Worst delays, mean energy per output edge pair and mean leakage of a cell at the middle index point.
+fn figures(cell: &livote::model::CellModel) -> Result<(f64, f64, f64, f64), String> {
+    let (i, j) = (SLEW_INDEX.len() / 2, LOAD_INDEX.len() / 2);
+    let arcs: Vec<&livote::model::Arc> = cell.outputs.iter().flat_map(|o| o.arcs.iter()).collect();
+    if arcs.is_empty() {
+        return Err(format!("{} has no arcs", cell.name));
+    }
+    let rise = arcs.iter().map(|a| a.cell_rise.values[i][j]).fold(f64::MIN, f64::max);
+    let fall = arcs.iter().map(|a| a.cell_fall.values[i][j]).fold(f64::MIN, f64::max);
+    let energy = arcs.iter().map(|a| a.rise_power.values[i][j] + a.fall_power.values[i][j]).sum::<f64>() / arcs.len() as f64;
+    Ok((rise * 1000.0, fall * 1000.0, energy * 1000.0, cell.cell_leakage))
+}
+
+fn compare_command(arguments: &[String]) -> Result<(), String> {
+    let (config_path, values) = options(arguments, &["kit", "out", "run"])?;
+    let config = library::read_config(Path::new(&config_path.ok_or("no configuration given")?), Path::new("."))?;
+    let kit = PathBuf::from(values.get("kit").ok_or("no --kit given")?);
+    let out = PathBuf::from(values.get("out").ok_or("no --out given")?);
+    let run = values.get("run").cloned().unwrap_or_else(|| "make compare".to_string());
+    let mut text = String::from("# Voters beside a majority of kit gates\n\n");
+    text.push_str(&format!(
+        "The livote voters are compared with two majorities built from kit gates: sg13g2_and2_1 into sg13g2_a221oi_1 with sg13g2_inv_1 on the output (kit_majority), and the same without the inverter (kit_majority_inverting), which gives the majority only where the inputs come inverted. \
+Every figure comes from the same characteriser on netlists that `signoff extract` wrote, the voters from the committed `lib/<corner>/livote.lib` and the kit gates from `build/kit/<corner>/kit.lib`. \
+Delays are the slowest arc at an input transition of {} ns and a load of {} pF, the middle point of the kit's tables. Energy is rise_power plus fall_power at the same point, averaged over the arcs. Leakage is the mean over all input states. These figures were made by `{run}`.\n",
+        SLEW_INDEX[SLEW_INDEX.len() / 2], LOAD_INDEX[LOAD_INDEX.len() / 2]
+    ));
+    for corner in &config.corners {
+        let ours = read_library(&Path::new("lib").join(&corner.name).join("livote.lib"))?;
+        let theirs = read_library(&kit.join(&corner.name).join("kit.lib"))?;
+        text.push_str(&format!("\n## {}\n\n| cell | area (um2) | cell_rise (ps) | cell_fall (ps) | energy (fJ) | leakage (pW) |\n|---|---|---|---|---|---|\n", corner.name));
+        for cell in ours.cells.iter().chain(theirs.cells.iter()) {
+            let (rise, fall, energy, leakage) = figures(cell)?;
+            text.push_str(&format!("| {} | {:.2} | {:.1} | {:.1} | {:.2} | {:.1} |\n", cell.name, cell.area, rise, fall, energy, leakage));
+        }
+    }
+    write_file(&out, text.as_bytes())?;
+    println!("compare: wrote {}", out.display());
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let result = match arguments.first().map(String::as_str) {
         Some("build") => build(&arguments[1..]),
+        Some("characterise") => characterise_command(&arguments[1..]),
+        Some("verilog") => verilog_command(&arguments[1..]),
+        Some("datasheet") => datasheet_command(&arguments[1..]),
+        Some("compare") => compare_command(&arguments[1..]),
         Some("template") => Template::kit_gds().and_then(|path| Template::from_gds(&path)).map(|t| println!("{t:#?}")),
         _ => Err(USAGE.to_string()),
     };

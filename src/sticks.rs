@@ -36,6 +36,8 @@ pub struct Sticks {
     pub pins: Vec<(String, PinUse)>,
     pub nets: Vec<String>,
     pub columns: Vec<Column>,
+    /// Each output with its function in Liberty syntax.
+    pub functions: Vec<(String, String)>,
 }
 
 impl Sticks {
@@ -73,6 +75,7 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
     let mut pins: Vec<(String, PinUse, usize)> = Vec::new();
     let mut nets: Vec<(String, usize)> = Vec::new();
     let mut columns: Vec<Column> = Vec::new();
+    let mut functions: Vec<(String, String, usize)> = Vec::new();
     let mut last_line = 0;
 
     // Read the lines
@@ -119,6 +122,13 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
                 for name in &words[1..] {
                     pins.push((name.to_string(), use_, line));
                 }
+            }
+            "function" => {
+                if words.len() < 3 {
+                    return Err(parser.error(line, "missing field: 'function' needs an output and its expression"));
+                }
+                let expression = content["function".len()..].trim_start()[words[1].len()..].trim().to_string();
+                functions.push((words[1].to_string(), expression, line));
             }
             "nets" => {
                 for name in &words[1..] {
@@ -258,6 +268,27 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
         }
     }
 
+    // Check each output's function against the inputs
+    for (output, expression, line) in &functions {
+        if !pins.iter().any(|(name, use_, _)| name == output && *use_ == PinUse::Output) {
+            return Err(parser.error(*line, format!("function of '{output}', which is no output pin")));
+        }
+        if functions.iter().filter(|(o, _, _)| o == output).count() > 1 {
+            return Err(parser.error(*line, format!("a second function of '{output}'")));
+        }
+        let parsed = crate::logic::parse(expression).map_err(|e| parser.error(*line, e))?;
+        for name in parsed.variables() {
+            if !pins.iter().any(|(pin, use_, _)| *pin == name && *use_ == PinUse::Input) {
+                return Err(parser.error(*line, format!("function of '{output}' reads '{name}', which is no input pin")));
+            }
+        }
+    }
+    for (name, use_, line) in &pins {
+        if *use_ == PinUse::Output && !functions.iter().any(|(o, _, _)| o == name) {
+            return Err(parser.error(*line, format!("output '{name}' has no 'function' line")));
+        }
+    }
+
     Ok(Sticks {
         file: file.to_string(),
         cell,
@@ -265,6 +296,7 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
         pins: pins.into_iter().map(|(name, use_, _)| (name, use_)).collect(),
         nets: nets.into_iter().map(|(name, _)| name).collect(),
         columns,
+        functions: functions.into_iter().map(|(output, expression, _)| (output, expression)).collect(),
     })
 }
 
@@ -278,7 +310,7 @@ mod tests {
         RowGeometry::new(&template).unwrap()
     }
 
-    const INVERTER: &str = "cell inv\nsites 4\noutput Y\ninput A\ncol 0.96 A VDD Y 1.12 VSS Y 0.74 -\n";
+    const INVERTER: &str = "cell inv\nsites 4\noutput Y\ninput A\ncol 0.96 A VDD Y 1.12 VSS Y 0.74 -\nfunction Y !A\n";
 
     fn fails_with(text: &str, expected: &str) {
         let error = parse("case.sticks", text, &row()).unwrap_err();
@@ -317,6 +349,9 @@ mod tests {
         fails_with(&INVERTER.replace("col 0.96", "col 1.00"), "case.sticks:5: column at 1.00 um is off the 0.48 um grid");
         fails_with(&INVERTER.replace("input A", "input A B"), "case.sticks:4: pin 'B' touches no device");
         fails_with(&INVERTER.replace("cell inv\n", ""), "no 'cell' line");
+        fails_with(&INVERTER.replace("function Y !A", "function Y !B"), "case.sticks:6: function of 'Y' reads 'B', which is no input pin");
+        fails_with(&INVERTER.replace("function Y !A", "function Y !(A"), "case.sticks:6: function '!(A': missing ')'");
+        fails_with(&INVERTER.replace("function Y !A\n", ""), "case.sticks:3: output 'Y' has no 'function' line");
     }
 
     #[test]
@@ -328,7 +363,7 @@ mod tests {
         assert!(parse("w.sticks", &width("0.96"), &row()).is_ok());
         fails_with(&width("0.965"), "NMOS width 0.965 um is outside");
         let two = |x: &str| {
-            format!("cell two\nsites 8\noutput Y\ninput A\nnets M\ncol 0.96 A VDD M 1.12 VSS M 0.74 -\ncol {x} A M Y 1.12 M Y 0.74 -\n")
+            format!("cell two\nsites 8\noutput Y\ninput A\nnets M\ncol 0.96 A VDD M 1.12 VSS M 0.74 -\ncol {x} A M Y 1.12 M Y 0.74 -\nfunction Y A\n")
         };
         assert!(parse("b.sticks", &two("2.88"), &row()).is_ok());
         fails_with(&two("2.40"), "case.sticks:7: PMOS diffusion break needs 0.21 um of Act.b");

@@ -49,7 +49,7 @@ fn garbled_source_fails_with_its_line() {
     println!("cli: a garbled stick source fails and names the file and line");
     let folder = scratch("garbled");
     let source = folder.join("bad.sticks");
-    std::fs::write(&source, "cell bad\nsites 4\noutput Y\ninput A\ncol 0.96 A VDD Y 1.12 VSS Y\n").unwrap();
+    std::fs::write(&source, "cell bad\nsites 4\noutput Y\ninput A\ncol 0.96 A VDD Y 1.12 VSS Y\nfunction Y !A\n").unwrap();
     let gds = folder.join("bad.gds");
     let (ok, text) = livote(&["build", source.to_str().unwrap(), "--gds", gds.to_str().unwrap(), "--lef", folder.join("bad.lef").to_str().unwrap()]);
     println!("  {}", text.trim());

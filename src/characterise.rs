@@ -1,0 +1,752 @@
+// Characteriser: delay, slew, energy, pin capacitance and leakage from ngspice
+
+use std::collections::VecDeque;
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+use std::sync::Mutex;
+
+use crate::logic::{self, Expr};
+use crate::model::{Arc, CellModel, Corner, InputPin, Leakage, OutputPin, RunStats, Sense, Table, DELAY_THRESHOLD, SLEW_DERATE, SLEW_LOWER, SLEW_UPPER};
+
+/// What the characteriser needs to know of one cell.
+#[derive(Clone, Debug)]
+pub struct CellSpec {
+    pub name: String,
+    /// um2
+    pub area: f64,
+    pub netlist: PathBuf,
+    /// Ports in the order of the netlist's subcircuit.
+    pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    /// Each output with its function in Liberty syntax.
+    pub outputs: Vec<(String, String)>,
+}
+
+#[derive(Clone, Debug)]
+pub struct Settings {
+    pub workers: usize,
+    /// Each worker runs in its own folder below this one.
+    pub run_root: PathBuf,
+    pub pdk_root: PathBuf,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+/// Transient timing of one run, in seconds.
+#[derive(Clone, Debug, PartialEq)]
+struct Timing {
+    rise_start: f64,
+    ramp: f64,
+    fall_start: f64,
+    stop: f64,
+    max_step: f64,
+}
+
+/// Least settling time after an input edge, and the extra time for each pF of load.
+const SETTLE_BASE: f64 = 2e-9;
+const SETTLE_PER_PF: f64 = 50e-9;
+/// The output must end each half within this share of the supply from its rail.
+const SETTLED: f64 = 0.02;
+
+fn timing(slew_ns: f64, load_pf: f64) -> Timing {
+    let ramp = slew_ns * 1e-9 / (SLEW_UPPER - SLEW_LOWER) * SLEW_DERATE;
+    let half = ramp + SETTLE_BASE + SETTLE_PER_PF * load_pf;
+    let rise_start = 0.1e-9;
+    Timing {
+        rise_start,
+        ramp,
+        fall_start: rise_start + half,
+        stop: rise_start + 2.0 * half,
+        max_step: (ramp / 25.0).min(5e-12),
+    }
+}
+
+/// Reads the port list of a subcircuit from a netlist.
+pub fn subcircuit_ports(netlist: &Path, name: &str) -> Result<Vec<String>, String> {
+    let text = std::fs::read_to_string(netlist).map_err(|e| format!("{name}: netlist {}: {e}", netlist.display()))?;
+    let mut lines = text.lines().peekable();
+    while let Some(line) = lines.next() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.len() >= 2 && words[0].eq_ignore_ascii_case(".subckt") && words[1] == name {
+            let mut ports: Vec<String> = words[2..].iter().map(|w| w.to_string()).collect();
+            while let Some(next) = lines.peek() {
+                match next.trim_start().strip_prefix('+') {
+                    Some(rest) => {
+                        ports.extend(rest.split_whitespace().map(str::to_string));
+                        lines.next();
+                    }
+                    None => break,
+                }
+            }
+            ports.retain(|p| !p.contains('='));
+            return Ok(ports);
+        }
+    }
+    Err(format!("{name}: netlist {} has no subcircuit {name}", netlist.display()))
+}
+
+/// Side states of one arc: each setting of the other inputs under which the output follows the input.
+/// A state is a bit pattern over all inputs with the switching input's bit clear.
+pub fn side_states(function: &Expr, inputs: &[String], input: usize) -> Vec<usize> {
+    (0..1usize << inputs.len())
+        .filter(|bits| bits >> input & 1 == 0)
+        .filter(|&bits| logic::eval_bits(function, inputs, bits) != logic::eval_bits(function, inputs, bits | 1 << input))
+        .collect()
+}
+
+pub fn sense(function: &Expr, inputs: &[String], input: usize) -> Option<Sense> {
+    let states = side_states(function, inputs, input);
+    if states.is_empty() {
+        return None;
+    }
+    let rising = states.iter().filter(|&&bits| logic::eval_bits(function, inputs, bits | 1 << input)).count();
+    Some(if rising == states.len() {
+        Sense::PositiveUnate
+    } else if rising == 0 {
+        Sense::NegativeUnate
+    } else {
+        Sense::NonUnate
+    })
+}
+
+/// Index of the largest value, the first one where several are equal.
+pub fn slowest(values: &[f64]) -> Option<usize> {
+    let mut best: Option<usize> = None;
+    for (index, value) in values.iter().enumerate() {
+        if best.map_or(true, |b| *value > values[b]) {
+            best = Some(index);
+        }
+    }
+    best
+}
+
+#[derive(Clone, Debug)]
+enum JobKind {
+    Arc { output: usize, input: usize, state: usize },
+    Leakage,
+}
+
+#[derive(Clone, Debug)]
+struct Job {
+    cell: usize,
+    kind: JobKind,
+    /// Names the table in messages: cell, corner and what is measured.
+    title: String,
+    deck: String,
+    transients: usize,
+}
+
+/// One grid point of one arc run: index 0 is the input's rising edge, 1 its falling edge.
+#[derive(Clone, Debug, Default, PartialEq)]
+struct ArcPoint {
+    delay: [f64; 2],
+    slew: [f64; 2],
+    /// Internal energy in J, less leakage and less the load's C V^2 where the output rises.
+    energy: [f64; 2],
+    /// Charge drawn from the input's driver, in C.
+    input_charge: [f64; 2],
+}
+
+#[derive(Clone, Debug)]
+enum Outcome {
+    Arc(Vec<Vec<ArcPoint>>),
+    Leakage(Vec<(usize, f64)>),
+}
+
+fn node(port: &str) -> String {
+    port.to_ascii_lowercase()
+}
+
+fn header(spec: &CellSpec, corner: &Corner, title: &str) -> String {
+    let mut deck = String::new();
+    let _ = writeln!(deck, "{title}");
+    let _ = writeln!(deck, ".lib cornerMOSlv.lib mos_{}", corner.process);
+    let _ = writeln!(deck, ".include {}.spice", spec.name);
+    let _ = writeln!(deck, ".temp {}", corner.temp);
+    let _ = writeln!(deck, "Vvdd vdd 0 {}", corner.vdd);
+    let _ = writeln!(deck, "Vvss vss 0 0");
+    deck
+}
+
+fn instance(spec: &CellSpec) -> String {
+    let nodes: Vec<String> = spec.ports.iter().map(|p| node(p)).collect();
+    format!("Xdut {} {}\n", nodes.join(" "), spec.name)
+}
+
+fn arc_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize, input: usize, state: usize, title: &str) -> String {
+    let vdd = corner.vdd;
+    let function = logic::parse(&spec.outputs[output].1).expect("checked function");
+    let before = logic::eval_bits(&function, &spec.inputs, state);
+    let out = node(&spec.outputs[output].0);
+    let pin = node(&spec.inputs[input]);
+    let mut deck = header(spec, corner, title);
+
+    // Drive the switching input with a parameterised ramp and hold the others
+    let _ = writeln!(deck, ".param ramp=1e-10 fall=1e-9 load=1e-15");
+    let _ = writeln!(deck, "Vin {pin} 0 PWL(0 0 0.1n 0 {{0.1n+ramp}} {vdd} {{fall}} {vdd} {{fall+ramp}} 0)");
+    for (index, name) in spec.inputs.iter().enumerate() {
+        if index != input {
+            let level = if state >> index & 1 == 1 { vdd } else { 0.0 };
+            let _ = writeln!(deck, "V{} {} 0 {level}", node(name), node(name));
+        }
+    }
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, "Cload {out} 0 {{load}}");
+
+    // Sweep the table in one process
+    let (half, low, high) = (DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd);
+    let _ = writeln!(deck, ".control\nset num_threads=1");
+    for (i, slew) in settings.slews.iter().enumerate() {
+        for (j, load) in settings.loads.iter().enumerate() {
+            let t = timing(*slew, *load);
+            let _ = writeln!(deck, "alterparam ramp={:e}\nalterparam fall={:e}\nalterparam load={:e}\nreset", t.ramp, t.fall_start, load * 1e-12);
+            let _ = writeln!(deck, "tran 1p {:e} 0 {:e}", t.stop, t.max_step);
+            for name in ["d1", "s1", "d2", "s2", "q1", "q2", "l1", "l2", "v1", "v2", "i1", "i2"] {
+                let _ = writeln!(deck, "let {name} = -1e30");
+            }
+            let (first, second) = if before { ("FALL", "RISE") } else { ("RISE", "FALL") };
+            let slew_probe = |edge: &str, after: f64| {
+                if edge == "RISE" {
+                    format!("TRIG v({out}) VAL={low} RISE=1 TD={after:e} TARG v({out}) VAL={high} RISE=1 TD={after:e}")
+                } else {
+                    format!("TRIG v({out}) VAL={high} FALL=1 TD={after:e} TARG v({out}) VAL={low} FALL=1 TD={after:e}")
+                }
+            };
+            let end1 = t.fall_start - 1e-11;
+            let end2 = t.stop - 1e-11;
+            let _ = writeln!(deck, "meas tran d1 TRIG v({pin}) VAL={half} RISE=1 TARG v({out}) VAL={half} {first}=1");
+            let _ = writeln!(deck, "meas tran s1 {}", slew_probe(first, 0.0));
+            let _ = writeln!(deck, "meas tran d2 TRIG v({pin}) VAL={half} FALL=1 TD={:e} TARG v({out}) VAL={half} {second}=1 TD={:e}", t.fall_start, t.fall_start);
+            let _ = writeln!(deck, "meas tran s2 {}", slew_probe(second, t.fall_start));
+            let _ = writeln!(deck, "meas tran q1 INTEG i(vvdd) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
+            let _ = writeln!(deck, "meas tran q2 INTEG i(vvdd) FROM={:e} TO={:e}", t.fall_start, t.stop);
+            let _ = writeln!(deck, "meas tran l1 FIND i(vvdd) AT={end1:e}");
+            let _ = writeln!(deck, "meas tran l2 FIND i(vvdd) AT={end2:e}");
+            let _ = writeln!(deck, "meas tran v1 FIND v({out}) AT={end1:e}");
+            let _ = writeln!(deck, "meas tran v2 FIND v({out}) AT={end2:e}");
+            let _ = writeln!(deck, "meas tran i1 INTEG i(vin) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
+            let _ = writeln!(deck, "meas tran i2 INTEG i(vin) FROM={:e} TO={:e}", t.fall_start, t.stop);
+            let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&l1 $&l2 $&v1 $&v2 $&i1 $&i2\"");
+        }
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+fn leakage_deck(spec: &CellSpec, corner: &Corner, title: &str) -> String {
+    let mut deck = header(spec, corner, title);
+    for name in &spec.inputs {
+        let _ = writeln!(deck, "V{} {} 0 0", node(name), node(name));
+    }
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, ".control\nset num_threads=1");
+    for bits in 0..1usize << spec.inputs.len() {
+        for (index, name) in spec.inputs.iter().enumerate() {
+            let level = if bits >> index & 1 == 1 { corner.vdd } else { 0.0 };
+            let _ = writeln!(deck, "alter v{} dc={level}", node(name));
+        }
+        let _ = writeln!(deck, "op\nlet il = i(vvdd)");
+        let mut line = format!("echo \"LEAK {bits} $&il");
+        for (index, name) in spec.inputs.iter().enumerate() {
+            let _ = writeln!(deck, "let ii{index} = i(v{})", node(name));
+            let _ = write!(line, " $&ii{index}");
+        }
+        for (index, (output, _)) in spec.outputs.iter().enumerate() {
+            let _ = writeln!(deck, "let vo{index} = v({})", node(output));
+            let _ = write!(line, " $&vo{index}");
+        }
+        let _ = writeln!(deck, "{line}\"");
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// Reads the lines a deck echoes. Any line that starts with the tag and does not parse is an error.
+fn tagged_numbers(log: &str, tag: &str, fields: usize, title: &str) -> Result<Vec<Vec<f64>>, String> {
+    let mut rows = Vec::new();
+    for line in log.lines() {
+        let Some(rest) = line.strip_prefix(tag) else { continue };
+        if !rest.starts_with(' ') {
+            continue;
+        }
+        let numbers: Result<Vec<f64>, _> = rest.split_whitespace().map(|w| w.parse::<f64>()).collect();
+        match numbers {
+            Ok(values) if values.len() == fields && values.iter().all(|v| v.is_finite()) => rows.push(values),
+            _ => return Err(format!("{title}: unparsed ngspice line '{line}'")),
+        }
+    }
+    Ok(rows)
+}
+
+/// Refuses a log with an ngspice error other than a failed measurement, which the sentinel catches.
+fn check_errors(log: &str, title: &str) -> Result<(), String> {
+    for line in log.lines() {
+        let lower = line.to_ascii_lowercase();
+        let is_error = lower.starts_with("error") || lower.contains("fatal");
+        let measurement = lower.contains("measure") || lower.contains("out of interval");
+        if is_error && !measurement {
+            return Err(format!("{title}: ngspice: {}", line.trim()));
+        }
+    }
+    Ok(())
+}
+
+fn parse_arc(log: &str, spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize, input: usize, state: usize, title: &str) -> Result<Vec<Vec<ArcPoint>>, String> {
+    check_errors(log, title)?;
+    let rows = tagged_numbers(log, "POINT", 14, title)?;
+    let (count_i, count_j) = (settings.slews.len(), settings.loads.len());
+    let mut grid: Vec<Vec<Option<ArcPoint>>> = vec![vec![None; count_j]; count_i];
+    let vdd = corner.vdd;
+    let function = logic::parse(&spec.outputs[output].1).map_err(|e| format!("{title}: {e}"))?;
+    let before = logic::eval_bits(&function, &spec.inputs, state);
+    let after = logic::eval_bits(&function, &spec.inputs, state | 1 << input);
+    if before == after {
+        return Err(format!("{title}: the output does not follow the input in this state"));
+    }
+    for row in rows {
+        let (i, j) = (row[0] as usize, row[1] as usize);
+        if row[0] != i as f64 || row[1] != j as f64 || i >= count_i || j >= count_j || grid[i][j].is_some() {
+            return Err(format!("{title}: ngspice printed an unexpected point {} {}", row[0], row[1]));
+        }
+        let values = &row[2..];
+        let names = ["delay after the rising input", "slew after the rising input", "delay after the falling input", "slew after the falling input"];
+        for (value, name) in values[..4].iter().zip(names) {
+            if *value <= -1e29 {
+                return Err(format!(
+                    "{title}: the {name} never crosses its threshold at slew {} ns, load {} pF",
+                    settings.slews[i], settings.loads[j]
+                ));
+            }
+        }
+        if values[4..].iter().any(|v| *v <= -1e29) {
+            return Err(format!("{title}: a supply or input measurement failed at slew {} ns, load {} pF", settings.slews[i], settings.loads[j]));
+        }
+
+        // Check that the output settled at the end of each half
+        let expected = [after, before];
+        for (half, level) in [values[8], values[9]].iter().enumerate() {
+            let target = if expected[half] { vdd } else { 0.0 };
+            if (level - target).abs() > SETTLED * vdd {
+                return Err(format!(
+                    "{title}: the output stands at {level:.3} V, not {target} V, at the end of half {} at slew {} ns, load {} pF",
+                    half + 1, settings.slews[i], settings.loads[j]
+                ));
+            }
+        }
+
+        // Take leakage and the load's charge out of the supply energy
+        let t = timing(settings.slews[i], settings.loads[j]);
+        let windows = [t.fall_start - t.rise_start, t.stop - t.fall_start];
+        let load = settings.loads[j] * 1e-12;
+        let mut energy = [0.0; 2];
+        for half in 0..2 {
+            let supplied = -values[4 + half] * vdd;
+            let leaked = -values[6 + half] * vdd * windows[half];
+            let rises = if half == 0 { after } else { before };
+            energy[half] = supplied - leaked - if rises { load * vdd * vdd } else { 0.0 };
+        }
+        grid[i][j] = Some(ArcPoint {
+            delay: [values[0], values[2]],
+            slew: [values[1], values[3]],
+            energy,
+            input_charge: [values[10].abs(), values[11].abs()],
+        });
+    }
+    grid.into_iter()
+        .enumerate()
+        .map(|(i, row)| {
+            row.into_iter()
+                .enumerate()
+                .map(|(j, point)| point.ok_or_else(|| format!("{title}: ngspice printed no result for slew {} ns, load {} pF", settings.slews[i], settings.loads[j])))
+                .collect()
+        })
+        .collect()
+}
+
+fn parse_leakage(log: &str, spec: &CellSpec, corner: &Corner, title: &str) -> Result<Vec<(usize, f64)>, String> {
+    check_errors(log, title)?;
+    let inputs = spec.inputs.len();
+    let rows = tagged_numbers(log, "LEAK", 2 + inputs + spec.outputs.len(), title)?;
+    let states = 1usize << spec.inputs.len();
+    if rows.len() != states {
+        return Err(format!("{title}: ngspice printed {} of {states} input states", rows.len()));
+    }
+    let mut out = Vec::new();
+    for (expected, row) in rows.iter().enumerate() {
+        let bits = row[0] as usize;
+        if bits != expected {
+            return Err(format!("{title}: input state {} printed where {expected} was due", row[0]));
+        }
+
+        // Check the function on the way: every output at the right rail
+        for (index, (name, function)) in spec.outputs.iter().enumerate() {
+            let expr = logic::parse(function).map_err(|e| format!("{title}: {e}"))?;
+            let target = if logic::eval_bits(&expr, &spec.inputs, bits) { corner.vdd } else { 0.0 };
+            let level = row[2 + inputs + index];
+            if (level - target).abs() > 0.1 * corner.vdd {
+                return Err(format!("{title}: output {name} is {level:.3} V in input state {}, but its function gives {target} V", when(&spec.inputs, bits)));
+            }
+        }
+
+        // Add the power that inputs held high deliver through gate and junction leakage
+        let mut power = -row[1] * corner.vdd;
+        for index in 0..inputs {
+            if bits >> index & 1 == 1 {
+                power -= row[2 + index] * corner.vdd;
+            }
+        }
+        out.push((bits, power));
+    }
+    Ok(out)
+}
+
+/// Liberty condition of an input state, such as "!A&B&!C".
+pub fn when(inputs: &[String], bits: usize) -> String {
+    inputs
+        .iter()
+        .enumerate()
+        .map(|(index, name)| if bits >> index & 1 == 1 { name.clone() } else { format!("!{name}") })
+        .collect::<Vec<_>>()
+        .join("&")
+}
+
+/// Runs one deck in a worker's folder and returns its log and the CPU time of ngspice.
+fn run_ngspice(folder: &Path, deck: &str, settings: &Settings, title: &str) -> Result<(String, f64), String> {
+    let deck_path = folder.join("deck.sp");
+    let log_path = folder.join("ngspice.out");
+    std::fs::write(&deck_path, deck).map_err(|e| format!("{title}: {}: {e}", deck_path.display()))?;
+    let log = std::fs::File::create(&log_path).map_err(|e| format!("{title}: {}: {e}", log_path.display()))?;
+    let errors = log.try_clone().map_err(|e| format!("{title}: {e}"))?;
+    let child = std::process::Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("PDK_ROOT", &settings.pdk_root)
+        .env("PDK", "ihp-sg13g2")
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(std::process::Stdio::null())
+        .stdout(log)
+        .stderr(errors)
+        .spawn()
+        .map_err(|e| format!("{title}: cannot start ngspice: {e}"))?;
+
+    // Wait with wait4 to read the child's own CPU time
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    let waited = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+    if waited != pid {
+        return Err(format!("{title}: waiting for ngspice failed"));
+    }
+    let seconds = |t: libc::timeval| t.tv_sec as f64 + t.tv_usec as f64 * 1e-6;
+    let cpu = seconds(usage.ru_utime) + seconds(usage.ru_stime);
+    let text = std::fs::read_to_string(&log_path).map_err(|e| format!("{title}: {}: {e}", log_path.display()))?;
+    if !libc::WIFEXITED(status) || libc::WEXITSTATUS(status) != 0 {
+        let last = text.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("").trim();
+        return Err(format!("{title}: ngspice failed (status {status}): {last}"));
+    }
+    Ok((text, cpu))
+}
+
+/// Characterises the cells at one corner. Every failure names the cell, the corner and the table.
+pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) -> Result<Vec<CellModel>, String> {
+    // Check the cells and list the jobs
+    let mut jobs: Vec<Job> = Vec::new();
+    for (cell, spec) in specs.iter().enumerate() {
+        if !spec.netlist.is_file() {
+            return Err(format!("{}: {}: netlist {} is missing", spec.name, corner.name, spec.netlist.display()));
+        }
+        for port in &spec.ports {
+            let known = spec.inputs.contains(port) || spec.outputs.iter().any(|(o, _)| o == port) || port == "VDD" || port == "VSS";
+            if !known {
+                return Err(format!("{}: port {port} is no input, output or supply", spec.name));
+            }
+        }
+        for name in spec.inputs.iter().chain(spec.outputs.iter().map(|(o, _)| o)).chain(["VDD".to_string(), "VSS".to_string()].iter()) {
+            if !spec.ports.contains(name) {
+                return Err(format!("{}: the netlist's subcircuit has no port {name}", spec.name));
+            }
+        }
+        for (output, (out_name, function)) in spec.outputs.iter().enumerate() {
+            let expr = logic::parse(function).map_err(|e| format!("{}: {e}", spec.name))?;
+            for (input, in_name) in spec.inputs.iter().enumerate() {
+                for state in side_states(&expr, &spec.inputs, input) {
+                    let side: Vec<String> = spec.inputs.iter().enumerate().filter(|(i, _)| *i != input).map(|(i, n)| format!("{n}={}", state >> i & 1)).collect();
+                    let title = format!("{} {} {in_name}->{out_name} with {}", spec.name, corner.name, side.join(" "));
+                    let deck = arc_deck(spec, corner, settings, output, input, state, &title);
+                    jobs.push(Job { cell, kind: JobKind::Arc { output, input, state }, title, deck, transients: settings.slews.len() * settings.loads.len() });
+                }
+            }
+        }
+        let title = format!("{} {} leakage", spec.name, corner.name);
+        jobs.push(Job { cell, kind: JobKind::Leakage, deck: leakage_deck(spec, corner, &title), title, transients: 0 });
+    }
+
+    // Run the jobs on the workers, each in a folder of its own
+    let queue: Mutex<VecDeque<usize>> = Mutex::new((0..jobs.len()).collect());
+    let results: Mutex<Vec<Option<Result<(Outcome, f64), String>>>> = Mutex::new(vec![None; jobs.len()]);
+    let workers = settings.workers.max(1).min(jobs.len().max(1));
+    std::thread::scope(|scope| {
+        for worker in 0..workers {
+            let (queue, results, jobs) = (&queue, &results, &jobs);
+            scope.spawn(move || {
+                let folder = settings.run_root.join(format!("worker{worker}"));
+                loop {
+                    let Some(index) = queue.lock().unwrap().pop_front() else { break };
+                    let job = &jobs[index];
+                    let spec = &specs[job.cell];
+                    let outcome = prepare(&folder, spec, settings, &job.title).and_then(|_| run_ngspice(&folder, &job.deck, settings, &job.title)).and_then(|(log, cpu)| {
+                        let outcome = match job.kind {
+                            JobKind::Arc { output, input, state } => Outcome::Arc(parse_arc(&log, spec, corner, settings, output, input, state, &job.title)?),
+                            JobKind::Leakage => Outcome::Leakage(parse_leakage(&log, spec, corner, &job.title)?),
+                        };
+                        Ok((outcome, cpu))
+                    });
+                    match &outcome {
+                        Ok((_, cpu)) => println!("characterise: {}: {} transients, {cpu:.2} s CPU", job.title, job.transients),
+                        Err(error) => {
+                            println!("characterise: {error}");
+                            queue.lock().unwrap().clear();
+                        }
+                    }
+                    results.lock().unwrap()[index] = Some(outcome);
+                }
+            });
+        }
+    });
+    let results = results.into_inner().unwrap();
+    if let Some(Err(error)) = results.iter().flatten().find(|r| r.is_err()) {
+        return Err(error.clone());
+    }
+    let results: Vec<(Outcome, f64)> = results
+        .into_iter()
+        .zip(&jobs)
+        .map(|(r, job)| r.ok_or_else(|| format!("{}: never ran", job.title)).and_then(|r| r))
+        .collect::<Result<_, _>>()?;
+
+    // Assemble each cell's model
+    specs.iter().enumerate().map(|(cell, spec)| assemble(cell, spec, corner, settings, &jobs, &results)).collect()
+}
+
+/// Puts the netlist and the kit's ngspice set-up into a worker's folder, once per cell.
+fn prepare(folder: &Path, spec: &CellSpec, settings: &Settings, title: &str) -> Result<(), String> {
+    std::fs::create_dir_all(folder).map_err(|e| format!("{title}: {}: {e}", folder.display()))?;
+    let init = settings.pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
+    let text = std::fs::read_to_string(&init).map_err(|e| format!("{title}: {}: {e}", init.display()))?;
+    std::fs::write(folder.join(".spiceinit"), text).map_err(|e| format!("{title}: {e}"))?;
+    let netlist = std::fs::read(&spec.netlist).map_err(|e| format!("{title}: netlist {}: {e}", spec.netlist.display()))?;
+    std::fs::write(folder.join(format!("{}.spice", spec.name)), netlist).map_err(|e| format!("{title}: {e}"))
+}
+
+fn table(settings: &Settings, value: impl Fn(usize, usize) -> f64) -> Table {
+    Table {
+        index_1: settings.slews.clone(),
+        index_2: settings.loads.clone(),
+        values: (0..settings.slews.len()).map(|i| (0..settings.loads.len()).map(|j| value(i, j)).collect()).collect(),
+    }
+}
+
+/// The slowest candidate at each point: (delay, slew, energy) in s, s and J, returned in ns, ns and pJ.
+fn pick(settings: &Settings, candidates: &[&Vec<Vec<ArcPoint>>], edges: &[usize]) -> (Table, Table, Table) {
+    let choose = |i: usize, j: usize| -> (f64, f64, f64) {
+        let delays: Vec<f64> = candidates.iter().zip(edges).map(|(c, &e)| c[i][j].delay[e]).collect();
+        let k = slowest(&delays).expect("at least one side state");
+        let point = &candidates[k][i][j];
+        (point.delay[edges[k]] * 1e9, point.slew[edges[k]] * 1e9, point.energy[edges[k]] * 1e12)
+    };
+    (table(settings, |i, j| choose(i, j).0), table(settings, |i, j| choose(i, j).1), table(settings, |i, j| choose(i, j).2))
+}
+
+fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, jobs: &[Job], results: &[(Outcome, f64)]) -> Result<CellModel, String> {
+    let mut stats = RunStats::default();
+    for (job, (_, cpu)) in jobs.iter().zip(results) {
+        if job.cell == cell {
+            stats.transients += job.transients;
+            stats.cpu_seconds += cpu;
+        }
+    }
+    let (mid_slew, mid_load) = (settings.slews.len() / 2, settings.loads.len() / 2);
+
+    // Collect the arcs of each output
+    let mut outputs = Vec::new();
+    let mut charges: Vec<[f64; 2]> = vec![[0.0; 2]; spec.inputs.len()];
+    for (output, (out_name, function)) in spec.outputs.iter().enumerate() {
+        let expr = logic::parse(function).map_err(|e| format!("{}: {e}", spec.name))?;
+        let mut arcs = Vec::new();
+        for (input, in_name) in spec.inputs.iter().enumerate() {
+            let Some(sense) = sense(&expr, &spec.inputs, input) else { continue };
+            let mut rising: (Vec<&Vec<Vec<ArcPoint>>>, Vec<usize>) = (Vec::new(), Vec::new());
+            let mut falling: (Vec<&Vec<Vec<ArcPoint>>>, Vec<usize>) = (Vec::new(), Vec::new());
+            for (job, (outcome, _)) in jobs.iter().zip(results) {
+                let (JobKind::Arc { output: o, input: n, state }, Outcome::Arc(points)) = (&job.kind, outcome) else { continue };
+                if job.cell != cell || *o != output || *n != input {
+                    continue;
+                }
+                let rises_first = logic::eval_bits(&expr, &spec.inputs, state | 1 << input);
+                let (up, down) = if rises_first { (0, 1) } else { (1, 0) };
+                rising.0.push(points);
+                rising.1.push(up);
+                falling.0.push(points);
+                falling.1.push(down);
+                for edge in 0..2 {
+                    charges[input][edge] = charges[input][edge].max(points[mid_slew][mid_load].input_charge[edge]);
+                }
+            }
+            let (cell_rise, rise_transition, rise_power) = pick(settings, &rising.0, &rising.1);
+            let (cell_fall, fall_transition, fall_power) = pick(settings, &falling.0, &falling.1);
+            arcs.push(Arc { related_pin: in_name.clone(), sense, cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power });
+        }
+        outputs.push(OutputPin { name: out_name.clone(), function: function.clone(), max_capacitance: *settings.loads.last().unwrap_or(&0.0), arcs });
+    }
+
+    // Input capacitance is the driver's charge over the swing at the middle point
+    let inputs = spec
+        .inputs
+        .iter()
+        .zip(&charges)
+        .map(|(name, charge)| {
+            let rise = charge[0] / corner.vdd * 1e12;
+            let fall = charge[1] / corner.vdd * 1e12;
+            InputPin { name: name.clone(), capacitance: rise.max(fall), rise_capacitance: rise, fall_capacitance: fall }
+        })
+        .collect();
+
+    // Leakage in every input state
+    let mut leakage = Vec::new();
+    for (job, (outcome, _)) in jobs.iter().zip(results) {
+        if let (JobKind::Leakage, Outcome::Leakage(states)) = (&job.kind, outcome) {
+            if job.cell == cell {
+                for (bits, watts) in states {
+                    leakage.push(Leakage { when: when(&spec.inputs, *bits), value: watts * 1e12 });
+                }
+            }
+        }
+    }
+    if leakage.is_empty() {
+        return Err(format!("{}: {}: leakage: no input state was measured", spec.name, corner.name));
+    }
+    let cell_leakage = leakage.iter().map(|l| l.value).sum::<f64>() / leakage.len() as f64;
+    Ok(CellModel { name: spec.name.clone(), area: spec.area, inputs, outputs, leakage, cell_leakage, stats })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|s| s.to_string()).collect()
+    }
+
+    fn spec() -> CellSpec {
+        CellSpec {
+            name: "maj".into(),
+            area: 1.0,
+            netlist: PathBuf::from("maj.spice"),
+            ports: names(&["Y", "A", "B", "C", "VDD", "VSS"]),
+            inputs: names(&["A", "B", "C"]),
+            outputs: vec![("Y".into(), "(A&B)|(B&C)|(A&C)".into())],
+        }
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "typ_1p20V_25C".into(), process: "tt".into(), vdd: 1.2, temp: 25.0 }
+    }
+
+    fn settings() -> Settings {
+        Settings { workers: 1, run_root: PathBuf::from("run"), pdk_root: PathBuf::from("pdk"), slews: vec![0.1], loads: vec![0.01] }
+    }
+
+    #[test]
+    fn majority_arcs_have_two_side_states() {
+        println!("arcs: each majority input has two side states and is positive unate");
+        let expr = logic::parse("(A&B)|(B&C)|(A&C)").unwrap();
+        let inputs = names(&["A", "B", "C"]);
+        assert_eq!(side_states(&expr, &inputs, 0), vec![0b010, 0b100]);
+        assert_eq!(sense(&expr, &inputs, 0), Some(Sense::PositiveUnate));
+        let nand = logic::parse("!(A&B)").unwrap();
+        assert_eq!(sense(&nand, &inputs[..2], 1), Some(Sense::NegativeUnate));
+        let xor = logic::parse("A^B").unwrap();
+        assert_eq!(sense(&xor, &inputs[..2], 0), Some(Sense::NonUnate));
+    }
+
+    #[test]
+    fn slowest_side_state_in_both_orders() {
+        println!("pick: the slower of two unequal side states wins in either order");
+        assert_eq!(slowest(&[1.0e-10, 2.0e-10]), Some(1));
+        assert_eq!(slowest(&[2.0e-10, 1.0e-10]), Some(0));
+        assert_eq!(slowest(&[]), None);
+        let fast = vec![vec![ArcPoint { delay: [1e-10, 1e-10], slew: [3e-11, 3e-11], energy: [1e-15, 1e-15], input_charge: [0.0; 2] }]];
+        let slow = vec![vec![ArcPoint { delay: [2e-10, 2e-10], slew: [5e-11, 5e-11], energy: [2e-15, 2e-15], input_charge: [0.0; 2] }]];
+        for order in [[&fast, &slow], [&slow, &fast]] {
+            let (delay, slew, energy) = pick(&settings(), &order, &[0, 0]);
+            assert!((delay.values[0][0] - 0.2).abs() < 1e-12);
+            assert!((slew.values[0][0] - 0.05).abs() < 1e-12);
+            assert!((energy.values[0][0] - 0.002).abs() < 1e-12);
+        }
+    }
+
+    fn point_line(d1: &str) -> String {
+        format!("POINT 0 0 {d1} 3e-11 1e-10 3e-11 -2e-15 -1e-15 -1e-10 -1e-10 1.2 0.0 -1e-15 1e-15\n")
+    }
+
+    #[test]
+    fn arc_output_that_never_crosses_fails() {
+        println!("parse: a delay left at its sentinel fails and names the table and point");
+        let error = parse_arc(&point_line("-1E+30"), &spec(), &corner(), &settings(), 0, 0, 0b010, "maj typ A->Y").unwrap_err();
+        println!("  {error}");
+        assert!(error.contains("maj typ A->Y") && error.contains("never crosses its threshold") && error.contains("slew 0.1 ns"));
+    }
+
+    #[test]
+    fn garbled_ngspice_line_fails() {
+        println!("parse: a POINT line with a garbled number fails");
+        let error = parse_arc(&point_line("1.2.3e-10"), &spec(), &corner(), &settings(), 0, 0, 0b010, "maj typ A->Y").unwrap_err();
+        println!("  {error}");
+        assert!(error.contains("unparsed ngspice line"));
+        let error = parse_arc("", &spec(), &corner(), &settings(), 0, 0, 0b010, "maj typ A->Y").unwrap_err();
+        assert!(error.contains("no result"));
+        let error = parse_arc("Error: unknown subckt: xdut\n", &spec(), &corner(), &settings(), 0, 0, 0b010, "maj typ A->Y").unwrap_err();
+        assert!(error.contains("ngspice: Error"));
+    }
+
+    #[test]
+    fn arc_point_energy_and_charge() {
+        println!("parse: energy is supply charge times VDD less leakage, less C V^2 on the output's rise");
+        let points = parse_arc(&point_line("1e-10"), &spec(), &corner(), &settings(), 0, 0, 0b010, "maj").unwrap();
+        let p = &points[0][0];
+        let t = timing(0.1, 0.01);
+        let expected = 2e-15 * 1.2 - 1e-10 * 1.2 * (t.fall_start - t.rise_start) - 0.01e-12 * 1.44;
+        assert!((p.energy[0] - expected).abs() < 1e-20, "{} vs {expected}", p.energy[0]);
+        assert!((p.input_charge[0] - 1e-15).abs() < 1e-24);
+    }
+
+    #[test]
+    fn unsettled_output_fails() {
+        println!("parse: an output short of its rail at the end of a half fails");
+        let line = "POINT 0 0 1e-10 3e-11 1e-10 3e-11 -2e-15 -1e-15 -1e-10 -1e-10 0.9 0.0 -1e-15 1e-15\n";
+        let error = parse_arc(line, &spec(), &corner(), &settings(), 0, 0, 0b010, "maj").unwrap_err();
+        assert!(error.contains("stands at 0.900 V"));
+    }
+
+    #[test]
+    fn missing_netlist_fails() {
+        println!("characterise: a missing netlist fails and names the cell and corner");
+        let error = characterise(&[spec()], &corner(), &settings()).unwrap_err();
+        println!("  {error}");
+        assert!(error.contains("maj: typ_1p20V_25C: netlist maj.spice is missing"));
+    }
+
+    #[test]
+    fn leakage_checks_the_function() {
+        println!("parse: leakage adds the inputs held high, and a state whose output contradicts the function fails");
+        let mut log = String::new();
+        for bits in 0..8 {
+            let y = if (bits as usize).count_ones() >= 2 { 1.2 } else { 0.0 };
+            log.push_str(&format!("LEAK {bits} -1e-10 -1e-11 -2e-11 -4e-11 {y}\n"));
+        }
+        let states = parse_leakage(&log, &spec(), &corner(), "maj").unwrap();
+        assert_eq!(states.len(), 8);
+        assert!((states[5].1 - (1e-10 + 1e-11 + 4e-11) * 1.2).abs() < 1e-20, "inputs held high add their power");
+        let broken = log.replace("LEAK 3 -1e-10 -1e-11 -2e-11 -4e-11 1.2", "LEAK 3 -1e-10 -1e-11 -2e-11 -4e-11 0");
+        assert!(parse_leakage(&broken, &spec(), &corner(), "maj").unwrap_err().contains("output Y is 0.000 V in input state A&B&!C"));
+    }
+}

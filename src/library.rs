@@ -1,0 +1,183 @@
+// Library configuration: cells and corners
+
+use std::path::{Path, PathBuf};
+
+use crate::characterise::{subcircuit_ports, CellSpec};
+use crate::geom::PinUse;
+use crate::model::Corner;
+use crate::sticks;
+use crate::tech::RowGeometry;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Config {
+    pub cells: Vec<String>,
+    pub corners: Vec<Corner>,
+}
+
+fn read_toml(path: &Path) -> Result<toml::Value, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    text.parse::<toml::Value>().map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// Reads the cell list of a signoff configuration and the corners of the limits file it includes.
+pub fn read_config(path: &Path, root: &Path) -> Result<Config, String> {
+    let top = read_toml(path)?;
+    let cells: Vec<String> = top
+        .get("library")
+        .and_then(|l| l.get("cells"))
+        .and_then(|c| c.as_array())
+        .ok_or_else(|| format!("{}: no [library] cells list", path.display()))?
+        .iter()
+        .map(|c| c.as_str().map(str::to_string).ok_or_else(|| format!("{}: a cell name is no string", path.display())))
+        .collect::<Result<_, _>>()?;
+
+    // Gather the corners of this file and of every included file
+    let mut files = vec![top];
+    if let Some(include) = files[0].get("include") {
+        let names: Vec<&str> = match include {
+            toml::Value::String(s) => vec![s.as_str()],
+            toml::Value::Array(a) => a.iter().filter_map(|v| v.as_str()).collect(),
+            _ => return Err(format!("{}: include is neither a path nor a list", path.display())),
+        };
+        let included: Vec<toml::Value> = names.iter().map(|name| read_toml(&root.join(name))).collect::<Result<_, _>>()?;
+        files.extend(included);
+    }
+    let mut corners = Vec::new();
+    for file in &files {
+        for entry in file.get("corner").and_then(|c| c.as_array()).into_iter().flatten() {
+            let text = |key: &str| entry.get(key).and_then(|v| v.as_str()).map(str::to_string);
+            let number = |key: &str| entry.get(key).and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)));
+            let name = text("name").ok_or_else(|| format!("{}: a [[corner]] has no name", path.display()))?;
+            let (Some(process), Some(vdd), Some(temp)) = (text("process"), number("vdd"), number("temp")) else {
+                continue;
+            };
+            corners.push(Corner { name, process, vdd, temp });
+        }
+    }
+    if corners.is_empty() {
+        return Err(format!("{}: no corner with process, vdd and temp", path.display()));
+    }
+    Ok(Config { cells, corners })
+}
+
+/// A livote cell: function and pins from its stick source, area from its sites, ports from the netlist.
+pub fn spec_from_sticks(cell: &str, root: &Path, netlist_folder: &Path, row: &RowGeometry) -> Result<CellSpec, String> {
+    let path = root.join("cells").join(format!("{cell}.sticks"));
+    let text = std::fs::read_to_string(&path).map_err(|e| format!("{cell}: {}: {e}", path.display()))?;
+    let source = sticks::parse(&format!("cells/{cell}.sticks"), &text, row)?;
+    let netlist = netlist_folder.join(format!("{cell}.spice"));
+    let ports = if netlist.is_file() { subcircuit_ports(&netlist, cell)? } else { Vec::new() };
+    Ok(CellSpec {
+        name: cell.to_string(),
+        area: (source.sites as i64 * row.site * row.height) as f64 / 1e6,
+        netlist,
+        ports,
+        inputs: source.pins.iter().filter(|(_, u)| *u == PinUse::Input).map(|(n, _)| n.clone()).collect(),
+        outputs: source.functions.clone(),
+    })
+}
+
+/// Cells described in a file of their own, such as kit cells characterised for comparison:
+///
+/// ```text
+/// cell sg13g2_and2_1
+/// area 9.072
+/// output X A&B
+/// ```
+///
+/// Inputs are the function's variables in the netlist's port order.
+pub fn specs_from_description(path: &Path, netlist_folder: &Path) -> Result<Vec<CellSpec>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut specs: Vec<CellSpec> = Vec::new();
+    let error = |line: usize, problem: String| format!("{}:{}: {problem}", path.display(), line);
+    for (index, raw) in text.lines().enumerate() {
+        let line = index + 1;
+        let content = raw.split('#').next().unwrap_or("").trim();
+        if content.is_empty() {
+            continue;
+        }
+        let (keyword, rest) = content.split_once(char::is_whitespace).unwrap_or((content, ""));
+        let rest = rest.trim();
+        if keyword != "cell" && specs.is_empty() {
+            return Err(error(line, format!("'{keyword}' before any 'cell' line")));
+        }
+        match keyword {
+            "cell" if !rest.is_empty() => specs.push(CellSpec {
+                name: rest.to_string(),
+                area: f64::NAN,
+                netlist: netlist_folder.join(format!("{rest}.spice")),
+                ports: Vec::new(),
+                inputs: Vec::new(),
+                outputs: Vec::new(),
+            }),
+            "area" => {
+                let area: f64 = rest.parse().map_err(|_| error(line, format!("area '{rest}' is no number")))?;
+                specs.last_mut().expect("checked").area = area;
+            }
+            "output" => {
+                let (name, function) = rest.split_once(char::is_whitespace).ok_or_else(|| error(line, "missing field: 'output' needs a pin and a function".into()))?;
+                crate::logic::parse(function.trim()).map_err(|e| error(line, e))?;
+                specs.last_mut().expect("checked").outputs.push((name.to_string(), function.trim().to_string()));
+            }
+            _ => return Err(error(line, format!("unknown or incomplete line '{content}'"))),
+        }
+    }
+    for spec in &mut specs {
+        if !spec.area.is_finite() || spec.outputs.is_empty() {
+            return Err(format!("{}: cell {} needs an area and at least one output", path.display(), spec.name));
+        }
+        if spec.netlist.is_file() {
+            spec.ports = subcircuit_ports(&spec.netlist, &spec.name)?;
+        }
+        let mut used = std::collections::BTreeSet::new();
+        for (_, function) in &spec.outputs {
+            used.extend(crate::logic::parse(function).expect("checked").variables());
+        }
+        spec.inputs = spec.ports.iter().filter(|p| used.contains(*p)).cloned().collect();
+        if spec.ports.is_empty() {
+            spec.inputs = used.into_iter().collect();
+        }
+    }
+    Ok(specs)
+}
+
+pub fn netlist_folder(root: &Path) -> PathBuf {
+    root.join("build/extracted")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn scratch(name: &str, text: &str) -> PathBuf {
+        let path = std::env::temp_dir().join(format!("livote-library-{}-{name}", std::process::id()));
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn config_gives_cells_and_locked_corners() {
+        println!("config: signoff/livote.toml lists both voters and the three locked corners");
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
+        let config = read_config(&root.join("signoff/livote.toml"), &root).unwrap();
+        assert_eq!(config.cells, vec!["livote_maj3_x1", "livote_maj3n_x1"]);
+        let names: Vec<&str> = config.corners.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, vec!["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]);
+        assert_eq!(config.corners[1].process, "ss");
+        assert_eq!((config.corners[2].vdd, config.corners[2].temp), (1.32, -40.0));
+    }
+
+    #[test]
+    fn description_is_read_and_garbled_lines_fail() {
+        println!("description: a kit cell is read, and a garbled area or a line before 'cell' fails");
+        let good = scratch("good", "cell sg13g2_and2_1\narea 9.072\noutput X A&B\n");
+        let specs = specs_from_description(&good, Path::new("nowhere")).unwrap();
+        assert_eq!(specs[0].inputs, vec!["A", "B"]);
+        let bad = scratch("bad", "cell x\narea 9,0\noutput X A\n");
+        assert!(specs_from_description(&bad, Path::new("nowhere")).unwrap_err().contains(":2: area '9,0' is no number"));
+        let early = scratch("early", "area 1\ncell x\n");
+        assert!(specs_from_description(&early, Path::new("nowhere")).unwrap_err().contains(":1: 'area' before any 'cell' line"));
+        let missing = scratch("missing", "cell x\narea 1\n");
+        assert!(specs_from_description(&missing, Path::new("nowhere")).unwrap_err().contains("needs an area and at least one output"));
+    }
+}

@@ -2,22 +2,35 @@
 
 livote is a library of self-voting triple-modular-redundancy flip-flops for the IHP SG13G2 kit (ihp-sg13g2 0.3.0). The cells are one-row transistor-level cells that abut the kit's `sg13g2_stdcell` cells. Each is drawn from a stick source by the project's own grid router, written in Rust, and is delivered with the views a digital flow needs.
 
-This landing holds the two majority voters. The flip-flops, the characteriser and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
+This landing holds the two majority voters with their layout, abstract, schematic, timing and power models at three corners, Verilog models and datasheets. The flip-flops and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
 
 | cell | function | pins | size | area |
 |---|---|---|---|---|
 | livote_maj3_x1 | Y = majority(A, B, C), mirror AND-NOR stage and output inverter | A B C Y | 16 sites, 7.68 x 3.78 um | 29.03 um2 |
 | livote_maj3n_x1 | Y = majority(A, B, C), three NAND2 and one NAND3 | A B C Y | 22 sites, 10.56 x 3.78 um | 39.92 um2 |
 
+Each cell has these views:
+
+| view | file | made by |
+|---|---|---|
+| layout | build/gds/<cell>.gds (not committed) | `livote build`, from the stick source |
+| abstract | lef/<cell>.lef | `livote build` |
+| schematic | cells/<cell>.cdl | written from the circuit |
+| timing and power | lib/<corner>/livote.lib | `livote characterise`, on the netlist `signoff extract` writes |
+| behaviour | verilog/<cell>.v | `livote verilog`, with path delays from the typical Liberty |
+| datasheet | doc/datasheets/<cell>.md | `livote datasheet`, from the committed Liberty |
+
 ## Building and testing
 
-    make          # route every cell: build/gds/<cell>.gds and build/lef/<cell>.lef
-    make views    # copy the built LEF into the committed lef/
-    make test     # cargo test, the script tests, and signoff run signoff/livote.toml
+    make              # GDS and LEF, extraction, Liberty at three corners and Verilog, all in build/
+    make views        # copy the built LEF, Liberty and Verilog into lef/, lib/ and verilog/
+    make datasheets   # write doc/datasheets/ and render the layouts into build/datasheets/
+    make compare      # characterise the kit-gate majorities and write reports/voters.md
+    make test         # cargo test, the script tests, the byte check of the views, and signoff
 
 You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs and runs `make test`.
 
-GDS files stay in `build/` and are not committed. The LEF files in `lef/` are committed, and signoff's rebuilt check fails when they differ from the ones `make` has just built. After a change to a cell or to the generator, run `make views` and commit the new LEF.
+GDS files and extracted netlists stay in `build/` and are not committed. The LEF, Liberty and Verilog files are committed. `make test` fails when the Liberty or Verilog just built differs from the committed file by a single byte, and signoff's rebuilt check holds all three equal too. After a change to a cell, the generator or the characteriser, run `make views` and commit the new views.
 
 ## Stick sources
 
@@ -40,3 +53,22 @@ The schematic `cells/<cell>.cdl` is written from the circuit, apart from the lay
 The row template (rail width, NWell and pSD edges, tie diffusion and tie contacts) is measured from the kit's `sg13g2_stdcell.gds` each time a cell is built. `klayout/measure_template.py` measures the same template with KLayout, and its output is kept in `tests/fixtures/kit_template.txt` to test the Rust reader against.
 
 Gates are contacted on the 1.68 um track, NMOS diffusion on 0.84 um and PMOS diffusion on 2.94 um. The router connects every net on a grid of six horizontal Metal1 tracks (0.84 to 2.94 um, 0.42 um pitch) and vertical Metal1 on every site column. Metal2 runs only horizontally on those tracks, only for nets that are no pin, and never above a pin's Metal1, so that a block router can land Via1 on any pin. Nets are routed in a fixed order with A* search, and contested nodes are ripped up and rerouted with rising cost for at most 40 passes. A cell that cannot be routed is an error that names the open nets, and no GDS or LEF is written for it. Pieces of metal under M1.d (0.09 um2) or M2.d (0.144 um2) are padded while keeping M1.b and M2.b to other nets.
+
+## Characterisation
+
+`livote characterise` simulates the netlist that `signoff extract` writes (build/extracted/<cell>.spice) with the kit's ngspice models and `.spiceinit`, at the three corners of the specification.
+
+| corner | models | VDD | temperature |
+|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 1.20 V | 25 C |
+| slow_1p08V_125C | mos_ss | 1.08 V | 125 C |
+| fast_1p32V_m40C | mos_ff | 1.32 V | -40 C |
+
+Tables use the kit's 7 x 7 indices. Delays are measured between the 50% points, and transitions between 20% and 80% with `slew_derate_from_library` 1, so the input is a straight ramp from rail to rail that lasts the index value divided by 0.6. Each arc is simulated in every side state that makes the output follow the input, and each table point holds the slowest side state, with the transition and energy of that same run. One ngspice process sweeps a whole table in its control loop, with one thread, and the workers (one per core, each in a run folder of its own under build/char/) share out the tables.
+
+Internal energy (rise_power and fall_power) is the VDD supply's energy over each half of the run, less the leakage power over that half and less C V^2 of the load on the output's rising edge. Pin capacitance is the charge drawn from the input's driver over the swing, at the middle index point (0.3294 ns, 0.0648 pF), and the larger of rise and fall is given as the capacitance. Leakage is the power that all sources deliver in a DC operating point, in each input state, and that operating point also checks that each output holds the level its function gives.
+
+A failed ngspice run, an unparsed output line, a measurement that never crosses its threshold or an output that has not settled within 2% of its rail at the end of a half stops the run with an error that names the cell, the corner and the table. The characteriser prints the transient count and the ngspice CPU time of each table, cell and corner, and writes them to build/char/<corner>/effort.txt.
+
+`tests/check_models.sh` compares one figure of each kind in the typical Liberty of livote_maj3_x1 with a calculation or a deck of its own: pin capacitance with the gate-area estimate, leakage with a DC operating point, one delay with a separate transient deck and one energy with the integrated supply charge.
+
