@@ -83,9 +83,11 @@ datasheets: $(PICTURES) $(LIVOTE)
 cargo-test:
 	$(CARGO) test --release --locked
 
-scripts-test:
+scripts-test: libs
 	bash tests/test_measure_template.sh
 	bash tests/test_cdl_truth.sh
+	bash tests/check_models.sh
+	bash tests/test_check_models.sh
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
 signoff: all

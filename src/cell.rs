@@ -57,14 +57,13 @@ pub fn build(sticks: &Sticks, row: &RowGeometry) -> Result<Built, String> {
     for which in [Row::Pmos, Row::Nmos] {
         let mut open_region: Option<Region> = None;
         let mut run_start: Option<Nm> = None;
-        for (index, column) in sticks.columns.iter().enumerate() {
-            let (device, shared) = match which {
-                Row::Pmos => (&column.pmos, column.share_pmos),
-                Row::Nmos => (&column.nmos, column.share_nmos),
-            };
+        let pmos = which == Row::Pmos;
+        let devices: Vec<&crate::sticks::Column> = sticks.columns.iter().filter(|c| c.device(pmos).is_some()).collect();
+        for (index, column) in devices.iter().enumerate() {
+            let (device, shared) = (column.device(pmos).expect("filtered"), column.shared(pmos));
             let left = match open_region.take() {
                 Some(mut region) => {
-                    if column.slot >= sticks.columns[index - 1].slot + 2 {
+                    if column.slot >= devices[index - 1].slot + 2 {
                         region.slots.insert(column.slot - 1);
                     }
                     region
@@ -78,7 +77,7 @@ pub fn build(sticks: &Sticks, row: &RowGeometry) -> Result<Built, String> {
             regions.push(left);
             let mut right = Region { row: which, net: device.right.clone(), slots: BTreeSet::new(), line: column.line };
             if shared {
-                let next = &sticks.columns[index + 1];
+                let next = devices[index + 1];
                 if next.slot >= column.slot + 2 {
                     right.slots.insert(column.slot + 1);
                 }
@@ -134,7 +133,10 @@ pub fn build(sticks: &Sticks, row: &RowGeometry) -> Result<Built, String> {
     for column in &sticks.columns {
         let x = row.column_x(column.slot);
         let net = Some(column.gate.as_str());
-        wiring.add(Layer::GatPoly, Rect::new(x - tech::GATE_LENGTH / 2, row.poly_bottom, x + tech::GATE_LENGTH / 2, row.poly_top), net);
+        // Stop the poly at the gate contact on the side that holds no device
+        let bottom = if column.nmos.is_some() { row.poly_bottom } else { gate_y - row.poly_pad / 2 };
+        let top = if column.pmos.is_some() { row.poly_top } else { gate_y + row.poly_pad / 2 };
+        wiring.add(Layer::GatPoly, Rect::new(x - tech::GATE_LENGTH / 2, bottom, x + tech::GATE_LENGTH / 2, top), net);
         wiring.add(Layer::GatPoly, Rect::centred(x, gate_y, row.poly_pad, row.poly_pad), net);
         wiring.add(Layer::Cont, Rect::centred(x, gate_y, tech::CNT_A.value, tech::CNT_A.value), net);
         wiring.add(Layer::Metal1, Rect::centred(x, gate_y, row.contact_pad.0, row.contact_pad.1), net);

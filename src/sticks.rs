@@ -20,11 +20,22 @@ pub struct Column {
     /// Grid slot of the gate, x = slot * site.
     pub slot: usize,
     pub gate: String,
-    pub pmos: Device,
-    pub nmos: Device,
-    /// The right-hand diffusion continues into the next column's device.
+    /// A column may hold a device in one row only; its poly then stops at the gate contact.
+    pub pmos: Option<Device>,
+    pub nmos: Option<Device>,
+    /// The right-hand diffusion continues into the next device of the same row.
     pub share_pmos: bool,
     pub share_nmos: bool,
+}
+
+impl Column {
+    pub fn device(&self, pmos: bool) -> Option<&Device> {
+        if pmos { self.pmos.as_ref() } else { self.nmos.as_ref() }
+    }
+
+    pub fn shared(&self, pmos: bool) -> bool {
+        if pmos { self.share_pmos } else { self.share_nmos }
+    }
 }
 
 #[derive(Clone, Debug, PartialEq, Eq)]
@@ -141,16 +152,20 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
                 if x % row.site != 0 {
                     return Err(parser.error(line, format!("column at {} um is off the {} um grid", words[1], row.site as f64 / 1000.0)));
                 }
-                let pmos = Device {
-                    left: words[3].to_string(),
-                    right: words[4].to_string(),
-                    width: parser.micron(line, "PMOS width", words[5])?,
+                let device = |name: &str, fields: &[&str]| -> Result<Option<Device>, String> {
+                    if fields.iter().all(|f| *f == "-") {
+                        return Ok(None);
+                    }
+                    if fields.iter().any(|f| *f == "-") {
+                        return Err(parser.error(line, format!("{name} fields must be all '-' or none")));
+                    }
+                    Ok(Some(Device { left: fields[0].to_string(), right: fields[1].to_string(), width: parser.micron(line, &format!("{name} width"), fields[2])? }))
                 };
-                let nmos = Device {
-                    left: words[6].to_string(),
-                    right: words[7].to_string(),
-                    width: parser.micron(line, "NMOS width", words[8])?,
-                };
+                let pmos = device("PMOS", &words[3..6])?;
+                let nmos = device("NMOS", &words[6..9])?;
+                if pmos.is_none() && nmos.is_none() {
+                    return Err(parser.error(line, "column holds no device"));
+                }
                 let (share_pmos, share_nmos) = match words[9] {
                     "-" => (false, false),
                     "p" => (true, false),
@@ -158,6 +173,9 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
                     "pn" => (true, true),
                     other => return Err(parser.error(line, format!("shared rows '{other}' is none of -, p, n, pn"))),
                 };
+                if (share_pmos && pmos.is_none()) || (share_nmos && nmos.is_none()) {
+                    return Err(parser.error(line, "a row without a device cannot share its diffusion"));
+                }
                 columns.push(Column {
                     line,
                     slot: (x / row.site) as usize,
@@ -196,8 +214,16 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
     }
 
     // Check each column
+    let column_nets = |column: &Column| -> Vec<String> {
+        let mut out = vec![column.gate.clone()];
+        for device in [&column.pmos, &column.nmos].into_iter().flatten() {
+            out.push(device.left.clone());
+            out.push(device.right.clone());
+        }
+        out
+    };
     for column in &columns {
-        for net in [&column.gate, &column.pmos.left, &column.pmos.right, &column.nmos.left, &column.nmos.right] {
+        for net in &column_nets(column) {
             if !declared.contains_key(net.as_str()) {
                 return Err(parser.error(column.line, format!("unknown net '{net}'")));
             }
@@ -208,33 +234,38 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
         if column.slot < 2 || column.slot + 2 > sites {
             return Err(parser.error(column.line, format!("column at slot {} leaves no room for its diffusion inside {sites} sites", column.slot)));
         }
-        let (low, high) = (row.nmos_width_min(), row.nmos_width_max());
-        if column.nmos.width < low || column.nmos.width > high {
-            return Err(parser.error(column.line, format!("NMOS width {} um is outside {} to {} um", column.nmos.width as f64 / 1000.0, low as f64 / 1000.0, high as f64 / 1000.0)));
+        if let Some(nmos) = &column.nmos {
+            let (low, high) = (row.nmos_width_min(), row.nmos_width_max());
+            if nmos.width < low || nmos.width > high {
+                return Err(parser.error(column.line, format!("NMOS width {} um is outside {} to {} um", nmos.width as f64 / 1000.0, low as f64 / 1000.0, high as f64 / 1000.0)));
+            }
         }
-        let (low, high) = (row.pmos_width_min(), row.pmos_width_max());
-        if column.pmos.width < low || column.pmos.width > high {
-            return Err(parser.error(column.line, format!("PMOS width {} um is outside {} to {} um", column.pmos.width as f64 / 1000.0, low as f64 / 1000.0, high as f64 / 1000.0)));
+        if let Some(pmos) = &column.pmos {
+            let (low, high) = (row.pmos_width_min(), row.pmos_width_max());
+            if pmos.width < low || pmos.width > high {
+                return Err(parser.error(column.line, format!("PMOS width {} um is outside {} to {} um", pmos.width as f64 / 1000.0, low as f64 / 1000.0, high as f64 / 1000.0)));
+            }
         }
     }
 
-    // Check neighbouring columns, sharing and diffusion breaks
+    // Check neighbouring devices of each row, sharing and diffusion breaks
     for pair in columns.windows(2) {
-        let (left, right) = (&pair[0], &pair[1]);
-        if right.slot <= left.slot {
-            return Err(parser.error(right.line, "columns must be in increasing x"));
+        if pair[1].slot <= pair[0].slot {
+            return Err(parser.error(pair[1].line, "columns must be in increasing x"));
         }
-        let pitch = (right.slot - left.slot) as Nm * row.site;
-        for (shared, a, b, name) in [
-            (left.share_pmos, &left.pmos, &right.pmos, "PMOS"),
-            (left.share_nmos, &left.nmos, &right.nmos, "NMOS"),
-        ] {
-            if shared {
+    }
+    for (pmos, name) in [(true, "PMOS"), (false, "NMOS")] {
+        let devices: Vec<&Column> = columns.iter().filter(|c| c.device(pmos).is_some()).collect();
+        for pair in devices.windows(2) {
+            let (left, right) = (pair[0], pair[1]);
+            let (a, b) = (left.device(pmos).expect("filtered"), right.device(pmos).expect("filtered"));
+            let pitch = (right.slot - left.slot) as Nm * row.site;
+            if left.shared(pmos) {
                 if a.right != b.left {
-                    return Err(parser.error(right.line, format!("{name} diffusion shared with the previous column, but its nets differ ('{}' and '{}')", a.right, b.left)));
+                    return Err(parser.error(right.line, format!("{name} diffusion shared with the previous {name}, but its nets differ ('{}' and '{}')", a.right, b.left)));
                 }
                 if a.width != b.width {
-                    return Err(parser.error(right.line, format!("{name} diffusion shared with the previous column, but the widths differ")));
+                    return Err(parser.error(right.line, format!("{name} diffusion shared with the previous {name}, but the widths differ")));
                 }
             } else {
                 let gap = pitch - 2 * row.site - 2 * row.diffusion_end;
@@ -243,27 +274,25 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
                 }
             }
         }
-    }
-    if let Some(last) = columns.last() {
-        if last.share_pmos || last.share_nmos {
-            return Err(parser.error(last.line, "the last column shares its diffusion with no column"));
+        if let Some(last) = devices.last() {
+            if last.shared(pmos) {
+                return Err(parser.error(last.line, format!("the last {name} shares its diffusion with no device")));
+            }
         }
     }
 
     // Check that every pin and net reaches a device
-    let mut used: BTreeSet<&str> = BTreeSet::new();
+    let mut used: BTreeSet<String> = BTreeSet::new();
     for column in &columns {
-        for net in [&column.gate, &column.pmos.left, &column.pmos.right, &column.nmos.left, &column.nmos.right] {
-            used.insert(net.as_str());
-        }
+        used.extend(column_nets(column));
     }
     for (name, _, line) in &pins {
-        if !used.contains(name.as_str()) {
+        if !used.contains(name) {
             return Err(parser.error(*line, format!("pin '{name}' touches no device")));
         }
     }
     for (name, line) in &nets {
-        if !used.contains(name.as_str()) {
+        if !used.contains(name) {
             return Err(parser.error(*line, format!("net '{name}' touches no device")));
         }
     }
@@ -324,7 +353,7 @@ mod tests {
         let sticks = parse("inv.sticks", INVERTER, &row()).unwrap();
         assert_eq!(sticks.columns.len(), 1);
         assert_eq!(sticks.columns[0].slot, 2);
-        assert_eq!(sticks.columns[0].pmos.width, 1120);
+        assert_eq!(sticks.columns[0].pmos.as_ref().unwrap().width, 1120);
         assert_eq!(sticks.pins[0], ("Y".to_string(), PinUse::Output));
     }
 
@@ -367,5 +396,17 @@ mod tests {
         };
         assert!(parse("b.sticks", &two("2.88"), &row()).is_ok());
         fails_with(&two("2.40"), "case.sticks:7: PMOS diffusion break needs 0.21 um of Act.b");
+    }
+
+    #[test]
+    fn parser_reads_single_row_columns() {
+        println!("parser: a transmission gate as a PMOS-only and an NMOS-only column, and a half-empty row refused");
+        let gate = "cell tg\nsites 6\noutput Y\ninput A G GB\ncol 0.96 GB A Y 0.60 - - - -\ncol 1.92 G - - - A Y 0.60 -\nfunction Y A\n";
+        let sticks = parse("tg.sticks", gate, &row()).unwrap();
+        assert!(sticks.columns[0].nmos.is_none() && sticks.columns[1].pmos.is_none());
+        fails_with(&gate.replace("- - - A Y", "- Y - A Y"), "case.sticks:6: PMOS fields must be all '-' or none");
+        fails_with(&gate.replace("0.60 - - - -", "0.60 - - - n"), "case.sticks:5: a row without a device cannot share its diffusion");
+        fails_with(&gate.replace("0.60 - - - -", "0.60 - - - p"), "case.sticks:5: the last PMOS shares its diffusion with no device");
+        fails_with(&gate.replace("col 1.92 G - - - A Y 0.60 -", "col 1.92 G - - - - - - -"), "case.sticks:6: column holds no device");
     }
 }

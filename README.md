@@ -66,7 +66,7 @@ Gates are contacted on the 1.68 um track, NMOS diffusion on 0.84 um and PMOS dif
 
 Tables use the kit's 7 x 7 indices. Delays are measured between the 50% points, and transitions between 20% and 80% with `slew_derate_from_library` 1, so the input is a straight ramp from rail to rail that lasts the index value divided by 0.6. Each arc is simulated in every side state that makes the output follow the input, and each table point holds the slowest side state, with the transition and energy of that same run. One ngspice process sweeps a whole table in its control loop, with one thread, and the workers (one per core, each in a run folder of its own under build/char/) share out the tables.
 
-Internal energy (rise_power and fall_power) is the VDD supply's energy over each half of the run, less the leakage power over that half and less C V^2 of the load on the output's rising edge. Pin capacitance is the charge drawn from the input's driver over the swing, at the middle index point (0.3294 ns, 0.0648 pF), and the larger of rise and fall is given as the capacitance. Leakage is the power that all sources deliver in a DC operating point, in each input state, and that operating point also checks that each output holds the level its function gives.
+Internal energy (rise_power and fall_power) is the VDD supply's energy over each half of the run, less the leakage power over that half and less C V^2 of the load on the output's rising edge. Because each table takes its own slowest side state, rise_power and fall_power of one arc can come from different side states, so their sum can exceed the energy of every real input cycle. For livote_maj3_x1 at the typical corner and the middle point the sum is 7% and 11% above the two real cycles (`tests/check_models.sh`). The leakage taken off each half is the supply current at the end of that half, which still holds some of the charging tail, and this takes about 0.5% too much off fall_power at the middle point. Pin capacitance is the charge drawn from the input's driver over the swing, at the middle index point (0.3294 ns, 0.0648 pF), and the larger of rise and fall is given as the capacitance. Leakage is the power that all sources deliver in a DC operating point, in each input state, and that operating point also checks that each output holds the level its function gives.
 
 A failed ngspice run, an unparsed output line, a measurement that never crosses its threshold or an output that has not settled within 2% of its rail at the end of a half stops the run with an error that names the cell, the corner and the table. The characteriser prints the transient count and the ngspice CPU time of each table, cell and corner, and writes them to build/char/<corner>/effort.txt.
 
