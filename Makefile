@@ -1,7 +1,9 @@
 # livote library build
 
 SHELL := bash
-CELLS := livote_maj3_x1 livote_maj3n_x1
+CELLS := livote_maj3_x1 livote_maj3n_x1 livote_dfr_x1
+# Cells the characteriser covers so far; sequential arcs are not built yet
+CHARACTERISED := livote_maj3_x1 livote_maj3n_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 CONFIG := signoff/livote.toml
@@ -14,8 +16,11 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
+COMMA := ,
+EMPTY :=
+SPACE := $(EMPTY) $(EMPTY)
 LIBS := $(CORNERS:%=build/lib/%/livote.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
 PICTURES := $(CELLS:%=build/datasheets/%.png)
 
 KIT_GATES := sg13g2_a221oi_1 sg13g2_and2_1 sg13g2_inv_1
@@ -40,7 +45,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 
 # Characterise each corner on every core, one ngspice process per table
 build/lib/%/livote.lib: $(NETLISTS) $(LIVOTE) $(CELLS:%=cells/%.sticks)
-	$(LIVOTE) characterise $(CONFIG) --corner $* --lib $@ --run build/char/$*
+	$(LIVOTE) characterise $(CONFIG) --corner $* --lib $@ --run build/char/$* --only $(subst $(SPACE),$(COMMA),$(CHARACTERISED))
 
 $(VERILOG) &: build/lib/$(TYPICAL)/livote.lib
 	$(LIVOTE) verilog $(CONFIG) --lib $< --out build/verilog
@@ -78,7 +83,7 @@ build/datasheets/%.png: build/gds/%.gds klayout/render.py
 
 datasheets: $(PICTURES) $(LIVOTE)
 	@mkdir -p doc/datasheets
-	for cell in $(CELLS); do $(LIVOTE) datasheet $(CONFIG) --cell $$cell --out doc/datasheets/$$cell.md; done
+	for cell in $(CHARACTERISED); do $(LIVOTE) datasheet $(CONFIG) --cell $$cell --out doc/datasheets/$$cell.md; done
 
 cargo-test:
 	$(CARGO) test --release --locked
@@ -101,7 +106,7 @@ signoff: all
 # The same characterisation run twice gives the same bytes as the committed Liberty
 identical: libs verilog
 	for corner in $(CORNERS); do cmp lib/$$corner/livote.lib build/lib/$$corner/livote.lib; done
-	for cell in $(CELLS); do cmp verilog/$$cell.v build/verilog/$$cell.v; done
+	for cell in $(CHARACTERISED); do cmp verilog/$$cell.v build/verilog/$$cell.v; done
 
 test: cargo-test scripts-test identical signoff
 

@@ -229,6 +229,14 @@ pub fn build(sticks: &Sticks, row: &RowGeometry) -> Result<Built, String> {
         pins.push(Pin { name, use_, rects });
     }
 
+    // Label inner nets on a text layer that is no pin, at one of their contacts
+    for name in &sticks.labels {
+        let node = problem.nets.iter().find(|n| &n.name == name).and_then(|n| n.terminals.first()).and_then(|g| g.first()).copied();
+        let node = node.ok_or_else(|| format!("{}: label {} has no contact to sit on", sticks.file, name))?;
+        let (x, y) = point(&node);
+        labels.push(Label { layer: Layer::Text, x, y, text: name.clone() });
+    }
+
     Ok(Built {
         layout: CellLayout { name: sticks.cell.clone(), width, height, shapes: wiring.shapes, pins, labels },
         passes: routing.passes,

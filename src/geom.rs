@@ -145,6 +145,8 @@ pub enum Layer {
     NWell,
     PSd,
     PrBoundary,
+    /// The kit's TEXT layer, which carries no connectivity.
+    Text,
 }
 
 impl Layer {
@@ -161,6 +163,7 @@ impl Layer {
             Layer::NWell => (31, 0),
             Layer::PSd => (14, 0),
             Layer::PrBoundary => (189, 4),
+            Layer::Text => (63, 0),
         }
     }
 
@@ -175,6 +178,7 @@ impl Layer {
             Layer::NWell => "NWell",
             Layer::PSd => "pSD",
             Layer::PrBoundary => "prBoundary",
+            Layer::Text => "TEXT",
         }
     }
 }

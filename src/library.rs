@@ -157,10 +157,10 @@ mod tests {
 
     #[test]
     fn config_gives_cells_and_locked_corners() {
-        println!("config: signoff/livote.toml lists both voters and the three locked corners");
+        println!("config: signoff/livote.toml lists the voters and the flip-flop, and the three locked corners");
         let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
         let config = read_config(&root.join("signoff/livote.toml"), &root).unwrap();
-        assert_eq!(config.cells, vec!["livote_maj3_x1", "livote_maj3n_x1"]);
+        assert_eq!(config.cells, vec!["livote_maj3_x1", "livote_maj3n_x1", "livote_dfr_x1"]);
         let names: Vec<&str> = config.corners.iter().map(|c| c.name.as_str()).collect();
         assert_eq!(names, vec!["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]);
         assert_eq!(config.corners[1].process, "ss");

@@ -10,7 +10,7 @@ use livote::{cell, datasheet, gds, lef, liberty, library, sticks, tech::RowGeome
 
 const USAGE: &str = "usage:
   livote build CELL.sticks --gds OUT.gds --lef OUT.lef   route one cell and write its GDS and LEF
-  livote characterise CONFIG --corner NAME --lib OUT.lib [--cells FILE] [--run DIR] [--workers N]
+  livote characterise CONFIG --corner NAME --lib OUT.lib [--only CELL,...] [--cells FILE] [--run DIR] [--workers N]
                                                          characterise the extracted netlists at one corner
   livote verilog CONFIG --lib TYP.lib --out DIR          write each cell's Verilog model
   livote datasheet CONFIG --cell NAME --out FILE.md      write a cell's datasheet from lib/*/livote.lib
@@ -105,7 +105,7 @@ fn options(arguments: &[String], names: &[&str]) -> Result<(Option<String>, std:
 }
 
 fn characterise_command(arguments: &[String]) -> Result<(), String> {
-    let (config_path, values) = options(arguments, &["corner", "lib", "cells", "run", "workers"])?;
+    let (config_path, values) = options(arguments, &["corner", "lib", "cells", "run", "workers", "only"])?;
     let config_path = PathBuf::from(config_path.ok_or(format!("no configuration given\n{USAGE}"))?);
     let root = PathBuf::from(".");
     let config = library::read_config(&config_path, &root)?;
@@ -125,7 +125,14 @@ fn characterise_command(arguments: &[String]) -> Result<(), String> {
         Some(file) => library::specs_from_description(Path::new(file), &netlists)?,
         None => {
             let row = row_geometry()?;
-            config.cells.iter().map(|cell| library::spec_from_sticks(cell, &root, &netlists, &row)).collect::<Result<Vec<_>, _>>()?
+            let chosen: Vec<String> = match values.get("only") {
+                Some(list) => list.split(',').map(str::to_string).collect(),
+                None => config.cells.clone(),
+            };
+            if let Some(stranger) = chosen.iter().find(|c| !config.cells.contains(c)) {
+                return Err(format!("--only names {stranger}, which is not a cell of {}", config_path.display()));
+            }
+            chosen.iter().map(|cell| library::spec_from_sticks(cell, &root, &netlists, &row)).collect::<Result<Vec<_>, _>>()?
         }
     };
 
@@ -168,11 +175,11 @@ fn signal_ports(cell: &str, row: &RowGeometry) -> Result<Vec<String>, String> {
 
 fn verilog_command(arguments: &[String]) -> Result<(), String> {
     let (config_path, values) = options(arguments, &["lib", "out"])?;
-    let config = library::read_config(Path::new(&config_path.ok_or("no configuration given")?), Path::new("."))?;
+    library::read_config(Path::new(&config_path.ok_or("no configuration given")?), Path::new("."))?;
     let model = read_library(Path::new(values.get("lib").ok_or("no --lib given")?))?;
     let out = PathBuf::from(values.get("out").ok_or("no --out given")?);
     let row = row_geometry()?;
-    for name in &config.cells {
+    for name in model.cells.iter().map(|c| &c.name) {
         let cell = model.cells.iter().find(|c| &c.name == name).ok_or(format!("{name} is not in the typical Liberty"))?;
         let text = verilog::write_verilog(cell, &signal_ports(name, &row)?, GENERATOR)?;
         let path = out.join(format!("{name}.v"));

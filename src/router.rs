@@ -66,6 +66,7 @@ const STEP_METAL1: u64 = 1000;
 const STEP_METAL2: u64 = 1500;
 const STEP_VIA: u64 = 4000;
 const HISTORY_STEP: u64 = 1000;
+const STEP_CONTACT_VIA: u64 = 3000;
 
 struct Grid<'a> {
     problem: &'a Problem,
@@ -231,7 +232,38 @@ pub fn route(problem: &Problem) -> Result<Routing, String> {
     }
 
     let names: Vec<&str> = open.iter().map(|&i| problem.nets[i].name.as_str()).collect();
-    Err(format!("unroutable in {MAX_PASSES} passes, open nets: {}", names.join(" ")))
+    Err(format!("unroutable in {MAX_PASSES} passes, open nets: {}\n{}", names.join(" "), map(problem, &routes)))
+}
+
+/// The last pass as text, one character per node and net (a '*' where nets clash), top track first.
+pub fn map(problem: &Problem, routes: &[NetRoute]) -> String {
+    let symbols: Vec<char> = "abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ0123456789".chars().collect();
+    let mut users: BTreeMap<Node, Vec<usize>> = BTreeMap::new();
+    for (net, route) in routes.iter().enumerate() {
+        for node in &route.nodes {
+            users.entry(*node).or_default().push(net);
+        }
+    }
+    let mut text = String::new();
+    for layer in [0u8, 1] {
+        text.push_str(if layer == 0 { "Metal1\n" } else { "Metal2\n" });
+        for j in (0..=problem.tracks).rev() {
+            text.push_str(&format!("{j:>2} "));
+            for k in 1..problem.columns {
+                let node = Node { layer, k, j };
+                let c = match users.get(&node).map(|u| u.as_slice()) {
+                    None | Some([]) => if problem.blocked.contains(&node) { '#' } else { '.' },
+                    Some([one]) => symbols[one % symbols.len()],
+                    Some(_) => '*',
+                };
+                text.push(c);
+            }
+            text.push('\n');
+        }
+    }
+    let legend: Vec<String> = problem.nets.iter().enumerate().map(|(i, n)| format!("{}={}", symbols[i % symbols.len()], n.name)).collect();
+    text.push_str(&legend.join(" "));
+    text
 }
 
 fn route_net(
@@ -304,7 +336,9 @@ fn route_net(
                 if !passable(next) {
                     continue;
                 }
-                let total = cost + enter_cost(next, step);
+                // Charge a via straight onto a contact, whose small landing would need padding
+                let landing = if next.layer != node.layer && (grid.owner.contains_key(&node) || grid.owner.contains_key(&next)) { STEP_CONTACT_VIA } else { 0 };
+                let total = cost + enter_cost(next, step) + landing;
                 if best.get(&next).map_or(true, |&b| total < b) {
                     best.insert(next, total);
                     parent.insert(next, node);
@@ -329,6 +363,25 @@ fn route_net(
             route.nodes.insert(*n);
         }
         remaining.retain(|&t| t != group);
+    }
+
+    // Give a pin on a single contact a stub to the cheapest free neighbour, upright first, so that it
+    // holds a Via1 landing and reaches the Metal1 minimum area
+    if spec.pin && route.nodes.len() == 1 {
+        let only = *route.nodes.iter().next().expect("one node");
+        let mut best: Option<(u64, bool, Node)> = None;
+        for (next, step) in grid.neighbours(only) {
+            if next.layer != only.layer || !passable(next) {
+                continue;
+            }
+            let key = (enter_cost(next, step), next.k != only.k, next);
+            if best.map_or(true, |b| key < b) {
+                best = Some(key);
+            }
+        }
+        let (_, _, next) = best?;
+        route.nodes.insert(next);
+        route.edges.insert(if only < next { (only, next) } else { (next, only) });
     }
     Some(route)
 }

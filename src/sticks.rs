@@ -49,6 +49,19 @@ pub struct Sticks {
     pub columns: Vec<Column>,
     /// Each output with its function in Liberty syntax.
     pub functions: Vec<(String, String)>,
+    /// The flip-flop state of a sequential cell.
+    pub flipflop: Option<FlipFlop>,
+    /// Inner nets that carry a text label on a layer that is no pin, so that benches can probe them.
+    pub labels: Vec<String>,
+}
+
+/// An edge-triggered state in Liberty's terms: the state name, clocked_on, next_state and clear.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct FlipFlop {
+    pub state: String,
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
 }
 
 impl Sticks {
@@ -87,6 +100,8 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
     let mut nets: Vec<(String, usize)> = Vec::new();
     let mut columns: Vec<Column> = Vec::new();
     let mut functions: Vec<(String, String, usize)> = Vec::new();
+    let mut flipflop: Option<(FlipFlop, usize)> = None;
+    let mut labels: Vec<(String, usize)> = Vec::new();
     let mut last_line = 0;
 
     // Read the lines
@@ -140,6 +155,22 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
                 }
                 let expression = content["function".len()..].trim_start()[words[1].len()..].trim().to_string();
                 functions.push((words[1].to_string(), expression, line));
+            }
+            "ff" => {
+                if words.len() < 4 || words.len() > 5 {
+                    return Err(parser.error(line, "missing field: 'ff' needs a state, clocked_on, next_state and an optional clear"));
+                }
+                if flipflop.is_some() {
+                    return Err(parser.error(line, "a second 'ff' line"));
+                }
+                let clear = words.get(4).map(|w| w.to_string());
+                flipflop = Some((FlipFlop { state: words[1].into(), clocked_on: words[2].into(), next_state: words[3].into(), clear }, line));
+            }
+            "label" => {
+                if words.len() < 2 {
+                    return Err(parser.error(line, "missing field: 'label' needs at least one net"));
+                }
+                labels.extend(words[1..].iter().map(|w| (w.to_string(), line)));
             }
             "nets" => {
                 for name in &words[1..] {
@@ -307,9 +338,25 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
         }
         let parsed = crate::logic::parse(expression).map_err(|e| parser.error(*line, e))?;
         for name in parsed.variables() {
-            if !pins.iter().any(|(pin, use_, _)| *pin == name && *use_ == PinUse::Input) {
+            let state = flipflop.as_ref().is_some_and(|(f, _)| f.state == name);
+            if !state && !pins.iter().any(|(pin, use_, _)| *pin == name && *use_ == PinUse::Input) {
                 return Err(parser.error(*line, format!("function of '{output}' reads '{name}', which is no input pin")));
             }
+        }
+    }
+    if let Some((ff, line)) = &flipflop {
+        for expression in [Some(&ff.clocked_on), Some(&ff.next_state), ff.clear.as_ref()].into_iter().flatten() {
+            let parsed = crate::logic::parse(expression).map_err(|e| parser.error(*line, e))?;
+            for name in parsed.variables() {
+                if !pins.iter().any(|(pin, use_, _)| *pin == name && *use_ == PinUse::Input) {
+                    return Err(parser.error(*line, format!("flip-flop reads '{name}', which is no input pin")));
+                }
+            }
+        }
+    }
+    for (name, line) in &labels {
+        if !nets.iter().any(|(n, _)| n == name) {
+            return Err(parser.error(*line, format!("label '{name}' names no inner net")));
         }
     }
     for (name, use_, line) in &pins {
@@ -326,6 +373,8 @@ pub fn parse(file: &str, text: &str, row: &RowGeometry) -> Result<Sticks, String
         nets: nets.into_iter().map(|(name, _)| name).collect(),
         columns,
         functions: functions.into_iter().map(|(output, expression, _)| (output, expression)).collect(),
+        flipflop: flipflop.map(|(f, _)| f),
+        labels: labels.into_iter().map(|(n, _)| n).collect(),
     })
 }
 
