@@ -93,6 +93,7 @@ scripts-test: libs
 	bash tests/test_cdl_truth.sh
 	bash tests/check_models.sh
 	bash tests/test_check_models.sh
+	bash tests/test_dcu.sh
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
 signoff: all

@@ -28,7 +28,7 @@ The status column reflects the first landing. It contains the voter cells (livot
      - blocks
      - Every storage net, replica output and voter output carries a text label on a layer that is no pin, in the top cell. The first labelled cell shows that the lvs and lef checks still see only the pins.
      - Fault entry for the voter-B cut, and the lvs and lef items of the first labelled cell
-     - Open. The first cell with storage-net labels (livote_dfr_x1) is not drawn yet.
+     - Partly addressed. livote_dfr_x1 carries text labels on M1, M2, S1 and S2 on the kit's TEXT layer (63/0), and in ``signoff run signoff/livote.toml`` (22 December 2026) its lvs item matched 26 devices and 6 ports and its lef item found 6 pins, so the labels add no port. The voter-B cut fault needs livote_svdfr_x1 and is open.
    * - 3
      - Minimum-area and end-cap rules are missing. A one-track Metal2 jog is 0.142 um2 against the Metal2 minimum area of 0.144 um2, and a contact pad straight up to Via1 leaves 0.061 um2 of Metal1 against 0.09 um2 (M1.d). Every cell would fail DRC.
      - blocks

@@ -20,6 +20,8 @@ pub struct CellSpec {
     pub inputs: Vec<String>,
     /// Each output with its function in Liberty syntax.
     pub outputs: Vec<(String, String)>,
+    /// The flip-flop of a sequential cell, whose output function is its state.
+    pub flipflop: Option<crate::sticks::FlipFlop>,
 }
 
 #[derive(Clone, Debug)]
@@ -34,7 +36,7 @@ pub struct Settings {
 
 /// Transient timing of one run, in seconds.
 #[derive(Clone, Debug, PartialEq)]
-struct Timing {
+pub(crate) struct Timing {
     rise_start: f64,
     ramp: f64,
     fall_start: f64,
@@ -153,11 +155,11 @@ enum Outcome {
     Leakage(Vec<(usize, f64)>),
 }
 
-fn node(port: &str) -> String {
+pub(crate) fn node(port: &str) -> String {
     port.to_ascii_lowercase()
 }
 
-fn header(spec: &CellSpec, corner: &Corner, title: &str) -> String {
+pub(crate) fn header(spec: &CellSpec, corner: &Corner, title: &str) -> String {
     let mut deck = String::new();
     let _ = writeln!(deck, "{title}");
     let _ = writeln!(deck, ".lib cornerMOSlv.lib mos_{}", corner.process);
@@ -168,7 +170,7 @@ fn header(spec: &CellSpec, corner: &Corner, title: &str) -> String {
     deck
 }
 
-fn instance(spec: &CellSpec) -> String {
+pub(crate) fn instance(spec: &CellSpec) -> String {
     let nodes: Vec<String> = spec.ports.iter().map(|p| node(p)).collect();
     format!("Xdut {} {}\n", nodes.join(" "), spec.name)
 }
@@ -262,7 +264,7 @@ fn leakage_deck(spec: &CellSpec, corner: &Corner, title: &str) -> String {
 }
 
 /// Reads the lines a deck echoes. Any line that starts with the tag and does not parse is an error.
-fn tagged_numbers(log: &str, tag: &str, fields: usize, title: &str) -> Result<Vec<Vec<f64>>, String> {
+pub(crate) fn tagged_numbers(log: &str, tag: &str, fields: usize, title: &str) -> Result<Vec<Vec<f64>>, String> {
     let mut rows = Vec::new();
     for line in log.lines() {
         let Some(rest) = line.strip_prefix(tag) else { continue };
@@ -279,7 +281,7 @@ fn tagged_numbers(log: &str, tag: &str, fields: usize, title: &str) -> Result<Ve
 }
 
 /// Refuses a log with an ngspice error other than a failed measurement, which the sentinel catches.
-fn check_errors(log: &str, title: &str) -> Result<(), String> {
+pub(crate) fn check_errors(log: &str, title: &str) -> Result<(), String> {
     for line in log.lines() {
         let lower = line.to_ascii_lowercase();
         let is_error = lower.starts_with("error") || lower.contains("fatal");
@@ -411,7 +413,7 @@ pub fn when(inputs: &[String], bits: usize) -> String {
 }
 
 /// Runs one deck in a worker's folder and returns its log and the CPU time of ngspice.
-fn run_ngspice(folder: &Path, deck: &str, settings: &Settings, title: &str) -> Result<(String, f64), String> {
+pub(crate) fn run_ngspice(folder: &Path, deck: &str, pdk_root: &Path, title: &str) -> Result<(String, f64), String> {
     let deck_path = folder.join("deck.sp");
     let log_path = folder.join("ngspice.out");
     std::fs::write(&deck_path, deck).map_err(|e| format!("{title}: {}: {e}", deck_path.display()))?;
@@ -420,7 +422,7 @@ fn run_ngspice(folder: &Path, deck: &str, settings: &Settings, title: &str) -> R
     let child = std::process::Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(folder)
-        .env("PDK_ROOT", &settings.pdk_root)
+        .env("PDK_ROOT", pdk_root)
         .env("PDK", "ihp-sg13g2")
         .env("OMP_NUM_THREADS", "1")
         .stdin(std::process::Stdio::null())
@@ -441,8 +443,10 @@ fn run_ngspice(folder: &Path, deck: &str, settings: &Settings, title: &str) -> R
     let cpu = seconds(usage.ru_utime) + seconds(usage.ru_stime);
     let text = std::fs::read_to_string(&log_path).map_err(|e| format!("{title}: {}: {e}", log_path.display()))?;
     if !libc::WIFEXITED(status) || libc::WEXITSTATUS(status) != 0 {
-        let last = text.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("").trim();
-        return Err(format!("{title}: ngspice failed (status {status}): {last}"));
+        let first_error = text.lines().find(|l| l.trim_start().to_ascii_lowercase().starts_with("error"));
+        let last = text.lines().rev().find(|l| !l.trim().is_empty());
+        let line = first_error.or(last).unwrap_or("").trim();
+        return Err(format!("{title}: ngspice failed (status {status}): {line}"));
     }
     Ok((text, cpu))
 }
@@ -494,7 +498,7 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
                     let Some(index) = queue.lock().unwrap().pop_front() else { break };
                     let job = &jobs[index];
                     let spec = &specs[job.cell];
-                    let outcome = prepare(&folder, spec, settings, &job.title).and_then(|_| run_ngspice(&folder, &job.deck, settings, &job.title)).and_then(|(log, cpu)| {
+                    let outcome = prepare(&folder, spec, settings, &job.title).and_then(|_| run_ngspice(&folder, &job.deck, &settings.pdk_root, &job.title)).and_then(|(log, cpu)| {
                         let outcome = match job.kind {
                             JobKind::Arc { output, input, state } => Outcome::Arc(parse_arc(&log, spec, corner, settings, output, input, state, &job.title)?),
                             JobKind::Leakage => Outcome::Leakage(parse_leakage(&log, spec, corner, &job.title)?),
@@ -528,7 +532,7 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
 }
 
 /// Puts the netlist and the kit's ngspice set-up into a worker's folder, once per cell.
-fn prepare(folder: &Path, spec: &CellSpec, settings: &Settings, title: &str) -> Result<(), String> {
+pub(crate) fn prepare(folder: &Path, spec: &CellSpec, settings: &Settings, title: &str) -> Result<(), String> {
     std::fs::create_dir_all(folder).map_err(|e| format!("{title}: {}: {e}", folder.display()))?;
     let init = settings.pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
     let text = std::fs::read_to_string(&init).map_err(|e| format!("{title}: {}: {e}", init.display()))?;
@@ -537,7 +541,7 @@ fn prepare(folder: &Path, spec: &CellSpec, settings: &Settings, title: &str) -> 
     std::fs::write(folder.join(format!("{}.spice", spec.name)), netlist).map_err(|e| format!("{title}: {e}"))
 }
 
-fn table(settings: &Settings, value: impl Fn(usize, usize) -> f64) -> Table {
+pub(crate) fn table(settings: &Settings, value: impl Fn(usize, usize) -> f64) -> Table {
     Table {
         index_1: settings.slews.clone(),
         index_2: settings.loads.clone(),
@@ -625,7 +629,7 @@ fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, 
         return Err(format!("{}: {}: leakage: no input state was measured", spec.name, corner.name));
     }
     let cell_leakage = leakage.iter().map(|l| l.value).sum::<f64>() / leakage.len() as f64;
-    Ok(CellModel { name: spec.name.clone(), area: spec.area, inputs, outputs, leakage, cell_leakage, stats })
+    Ok(CellModel { name: spec.name.clone(), area: spec.area, inputs, outputs, leakage, cell_leakage, sequential: None, stats })
 }
 
 #[cfg(test)]
@@ -644,6 +648,7 @@ mod tests {
             ports: names(&["Y", "A", "B", "C", "VDD", "VSS"]),
             inputs: names(&["A", "B", "C"]),
             outputs: vec![("Y".into(), "(A&B)|(B&C)|(A&C)".into())],
+            flipflop: None,
         }
     }
 

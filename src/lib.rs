@@ -15,3 +15,5 @@ pub mod datasheet;
 pub mod library;
 pub mod liberty;
 pub mod verilog;
+pub mod sequential;
+pub mod dcu;

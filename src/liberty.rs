@@ -5,14 +5,57 @@ use std::fmt::Write;
 
 use crate::logic;
 use crate::model::{
-    Arc, CellModel, Corner, InputPin, Leakage, LibraryModel, OutputPin, RunStats, Sense, Table, DELAY_THRESHOLD,
-    LOAD_INDEX, SLEW_DERATE, SLEW_INDEX, SLEW_LOWER, SLEW_UPPER,
+    Arc, CellModel, Constraint, ConstraintKind, Corner, EdgeTables, InputPin, Leakage, LibraryModel, OutputPin,
+    PulseWidth, RunStats, Sense, Sequential, Table, CONSTRAINT_INDEX, DELAY_THRESHOLD, LOAD_INDEX, SLEW_DERATE,
+    SLEW_INDEX, SLEW_LOWER, SLEW_UPPER,
 };
 
 const DELAY_TEMPLATE: &str = "TIMING_DELAY_7x7";
 const POWER_TEMPLATE: &str = "POWER_7x7";
-const DELAY_VARIABLES: [&str; 2] = ["input_net_transition", "total_output_net_capacitance"];
-const POWER_VARIABLES: [&str; 2] = ["input_transition_time", "total_output_net_capacitance"];
+const CONSTRAINT_TEMPLATE: &str = "CONSTRAINT_3x3";
+const PASSIVE_TEMPLATE: &str = "PASSIVE_POWER_7";
+
+/// A table template of the header.
+struct Template {
+    kind: &'static str,
+    name: &'static str,
+    variables: &'static [&'static str],
+    indices: &'static [&'static [f64]],
+}
+
+const DELAY: Template = Template {
+    kind: "lu_table_template",
+    name: DELAY_TEMPLATE,
+    variables: &["input_net_transition", "total_output_net_capacitance"],
+    indices: &[&SLEW_INDEX, &LOAD_INDEX],
+};
+const POWER: Template = Template {
+    kind: "power_lut_template",
+    name: POWER_TEMPLATE,
+    variables: &["input_transition_time", "total_output_net_capacitance"],
+    indices: &[&SLEW_INDEX, &LOAD_INDEX],
+};
+
+/// Templates of the flip-flop tables, written only when the library holds a sequential cell.
+const CONSTRAINT: Template = Template {
+    kind: "lu_table_template",
+    name: CONSTRAINT_TEMPLATE,
+    variables: &["constrained_pin_transition", "related_pin_transition"],
+    indices: &[&CONSTRAINT_INDEX, &CONSTRAINT_INDEX],
+};
+const PASSIVE: Template = Template {
+    kind: "power_lut_template",
+    name: PASSIVE_TEMPLATE,
+    variables: &["input_transition_time"],
+    indices: &[&SLEW_INDEX],
+};
+
+const CONSTRAINT_KINDS: [ConstraintKind; 4] = [
+    ConstraintKind::SetupRising,
+    ConstraintKind::HoldRising,
+    ConstraintKind::RecoveryRising,
+    ConstraintKind::RemovalRising,
+];
 
 /// Opening words of the C comment that carries the corner name and model section.
 const CORNER_TAG: &str = "livote corner";
@@ -54,8 +97,12 @@ pub fn write_liberty(library: &LibraryModel, generator: &str) -> Result<String, 
     writeln!(out, "  default_max_transition : {};", number(max_transition())).unwrap();
 
     // Write the templates
-    write_template(&mut out, "lu_table_template", DELAY_TEMPLATE, DELAY_VARIABLES);
-    write_template(&mut out, "power_lut_template", POWER_TEMPLATE, POWER_VARIABLES);
+    write_template(&mut out, &DELAY);
+    write_template(&mut out, &POWER);
+    if library.cells.iter().any(|cell| cell.sequential.is_some()) {
+        write_template(&mut out, &CONSTRAINT);
+        write_template(&mut out, &PASSIVE);
+    }
 
     for cell in &library.cells {
         write_cell(&mut out, cell);
@@ -143,12 +190,14 @@ fn index_text(index: &[f64]) -> String {
     index.iter().map(|value| number(*value)).collect::<Vec<_>>().join(", ")
 }
 
-fn write_template(out: &mut String, kind: &str, name: &str, variables: [&str; 2]) {
-    writeln!(out, "  {} ({}) {{", kind, name).unwrap();
-    writeln!(out, "    variable_1 : {};", variables[0]).unwrap();
-    writeln!(out, "    variable_2 : {};", variables[1]).unwrap();
-    writeln!(out, "    index_1 (\"{}\");", index_text(&SLEW_INDEX)).unwrap();
-    writeln!(out, "    index_2 (\"{}\");", index_text(&LOAD_INDEX)).unwrap();
+fn write_template(out: &mut String, template: &Template) {
+    writeln!(out, "  {} ({}) {{", template.kind, template.name).unwrap();
+    for (at, variable) in template.variables.iter().enumerate() {
+        writeln!(out, "    variable_{} : {};", at + 1, variable).unwrap();
+    }
+    for (at, index) in template.indices.iter().enumerate() {
+        writeln!(out, "    index_{} (\"{}\");", at + 1, index_text(index)).unwrap();
+    }
     writeln!(out, "  }}").unwrap();
 }
 
@@ -162,20 +211,34 @@ fn write_cell(out: &mut String, cell: &CellModel) {
         writeln!(out, "      when : \"{}\";", leakage.when).unwrap();
         writeln!(out, "    }}").unwrap();
     }
+    if let Some(flop) = &cell.sequential {
+        write_flop(out, flop);
+    }
 
     // Write the inputs
     for pin in &cell.inputs {
+        let clock = cell.sequential.as_ref().is_some_and(|flop| flop.clock == pin.name);
         writeln!(out, "    pin ({}) {{", pin.name).unwrap();
         writeln!(out, "      direction : \"input\";").unwrap();
+        if clock {
+            writeln!(out, "      clock : true;").unwrap();
+        }
         writeln!(out, "      capacitance : {};", number(pin.capacitance)).unwrap();
         writeln!(out, "      rise_capacitance : {};", number(pin.rise_capacitance)).unwrap();
         writeln!(out, "      fall_capacitance : {};", number(pin.fall_capacitance)).unwrap();
         writeln!(out, "      max_transition : {};", number(max_transition())).unwrap();
+        if let Some(flop) = &cell.sequential {
+            write_flop_input(out, flop, &pin.name);
+        }
         writeln!(out, "    }}").unwrap();
     }
 
     // Write the outputs, timing groups ahead of power groups as in the kit
     for pin in &cell.outputs {
+        if let Some(flop) = &cell.sequential {
+            write_flop_output(out, flop, pin);
+            continue;
+        }
         writeln!(out, "    pin ({}) {{", pin.name).unwrap();
         writeln!(out, "      direction : \"output\";").unwrap();
         writeln!(out, "      function : \"{}\";", pin.function).unwrap();
@@ -201,6 +264,111 @@ fn write_cell(out: &mut String, cell: &CellModel) {
         writeln!(out, "    }}").unwrap();
     }
     writeln!(out, "  }}").unwrap();
+}
+
+fn write_flop(out: &mut String, flop: &Sequential) {
+    writeln!(out, "    ff ({}, {}) {{", flop.state, inverted_state(&flop.state)).unwrap();
+    writeln!(out, "      clocked_on : \"{}\";", flop.clocked_on).unwrap();
+    writeln!(out, "      next_state : \"{}\";", flop.next_state).unwrap();
+    if let Some(clear) = &flop.clear {
+        writeln!(out, "      clear : \"{}\";", clear).unwrap();
+    }
+    writeln!(out, "    }}").unwrap();
+}
+
+/// Pulse widths, timing checks and the clock's own energy, in the input pin they belong to.
+fn write_flop_input(out: &mut String, flop: &Sequential, pin: &str) {
+    for width in flop.pulse_widths.iter().filter(|width| width.pin == pin) {
+        if let Some(high) = width.high {
+            writeln!(out, "      min_pulse_width_high : {};", number(high)).unwrap();
+        }
+        if let Some(low) = width.low {
+            writeln!(out, "      min_pulse_width_low : {};", number(low)).unwrap();
+        }
+    }
+    for constraint in flop.constraints.iter().filter(|constraint| constraint.pin == pin) {
+        writeln!(out, "      timing () {{").unwrap();
+        writeln!(out, "        related_pin : \"{}\";", constraint.related_pin).unwrap();
+        writeln!(out, "        timing_type : {};", constraint.kind.liberty()).unwrap();
+        if let Some(rise) = &constraint.rise {
+            write_table(out, "rise_constraint", CONSTRAINT_TEMPLATE, rise);
+        }
+        if let Some(fall) = &constraint.fall {
+            write_table(out, "fall_constraint", CONSTRAINT_TEMPLATE, fall);
+        }
+        writeln!(out, "      }}").unwrap();
+    }
+    if flop.clock == pin {
+        writeln!(out, "      internal_power () {{").unwrap();
+        write_vector(out, "rise_power", PASSIVE_TEMPLATE, &flop.clock_rise_energy);
+        write_vector(out, "fall_power", PASSIVE_TEMPLATE, &flop.clock_fall_energy);
+        writeln!(out, "      }}").unwrap();
+    }
+}
+
+fn write_flop_output(out: &mut String, flop: &Sequential, pin: &OutputPin) {
+    writeln!(out, "    pin ({}) {{", pin.name).unwrap();
+    writeln!(out, "      direction : \"output\";").unwrap();
+    writeln!(out, "      function : \"{}\";", pin.function).unwrap();
+    writeln!(out, "      max_capacitance : {};", number(pin.max_capacitance)).unwrap();
+
+    // Write the clock and clear arcs
+    writeln!(out, "      timing () {{").unwrap();
+    writeln!(out, "        related_pin : \"{}\";", flop.clock).unwrap();
+    writeln!(out, "        timing_sense : {};", Sense::NonUnate.liberty()).unwrap();
+    writeln!(out, "        timing_type : rising_edge;").unwrap();
+    write_table(out, "cell_rise", DELAY_TEMPLATE, &flop.clock_rise.cell);
+    write_table(out, "rise_transition", DELAY_TEMPLATE, &flop.clock_rise.transition);
+    write_table(out, "cell_fall", DELAY_TEMPLATE, &flop.clock_fall.cell);
+    write_table(out, "fall_transition", DELAY_TEMPLATE, &flop.clock_fall.transition);
+    writeln!(out, "      }}").unwrap();
+    let clear = flop.clear_pin.as_ref().zip(flop.clear_fall.as_ref());
+    if let Some((clear_pin, clear_fall)) = clear {
+        writeln!(out, "      timing () {{").unwrap();
+        writeln!(out, "        related_pin : \"{}\";", clear_pin).unwrap();
+        writeln!(out, "        timing_sense : {};", clear_sense(flop).liberty()).unwrap();
+        writeln!(out, "        timing_type : clear;").unwrap();
+        write_table(out, "cell_fall", DELAY_TEMPLATE, &clear_fall.cell);
+        write_table(out, "fall_transition", DELAY_TEMPLATE, &clear_fall.transition);
+        writeln!(out, "      }}").unwrap();
+    }
+
+    // Write the energy of the same arcs
+    writeln!(out, "      internal_power () {{").unwrap();
+    writeln!(out, "        related_pin : \"{}\";", flop.clock).unwrap();
+    write_table(out, "rise_power", POWER_TEMPLATE, &flop.clock_rise.power);
+    write_table(out, "fall_power", POWER_TEMPLATE, &flop.clock_fall.power);
+    writeln!(out, "      }}").unwrap();
+    if let Some((clear_pin, clear_fall)) = clear {
+        writeln!(out, "      internal_power () {{").unwrap();
+        writeln!(out, "        related_pin : \"{}\";", clear_pin).unwrap();
+        write_table(out, "fall_power", POWER_TEMPLATE, &clear_fall.power);
+        writeln!(out, "      }}").unwrap();
+    }
+    writeln!(out, "    }}").unwrap();
+}
+
+/// The second name of `ff (IQ, IQN)`, which no pin uses.
+fn inverted_state(state: &str) -> String {
+    format!("{}N", state)
+}
+
+/// An active-low clear pulls the output down on its falling edge, an active-high one on its rising edge.
+fn clear_sense(flop: &Sequential) -> Sense {
+    match &flop.clear {
+        Some(clear) if clear.starts_with('!') => Sense::PositiveUnate,
+        _ => Sense::NegativeUnate,
+    }
+}
+
+fn write_vector(out: &mut String, kind: &str, template: &str, values: &[f64]) {
+    let pad = " ".repeat(8);
+    writeln!(out, "{}{} ({}) {{", pad, kind, template).unwrap();
+    writeln!(out, "{}  index_1 (\"{}\");", pad, index_text(&SLEW_INDEX)).unwrap();
+    writeln!(out, "{}  values ( \\", pad).unwrap();
+    writeln!(out, "{}    \"{}\" \\", pad, index_text(values)).unwrap();
+    writeln!(out, "{}  );", pad).unwrap();
+    writeln!(out, "{}}}", pad).unwrap();
 }
 
 fn write_table(out: &mut String, kind: &str, template: &str, table: &Table) {
@@ -272,15 +440,23 @@ fn check_cell(cell: &CellModel) -> Result<(), String> {
     }
     let inputs: Vec<String> = cell.inputs.iter().map(|pin| pin.name.clone()).collect();
 
+    // Let the leakage states of a flip-flop name its output as well
+    let mut states = inputs.clone();
+    if cell.sequential.is_some() {
+        states.extend(cell.outputs.iter().map(|pin| pin.name.clone()));
+    }
     for leakage in &cell.leakage {
         check_value(leakage.value, || format!("cell {} leakage when {}", name, leakage.when))?;
-        check_function(&leakage.when, &inputs, || format!("cell {} leakage condition", name))?;
+        check_function(&leakage.when, &states, || format!("cell {} leakage condition", name))?;
     }
     for pin in &cell.inputs {
         let what = |attribute: &str| format!("cell {} pin {} {}", name, pin.name, attribute);
         check_value(pin.capacitance, || what("capacitance"))?;
         check_value(pin.rise_capacitance, || what("rise_capacitance"))?;
         check_value(pin.fall_capacitance, || what("fall_capacitance"))?;
+    }
+    if let Some(flop) = &cell.sequential {
+        return check_flop(cell, flop, &inputs);
     }
 
     for pin in &cell.outputs {
@@ -307,6 +483,153 @@ fn check_cell(cell: &CellModel) -> Result<(), String> {
         }
     }
     Ok(())
+}
+
+fn check_flop(cell: &CellModel, flop: &Sequential, inputs: &[String]) -> Result<(), String> {
+    let name = &cell.name;
+    let input = |pin: &str, role: &str| {
+        if inputs.iter().any(|other| other == pin) {
+            Ok(())
+        } else {
+            Err(format!("cell {} {} {} is not an input", name, role, pin))
+        }
+    };
+
+    // Check the state and its functions
+    check_name("state", &flop.state)?;
+    for state in [flop.state.clone(), inverted_state(&flop.state)] {
+        if inputs.contains(&state) || cell.outputs.iter().any(|pin| pin.name == state) {
+            return Err(format!("cell {} state {} is also a pin name", name, state));
+        }
+    }
+    input(&flop.clock, "clock")?;
+    if flop.clocked_on != flop.clock {
+        return Err(format!("cell {} clocked_on {:?} must be the clock {}", name, flop.clocked_on, flop.clock));
+    }
+    check_function(&flop.next_state, inputs, || format!("cell {} next_state", name))?;
+
+    // Check the single output
+    let output = match cell.outputs.as_slice() {
+        [pin] if pin.name == flop.output => pin,
+        [pin] => return Err(format!("cell {} output {} is not the flip-flop output {}", name, pin.name, flop.output)),
+        _ => return Err(format!("cell {} needs exactly one output, {}", name, flop.output)),
+    };
+    if output.function != flop.state {
+        return Err(format!(
+            "cell {} pin {} function {:?} must be the state {}",
+            name, output.name, output.function, flop.state
+        ));
+    }
+    if !output.arcs.is_empty() {
+        return Err(format!("cell {} pin {} has combinational arcs in a sequential cell", name, output.name));
+    }
+    check_value(output.max_capacitance, || format!("cell {} pin {} max_capacitance", name, output.name))?;
+
+    // Check the clock arcs and the clock's own energy
+    let place = format!("cell {} pin {} rising_edge from {}", name, output.name, flop.clock);
+    check_edge(&flop.clock_rise, &place, ["cell_rise", "rise_transition", "rise_power"])?;
+    check_edge(&flop.clock_fall, &place, ["cell_fall", "fall_transition", "fall_power"])?;
+    for (values, kind) in [(&flop.clock_rise_energy, "rise_power"), (&flop.clock_fall_energy, "fall_power")] {
+        let place = format!("cell {} pin {} internal_power {}", name, flop.clock, kind);
+        if values.len() != SLEW_INDEX.len() {
+            return Err(format!("{} has {} values for {} index_1 points", place, values.len(), SLEW_INDEX.len()));
+        }
+        for (at, value) in values.iter().enumerate() {
+            check_value(*value, || format!("{} value at [{}]", place, at))?;
+        }
+    }
+
+    // Check the clear, which must be a single pin at either level
+    match (&flop.clear, &flop.clear_pin, &flop.clear_fall) {
+        (None, None, None) => {}
+        (Some(clear), Some(pin), Some(edge)) => {
+            input(pin, "clear pin")?;
+            if *pin == flop.clock {
+                return Err(format!("cell {} clears on its clock {}", name, pin));
+            }
+            if *clear != *pin && *clear != format!("!{}", pin) {
+                return Err(format!("cell {} clear {:?} must be {} or !{}", name, clear, pin, pin));
+            }
+            let place = format!("cell {} pin {} clear from {}", name, output.name, pin);
+            check_table(&edge.cell, &place, "cell_fall", true)?;
+            check_table(&edge.transition, &place, "fall_transition", true)?;
+            check_table(&edge.power, &place, "fall_power", false)?;
+        }
+        _ => return Err(format!("cell {} needs its clear, clear pin and clear arc together", name)),
+    }
+
+    // Check the timing checks, kept in pin order so that they read back in the same order
+    let position = |pin: &str| inputs.iter().position(|other| other == pin);
+    let mut seen = HashSet::new();
+    let mut last = 0;
+    for constraint in &flop.constraints {
+        let place = format!(
+            "cell {} pin {} {} from {}",
+            name,
+            constraint.pin,
+            constraint.kind.liberty(),
+            constraint.related_pin
+        );
+        input(&constraint.pin, "constrained pin")?;
+        if constraint.pin == flop.clock {
+            return Err(format!("{}: the clock cannot be constrained against itself", place));
+        }
+        if constraint.related_pin != flop.clock {
+            return Err(format!("{}: the related pin must be the clock {}", place, flop.clock));
+        }
+        if !seen.insert((constraint.pin.as_str(), constraint.kind.liberty())) {
+            return Err(format!("{}: the check is given twice", place));
+        }
+        let at = position(&constraint.pin).unwrap_or(0);
+        if at < last {
+            return Err(format!("{}: timing checks must follow the order of the input pins", place));
+        }
+        last = at;
+        if constraint.rise.is_none() && constraint.fall.is_none() {
+            return Err(format!("{}: has neither rise_constraint nor fall_constraint", place));
+        }
+        for (table, kind) in [(&constraint.rise, "rise_constraint"), (&constraint.fall, "fall_constraint")] {
+            if let Some(table) = table {
+                check_table(table, &place, kind, false)?;
+            }
+        }
+    }
+
+    // Check the pulse widths, in pin order as well
+    let mut seen = HashSet::new();
+    let mut last = 0;
+    for width in &flop.pulse_widths {
+        input(&width.pin, "pulse width pin")?;
+        if !seen.insert(width.pin.as_str()) {
+            return Err(format!("cell {} pin {} has its pulse widths twice", name, width.pin));
+        }
+        let at = position(&width.pin).unwrap_or(0);
+        if at < last {
+            return Err(format!(
+                "cell {} pin {}: pulse widths must follow the order of the input pins",
+                name, width.pin
+            ));
+        }
+        last = at;
+        if width.high.is_none() && width.low.is_none() {
+            return Err(format!("cell {} pin {} has an empty pulse width", name, width.pin));
+        }
+        for (value, kind) in [(width.high, "min_pulse_width_high"), (width.low, "min_pulse_width_low")] {
+            if let Some(value) = value {
+                check_value(value, || format!("cell {} pin {} {}", name, width.pin, kind))?;
+                if value < 0.0 {
+                    return Err(format!("cell {} pin {} {} is negative ({})", name, width.pin, kind, value));
+                }
+            }
+        }
+    }
+    Ok(())
+}
+
+fn check_edge(edge: &EdgeTables, place: &str, kinds: [&str; 3]) -> Result<(), String> {
+    check_table(&edge.cell, place, kinds[0], true)?;
+    check_table(&edge.transition, place, kinds[1], true)?;
+    check_table(&edge.power, place, kinds[2], false)
 }
 
 fn check_function(text: &str, inputs: &[String], what: impl Fn() -> String) -> Result<(), String> {
@@ -664,6 +987,14 @@ impl<'a> Scope<'a> {
         Err(self.missing(&format!("attribute {}", wanted)))
     }
 
+    fn optional(&mut self, wanted: &str) -> Option<(&'a str, usize)> {
+        self.attribute(wanted).ok()
+    }
+
+    fn optional_number(&mut self, wanted: &str) -> Result<Option<f64>, String> {
+        self.optional(wanted).map(|(value, line)| parse_number(value, line, wanted)).transpose()
+    }
+
     fn number(&mut self, wanted: &str) -> Result<f64, String> {
         let (value, line) = self.attribute(wanted)?;
         parse_number(value, line, wanted)
@@ -712,9 +1043,13 @@ impl<'a> Scope<'a> {
     }
 
     fn group(&mut self, wanted: &str) -> Result<&'a Group, String> {
+        self.optional_group(wanted)?.ok_or_else(|| self.missing(&format!("group {}", wanted)))
+    }
+
+    fn optional_group(&mut self, wanted: &str) -> Result<Option<&'a Group>, String> {
         match self.groups(wanted).as_slice() {
-            [group] => Ok(group),
-            [] => Err(self.missing(&format!("group {}", wanted))),
+            [] => Ok(None),
+            [group] => Ok(Some(group)),
             [_, second, ..] => {
                 Err(format!("line {}: a second {} group in {}", second.line, wanted, self.group.describe()))
             }
@@ -774,15 +1109,41 @@ fn read_library(group: &Group, comments: &[(String, usize)]) -> Result<LibraryMo
     scope.expect("default_max_transition", &number(max_transition()))?;
     let (corner_name, process) = corner_comment(comments, group.line)?;
 
-    // Check the templates
-    read_template(scope.group("lu_table_template")?, DELAY_TEMPLATE, DELAY_VARIABLES)?;
-    read_template(scope.group("power_lut_template")?, POWER_TEMPLATE, POWER_VARIABLES)?;
+    // Check the templates, with the flip-flop ones second
+    let mut flop_templates = Vec::new();
+    for (base, flop) in [(&DELAY, &CONSTRAINT), (&POWER, &PASSIVE)] {
+        let groups = scope.groups(base.kind);
+        let first = groups.first().ok_or_else(|| scope.missing(&format!("group {}", base.kind)))?;
+        read_template(first, base)?;
+        if let Some(second) = groups.get(1) {
+            read_template(second, flop)?;
+            flop_templates.push(second.line);
+        }
+        if let Some(third) = groups.get(2) {
+            return Err(format!("line {}: a third {} group", third.line, base.kind));
+        }
+    }
 
     let mut cells = Vec::new();
     for cell in scope.groups("cell") {
         cells.push(read_cell(cell)?);
     }
     scope.finish()?;
+
+    // Expect the flip-flop templates exactly when a sequential cell needs them
+    let sequential = cells.iter().find(|cell| cell.sequential.is_some());
+    match (flop_templates.as_slice(), sequential) {
+        ([_, _], Some(_)) | ([], None) => {}
+        ([line, ..], None) => {
+            return Err(format!("line {}: flip-flop templates in a library without a sequential cell", line))
+        }
+        (_, Some(cell)) => {
+            return Err(format!(
+                "line {}: sequential cell {} needs templates {} and {}",
+                group.line, cell.name, CONSTRAINT_TEMPLATE, PASSIVE_TEMPLATE
+            ))
+        }
+    }
     Ok(LibraryModel { name, corner: Corner { name: corner_name, process, vdd, temp }, cells })
 }
 
@@ -802,16 +1163,18 @@ fn corner_comment(comments: &[(String, usize)], library_line: usize) -> Result<(
     }
 }
 
-fn read_template(group: &Group, name: &str, variables: [&str; 2]) -> Result<(), String> {
-    if group.single_arg()? != name {
-        return Err(format!("line {}: {} should be named {}", group.line, group.kind, name));
+fn read_template(group: &Group, template: &Template) -> Result<(), String> {
+    if group.single_arg()? != template.name {
+        return Err(format!("line {}: {} should be named {}", group.line, group.kind, template.name));
     }
     let mut scope = Scope::new(group);
-    scope.expect("variable_1", variables[0])?;
-    scope.expect("variable_2", variables[1])?;
-    for (attribute, kit) in [("index_1", &SLEW_INDEX[..]), ("index_2", &LOAD_INDEX[..])] {
-        if scope.list(attribute)? != kit {
-            return Err(format!("line {}: {} {} differs from the kit's index", group.line, name, attribute));
+    for (at, variable) in template.variables.iter().enumerate() {
+        scope.expect(&format!("variable_{}", at + 1), variable)?;
+    }
+    for (at, index) in template.indices.iter().enumerate() {
+        let attribute = format!("index_{}", at + 1);
+        if scope.list(&attribute)? != *index {
+            return Err(format!("line {}: {} {} differs from the kit's index", group.line, template.name, attribute));
         }
     }
     scope.finish()
@@ -836,6 +1199,12 @@ fn read_cell(group: &Group) -> Result<CellModel, String> {
         leakage.push(Leakage { when, value });
     }
 
+    // Read the flip-flop, which makes the cell sequential
+    let mut parts = match scope.optional_group("ff")? {
+        Some(ff) => Some(FlopParts::new(ff)?),
+        None => None,
+    };
+
     // Read the pins in their order
     let mut inputs = Vec::new();
     let mut outputs = Vec::new();
@@ -849,16 +1218,268 @@ fn read_cell(group: &Group) -> Result<CellModel, String> {
                 let rise_capacitance = inner.number("rise_capacitance")?;
                 let fall_capacitance = inner.number("fall_capacitance")?;
                 inner.expect("max_transition", &number(max_transition()))?;
+                if let Some(parts) = &mut parts {
+                    parts.read_input(&mut inner, &pin_name)?;
+                }
                 inputs.push(InputPin { name: pin_name, capacitance, rise_capacitance, fall_capacitance });
             }
-            "output" => outputs.push(read_output(&mut inner, pin_name)?),
+            "output" => match &mut parts {
+                Some(parts) => outputs.push(parts.read_output(&mut inner, pin_name)?),
+                None => outputs.push(read_output(&mut inner, pin_name)?),
+            },
             other => return Err(format!("line {}: pin direction {:?} is not input or output", line, other)),
         }
         inner.finish()?;
     }
     scope.finish()?;
+    let sequential = parts.map(|parts| parts.finish(&name)).transpose()?;
 
-    Ok(CellModel { name, area, inputs, outputs, leakage, cell_leakage, stats: RunStats::default() })
+    Ok(CellModel { name, area, inputs, outputs, leakage, cell_leakage, sequential, stats: RunStats::default() })
+}
+
+fn read_sense(text: &str, line: usize) -> Result<Sense, String> {
+    match text {
+        "positive_unate" => Ok(Sense::PositiveUnate),
+        "negative_unate" => Ok(Sense::NegativeUnate),
+        "non_unate" => Ok(Sense::NonUnate),
+        other => Err(format!("line {}: unknown timing_sense {:?}", line, other)),
+    }
+}
+
+/// A clock or clear arc of the output as read, with the line of its timing group.
+struct FlopArc {
+    related_pin: String,
+    line: usize,
+    /// The sense and the line that states it.
+    sense: (Sense, usize),
+    rise: Option<(Table, Table)>,
+    fall: (Table, Table),
+    power: Option<(Option<Table>, Table)>,
+}
+
+/// The parts of a flip-flop gathered from its ff group and its pins.
+struct FlopParts {
+    line: usize,
+    state: String,
+    clocked_on: String,
+    next_state: String,
+    clear: Option<String>,
+    clock: Option<(String, Vec<f64>, Vec<f64>)>,
+    output: Option<String>,
+    clock_arc: Option<FlopArc>,
+    clear_arc: Option<FlopArc>,
+    constraints: Vec<Constraint>,
+    pulse_widths: Vec<PulseWidth>,
+}
+
+impl FlopParts {
+    fn new(group: &Group) -> Result<Self, String> {
+        let state = match group.args.as_slice() {
+            [state, inverted] if *inverted == inverted_state(state) => state.clone(),
+            _ => {
+                return Err(format!(
+                    "line {}: {} must name a state and its inverse, such as (IQ, IQN)",
+                    group.line,
+                    group.describe()
+                ))
+            }
+        };
+        let mut scope = Scope::new(group);
+        let clocked_on = scope.attribute("clocked_on")?.0.to_string();
+        let next_state = scope.attribute("next_state")?.0.to_string();
+        let clear = scope.optional("clear").map(|(value, _)| value.to_string());
+        scope.finish()?;
+        Ok(FlopParts {
+            line: group.line,
+            state,
+            clocked_on,
+            next_state,
+            clear,
+            clock: None,
+            output: None,
+            clock_arc: None,
+            clear_arc: None,
+            constraints: Vec::new(),
+            pulse_widths: Vec::new(),
+        })
+    }
+
+    fn read_input(&mut self, scope: &mut Scope, pin: &str) -> Result<(), String> {
+        // Take the clock and its own energy
+        if let Some((value, line)) = scope.optional("clock") {
+            if value != "true" {
+                return Err(format!("line {}: clock is {:?}, expected true", line, value));
+            }
+            if let Some((other, _, _)) = &self.clock {
+                return Err(format!("line {}: pin {} is a second clock after {}", line, pin, other));
+            }
+            let power = scope.group("internal_power")?;
+            if !power.args.is_empty() {
+                return Err(format!("line {}: internal_power takes no name", power.line));
+            }
+            let mut inner = Scope::new(power);
+            let rise = read_vector(inner.group("rise_power")?, PASSIVE_TEMPLATE)?;
+            let fall = read_vector(inner.group("fall_power")?, PASSIVE_TEMPLATE)?;
+            inner.finish()?;
+            self.clock = Some((pin.to_string(), rise, fall));
+        }
+
+        let high = scope.optional_number("min_pulse_width_high")?;
+        let low = scope.optional_number("min_pulse_width_low")?;
+        if high.is_some() || low.is_some() {
+            self.pulse_widths.push(PulseWidth { pin: pin.to_string(), high, low });
+        }
+
+        // Read the timing checks against the clock
+        for timing in scope.groups("timing") {
+            if !timing.args.is_empty() {
+                return Err(format!("line {}: timing takes no name", timing.line));
+            }
+            let mut inner = Scope::new(timing);
+            let related_pin = inner.attribute("related_pin")?.0.to_string();
+            let (kind, line) = inner.attribute("timing_type")?;
+            let kind = CONSTRAINT_KINDS
+                .into_iter()
+                .find(|known| known.liberty() == kind)
+                .ok_or_else(|| format!("line {}: timing_type {:?} is not a timing check of a flip-flop", line, kind))?;
+            let rise = inner
+                .optional_group("rise_constraint")?
+                .map(|table| read_table(table, CONSTRAINT_TEMPLATE))
+                .transpose()?;
+            let fall = inner
+                .optional_group("fall_constraint")?
+                .map(|table| read_table(table, CONSTRAINT_TEMPLATE))
+                .transpose()?;
+            inner.finish()?;
+            self.constraints.push(Constraint { pin: pin.to_string(), related_pin, kind, rise, fall });
+        }
+        Ok(())
+    }
+
+    fn read_output(&mut self, scope: &mut Scope, name: String) -> Result<OutputPin, String> {
+        if let Some(first) = &self.output {
+            return Err(format!("line {}: pin ({}) is a second output after {}", scope.group.line, name, first));
+        }
+        let function = scope.attribute("function")?.0.to_string();
+        let max_capacitance = scope.number("max_capacitance")?;
+
+        // Read the clock and clear arcs
+        for timing in scope.groups("timing") {
+            if !timing.args.is_empty() {
+                return Err(format!("line {}: timing takes no name", timing.line));
+            }
+            let mut inner = Scope::new(timing);
+            let related_pin = inner.attribute("related_pin")?.0.to_string();
+            let (sense, sense_line) = inner.attribute("timing_sense")?;
+            let sense = (read_sense(sense, sense_line)?, sense_line);
+            let (kind, line) = inner.attribute("timing_type")?;
+            let (slot, rise) = match kind {
+                "rising_edge" => {
+                    let cell = read_table(inner.group("cell_rise")?, DELAY_TEMPLATE)?;
+                    let transition = read_table(inner.group("rise_transition")?, DELAY_TEMPLATE)?;
+                    (&mut self.clock_arc, Some((cell, transition)))
+                }
+                "clear" => (&mut self.clear_arc, None),
+                other => return Err(format!("line {}: timing_type {:?} is not rising_edge or clear", line, other)),
+            };
+            if slot.is_some() {
+                return Err(format!("line {}: a second {} timing group in pin ({})", timing.line, kind, name));
+            }
+            let cell = read_table(inner.group("cell_fall")?, DELAY_TEMPLATE)?;
+            let transition = read_table(inner.group("fall_transition")?, DELAY_TEMPLATE)?;
+            inner.finish()?;
+            *slot =
+                Some(FlopArc { related_pin, line: timing.line, sense, rise, fall: (cell, transition), power: None });
+        }
+
+        // Give each arc its power group
+        for power in scope.groups("internal_power") {
+            if !power.args.is_empty() {
+                return Err(format!("line {}: internal_power takes no name", power.line));
+            }
+            let mut inner = Scope::new(power);
+            let (related_pin, line) = inner.attribute("related_pin")?;
+            let arc = [&mut self.clock_arc, &mut self.clear_arc]
+                .into_iter()
+                .flatten()
+                .find(|arc| arc.related_pin == related_pin)
+                .ok_or_else(|| format!("line {}: internal_power of {} follows no timing group", line, related_pin))?;
+            if arc.power.is_some() {
+                return Err(format!("line {}: a second internal_power of {}", line, related_pin));
+            }
+            let rise = match arc.rise {
+                Some(_) => Some(read_table(inner.group("rise_power")?, POWER_TEMPLATE)?),
+                None => None,
+            };
+            let fall = read_table(inner.group("fall_power")?, POWER_TEMPLATE)?;
+            inner.finish()?;
+            arc.power = Some((rise, fall));
+        }
+        self.output = Some(name.clone());
+        Ok(OutputPin { name, function, max_capacitance, arcs: Vec::new() })
+    }
+
+    fn finish(self, cell: &str) -> Result<Sequential, String> {
+        let (clock, clock_rise_energy, clock_fall_energy) =
+            self.clock.ok_or_else(|| format!("line {}: sequential cell {} has no clock pin", self.line, cell))?;
+        let output =
+            self.output.ok_or_else(|| format!("line {}: sequential cell {} has no output", self.line, cell))?;
+        let missing = |what: &str| format!("line {}: pin ({}) of cell {} has no {}", self.line, output, cell, what);
+
+        // Split the clock arc into its rising and falling edges
+        let arc = self.clock_arc.ok_or_else(|| missing("rising_edge timing group"))?;
+        if arc.related_pin != clock {
+            return Err(format!(
+                "line {}: rising_edge timing of {} is not from the clock {}",
+                arc.line, arc.related_pin, clock
+            ));
+        }
+        if arc.sense.0 != Sense::NonUnate {
+            return Err(format!("line {}: rising_edge timing must be non_unate", arc.sense.1));
+        }
+        let (rise_power, fall_power) = arc.power.ok_or_else(|| missing(&format!("internal_power of {}", clock)))?;
+        let (cell_rise, rise_transition) = arc.rise.expect("a rising_edge arc has its rise tables");
+        let clock_rise =
+            EdgeTables { cell: cell_rise, transition: rise_transition, power: rise_power.expect("read with the rise") };
+        let clock_fall = EdgeTables { cell: arc.fall.0, transition: arc.fall.1, power: fall_power };
+
+        // Take the clear arc, whose sense follows the level of the clear
+        let (clear_pin, clear_fall) = match self.clear_arc {
+            Some(arc) if self.clear.is_none() => {
+                return Err(format!(
+                    "line {}: clear timing of {} in a flip-flop without a clear",
+                    arc.line, arc.related_pin
+                ))
+            }
+            Some(arc) => {
+                let power = arc.power.ok_or_else(|| missing(&format!("internal_power of {}", arc.related_pin)))?;
+                let active_low = self.clear.as_ref().is_some_and(|clear| clear.starts_with('!'));
+                let expected = if active_low { Sense::PositiveUnate } else { Sense::NegativeUnate };
+                if arc.sense.0 != expected {
+                    return Err(format!("line {}: clear timing must be {}", arc.sense.1, expected.liberty()));
+                }
+                (Some(arc.related_pin), Some(EdgeTables { cell: arc.fall.0, transition: arc.fall.1, power: power.1 }))
+            }
+            None => (None, None),
+        };
+
+        Ok(Sequential {
+            state: self.state,
+            clocked_on: self.clocked_on,
+            next_state: self.next_state,
+            clear: self.clear,
+            clock,
+            output,
+            clock_rise,
+            clock_fall,
+            clear_pin,
+            clear_fall,
+            constraints: self.constraints,
+            pulse_widths: self.pulse_widths,
+            clock_rise_energy,
+            clock_fall_energy,
+        })
+    }
 }
 
 fn read_output(scope: &mut Scope, name: String) -> Result<OutputPin, String> {
@@ -887,12 +1508,7 @@ fn read_output(scope: &mut Scope, name: String) -> Result<OutputPin, String> {
         let mut inner = Scope::new(timing);
         let related_pin = inner.attribute("related_pin")?.0.to_string();
         let (sense, line) = inner.attribute("timing_sense")?;
-        let sense = match sense {
-            "positive_unate" => Sense::PositiveUnate,
-            "negative_unate" => Sense::NegativeUnate,
-            "non_unate" => Sense::NonUnate,
-            other => return Err(format!("line {}: unknown timing_sense {:?}", line, other)),
-        };
+        let sense = read_sense(sense, line)?;
         inner.expect("timing_type", "combinational")?;
         let cell_rise = read_table(inner.group("cell_rise")?, DELAY_TEMPLATE)?;
         let rise_transition = read_table(inner.group("rise_transition")?, DELAY_TEMPLATE)?;
@@ -924,6 +1540,33 @@ fn read_output(scope: &mut Scope, name: String) -> Result<OutputPin, String> {
         });
     }
     Ok(OutputPin { name, function, max_capacitance, arcs })
+}
+
+/// A 1-D table over the kit's slew index.
+fn read_vector(group: &Group, template: &str) -> Result<Vec<f64>, String> {
+    if group.single_arg()? != template {
+        return Err(format!("line {}: {} should use template {}", group.line, group.kind, template));
+    }
+    let mut scope = Scope::new(group);
+    if scope.list("index_1")? != SLEW_INDEX {
+        return Err(format!("line {}: {} index_1 differs from the kit's index", group.line, group.kind));
+    }
+    let (rows, line) = scope.complex("values")?;
+    let values = match rows.as_slice() {
+        [(text, row_line)] => parse_numbers(text, *row_line, &group.kind)?,
+        _ => return Err(format!("line {}: {} needs exactly one row", line, group.kind)),
+    };
+    if values.len() != SLEW_INDEX.len() {
+        return Err(format!(
+            "line {}: {} has {} values for {} index_1 points",
+            line,
+            group.kind,
+            values.len(),
+            SLEW_INDEX.len()
+        ));
+    }
+    scope.finish()?;
+    Ok(values)
 }
 
 fn read_table(group: &Group, template: &str) -> Result<Table, String> {
@@ -1017,6 +1660,7 @@ mod tests {
         });
         let arcs = inputs.iter().enumerate().map(|(at, pin)| arc(pin, sense, 0.004 * at as f64)).collect();
         CellModel {
+            sequential: None,
             name: name.to_string(),
             area: 14.5152,
             inputs: pins.collect(),
@@ -1042,6 +1686,85 @@ mod tests {
                 cell("livote_xor2_x1", &["A", "B"], "A^B", Sense::NonUnate),
             ],
         }
+    }
+
+    fn constraint_table(base: f64, constrained_gain: f64, clock_gain: f64) -> Table {
+        let values = CONSTRAINT_INDEX
+            .iter()
+            .map(|slew| {
+                CONSTRAINT_INDEX
+                    .iter()
+                    .map(|clock| rounded(base + constrained_gain * slew + clock_gain * clock))
+                    .collect()
+            })
+            .collect();
+        Table { index_1: CONSTRAINT_INDEX.to_vec(), index_2: CONSTRAINT_INDEX.to_vec(), values }
+    }
+
+    fn edge(offset: f64) -> EdgeTables {
+        EdgeTables {
+            cell: table(0.112 + offset, 0.08, 5.1),
+            transition: table(0.031 + offset, 0.05, 7.2),
+            power: table(0.0041 + offset / 100.0, 0.0012, 0.0007),
+        }
+    }
+
+    fn constraint(pin: &str, kind: ConstraintKind, rise: Option<Table>, fall: Option<Table>) -> Constraint {
+        Constraint { pin: pin.to_string(), related_pin: "CLK".to_string(), kind, rise, fall }
+    }
+
+    /// A reset flip-flop shaped like livote_dfr_x1, with a negative hold and a setup that goes negative.
+    fn flop() -> CellModel {
+        let mut model = cell("livote_dfr_x1", &["CLK", "D", "RESET_B"], "IQ", Sense::NonUnate);
+        model.area = 48.9888;
+        model.outputs[0].name = "Q".to_string();
+        model.outputs[0].arcs.clear();
+        let energy = |base: f64| SLEW_INDEX.iter().map(|slew| rounded(base + 0.0009 * slew)).collect();
+        model.sequential = Some(Sequential {
+            state: "IQ".to_string(),
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+            clear: Some("!RESET_B".to_string()),
+            clock: "CLK".to_string(),
+            output: "Q".to_string(),
+            clock_rise: edge(0.0),
+            clock_fall: edge(0.007),
+            clear_pin: Some("RESET_B".to_string()),
+            clear_fall: Some(edge(-0.02)),
+            constraints: vec![
+                constraint(
+                    "D",
+                    ConstraintKind::SetupRising,
+                    Some(constraint_table(0.061, 0.12, -0.09)),
+                    Some(constraint_table(0.083, 0.15, -0.08)),
+                ),
+                constraint(
+                    "D",
+                    ConstraintKind::HoldRising,
+                    Some(constraint_table(-0.032, -0.05, 0.07)),
+                    Some(constraint_table(-0.041, -0.06, 0.06)),
+                ),
+                constraint("RESET_B", ConstraintKind::RecoveryRising, Some(constraint_table(0.054, 0.09, -0.04)), None),
+                constraint("RESET_B", ConstraintKind::RemovalRising, Some(constraint_table(0.012, -0.03, 0.05)), None),
+            ],
+            pulse_widths: vec![
+                PulseWidth { pin: "CLK".to_string(), high: Some(0.0912), low: Some(0.1043) },
+                PulseWidth { pin: "RESET_B".to_string(), high: None, low: Some(0.0871) },
+            ],
+            clock_rise_energy: energy(0.00213),
+            clock_fall_energy: energy(0.00187),
+        });
+        model
+    }
+
+    fn flop_library() -> LibraryModel {
+        let mut library = sample_library();
+        library.cells.push(flop());
+        library
+    }
+
+    fn flop_mut(library: &mut LibraryModel) -> &mut Sequential {
+        library.cells[3].sequential.as_mut().unwrap()
     }
 
     fn scratch_folder(tag: &str) -> PathBuf {
@@ -1292,5 +2015,306 @@ mod tests {
         println!("{}", log.trim_end());
         std::fs::remove_dir_all(&folder).ok();
         assert!(output.status.success(), "yosys failed");
+    }
+
+    #[test]
+    fn flop_round_trips_exactly() {
+        let library = flop_library();
+        println!("flop: write, read and compare three voters and livote_dfr_x1");
+        let text = write_liberty(&library, GENERATOR).unwrap();
+        let back = read_liberty(&text).unwrap();
+        assert_eq!(back, library);
+
+        println!("flop: the second write is byte-identical");
+        assert_eq!(write_liberty(&back, GENERATOR).unwrap(), text);
+
+        println!("flop: the voters are written as in a library without the flip-flop");
+        let voters = write_liberty(&sample_library(), GENERATOR).unwrap();
+        assert!(!voters.contains(CONSTRAINT_TEMPLATE) && !voters.contains(PASSIVE_TEMPLATE));
+        let start = |text: &str| text.find("  cell (livote_maj3_x1)").unwrap();
+        let end = |text: &str| text.find("  cell (livote_dfr_x1)").unwrap_or(text.len() - 2);
+        assert_eq!(&text[start(&text)..end(&text)], &voters[start(&voters)..end(&voters)]);
+
+        println!("flop: a clear-less flip-flop round-trips as well");
+        let mut plain = library.clone();
+        let flop = flop_mut(&mut plain);
+        flop.clear = None;
+        flop.clear_pin = None;
+        flop.clear_fall = None;
+        flop.constraints.truncate(2);
+        flop.pulse_widths.truncate(1);
+        let text = write_liberty(&plain, GENERATOR).unwrap();
+        assert!(!text.contains("timing_type : clear;"));
+        assert_eq!(read_liberty(&text).unwrap(), plain);
+    }
+
+    #[test]
+    fn flop_follows_the_kit_layout() {
+        let text = write_liberty(&flop_library(), GENERATOR).unwrap();
+        for lines in [
+            &[
+                "  lu_table_template (CONSTRAINT_3x3) {",
+                "    variable_1 : constrained_pin_transition;",
+                "    variable_2 : related_pin_transition;",
+                "    index_1 (\"0.0186, 0.3294, 2.5074\");",
+                "    index_2 (\"0.0186, 0.3294, 2.5074\");",
+            ][..],
+            &[
+                "  power_lut_template (PASSIVE_POWER_7) {",
+                "    variable_1 : input_transition_time;",
+                "    index_1 (\"0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074\");",
+                "  }",
+            ],
+            &[
+                "    ff (IQ, IQN) {",
+                "      clocked_on : \"CLK\";",
+                "      next_state : \"D\";",
+                "      clear : \"!RESET_B\";",
+                "    }",
+            ],
+            &["      direction : \"input\";", "      clock : true;"],
+            &[
+                "      min_pulse_width_high : 0.0912;",
+                "      min_pulse_width_low : 0.1043;",
+                "      internal_power () {",
+                "        rise_power (PASSIVE_POWER_7) {",
+            ],
+            &[
+                "      max_transition : 2.5074;",
+                "      min_pulse_width_low : 0.0871;",
+                "      timing () {",
+                "        related_pin : \"CLK\";",
+                "        timing_type : recovery_rising;",
+                "        rise_constraint (CONSTRAINT_3x3) {",
+            ],
+            &["        timing_type : setup_rising;", "        rise_constraint (CONSTRAINT_3x3) {"],
+            &[
+                "      function : \"IQ\";",
+                "      max_capacitance : 0.3;",
+                "      timing () {",
+                "        related_pin : \"CLK\";",
+                "        timing_sense : non_unate;",
+                "        timing_type : rising_edge;",
+            ],
+            &[
+                "        related_pin : \"RESET_B\";",
+                "        timing_sense : positive_unate;",
+                "        timing_type : clear;",
+                "        cell_fall (TIMING_DELAY_7x7) {",
+            ],
+            &["      internal_power () {", "        related_pin : \"RESET_B\";", "        fall_power (POWER_7x7) {"],
+        ] {
+            println!("flop: expect the lines {:?}", lines);
+            assert!(text.contains(&(lines.join("\n") + "\n")), "missing {:?}", lines);
+        }
+        println!("flop: two timing checks on D and two on RESET_B, two fall_constraint tables");
+        for (line, count) in [
+            ("        timing_type : setup_rising;", 1),
+            ("        timing_type : hold_rising;", 1),
+            ("        timing_type : removal_rising;", 1),
+            ("        fall_constraint (CONSTRAINT_3x3) {", 2),
+            ("        rise_constraint (CONSTRAINT_3x3) {", 4),
+        ] {
+            assert_eq!(text.lines().filter(|written| *written == line).count(), count, "{:?}", line);
+        }
+    }
+
+    #[test]
+    fn committed_libraries_rewrite_byte_for_byte() {
+        let root = PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("lib");
+        for corner in ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"] {
+            let path = root.join(corner).join("livote.lib");
+            println!("committed: {} reads and rewrites unchanged", path.display());
+            let text = std::fs::read_to_string(&path).expect("the committed library is present");
+            let generator = text
+                .lines()
+                .find_map(|line| line.trim().strip_prefix("comment : \"Written by ")?.strip_suffix("\";"))
+                .expect("the library names its generator");
+            let model = read_liberty(&text).unwrap();
+            assert!(write_liberty(&model, generator).unwrap() == text, "{} changed on rewrite", path.display());
+        }
+    }
+
+    #[test]
+    fn bad_flop_values_are_refused() {
+        println!("accepted: a negative setup and a negative hold");
+        let mut library = flop_library();
+        flop_mut(&mut library).constraints[0].rise.as_mut().unwrap().values[2][2] = -0.15;
+        assert!(flop_mut(&mut library).constraints[1].fall.as_ref().unwrap().values[0][0] < 0.0);
+        let text = write_liberty(&library, GENERATOR).unwrap();
+        assert_eq!(read_liberty(&text).unwrap(), library);
+
+        println!("refused: NaN in the setup rise_constraint names pin, check and table");
+        let mut library = flop_library();
+        flop_mut(&mut library).constraints[0].rise.as_mut().unwrap().values[1][1] = f64::NAN;
+        expect_error(
+            write_liberty(&library, GENERATOR),
+            &["livote_dfr_x1", "pin D", "setup_rising", "rise_constraint", "[1][1]", "NaN"],
+        );
+
+        println!("refused: NaN in the removal index");
+        let mut library = flop_library();
+        flop_mut(&mut library).constraints[3].rise.as_mut().unwrap().index_2[0] = f64::NAN;
+        expect_error(
+            write_liberty(&library, GENERATOR),
+            &["pin RESET_B", "removal_rising", "rise_constraint", "index_2"],
+        );
+
+        println!("refused: NaN in the clock-to-Q cell_fall");
+        let mut library = flop_library();
+        flop_mut(&mut library).clock_fall.cell.values[3][3] = f64::NAN;
+        expect_error(write_liberty(&library, GENERATOR), &["pin Q", "rising_edge", "cell_fall", "NaN"]);
+
+        println!("refused: NaN in the clear fall_power");
+        let mut library = flop_library();
+        flop_mut(&mut library).clear_fall.as_mut().unwrap().power.values[0][6] = f64::NAN;
+        expect_error(write_liberty(&library, GENERATOR), &["pin Q", "clear from RESET_B", "fall_power", "NaN"]);
+
+        println!("refused: NaN in the clock energy");
+        let mut library = flop_library();
+        flop_mut(&mut library).clock_fall_energy[4] = f64::NAN;
+        expect_error(write_liberty(&library, GENERATOR), &["pin CLK", "internal_power", "fall_power", "[4]", "NaN"]);
+
+        println!("refused: NaN in a pulse width");
+        let mut library = flop_library();
+        flop_mut(&mut library).pulse_widths[1].low = Some(f64::NAN);
+        expect_error(write_liberty(&library, GENERATOR), &["pin RESET_B", "min_pulse_width_low", "NaN"]);
+
+        println!("refused: a negative clock-to-Q delay");
+        let mut library = flop_library();
+        flop_mut(&mut library).clock_rise.cell.values[0][0] = -0.001;
+        expect_error(write_liberty(&library, GENERATOR), &["rising_edge", "cell_rise", "negative"]);
+
+        println!("refused: a combinational arc on the flip-flop output");
+        let mut library = flop_library();
+        let arc = library.cells[0].outputs[0].arcs[0].clone();
+        library.cells[3].outputs[0].arcs.push(arc);
+        expect_error(write_liberty(&library, GENERATOR), &["pin Q", "combinational arcs"]);
+
+        println!("refused: a check against a pin other than the clock");
+        let mut library = flop_library();
+        flop_mut(&mut library).constraints[0].related_pin = "RESET_B".to_string();
+        expect_error(write_liberty(&library, GENERATOR), &["setup_rising", "must be the clock CLK"]);
+
+        println!("refused: checks out of pin order, which would not read back in order");
+        let mut library = flop_library();
+        flop_mut(&mut library).constraints.swap(1, 2);
+        expect_error(write_liberty(&library, GENERATOR), &["order of the input pins"]);
+
+        println!("refused: a clear that is not the clear pin");
+        let mut library = flop_library();
+        flop_mut(&mut library).clear = Some("!D".to_string());
+        expect_error(write_liberty(&library, GENERATOR), &["clear \"!D\"", "RESET_B"]);
+    }
+
+    #[test]
+    fn garbled_flop_text_is_refused() {
+        let text = write_liberty(&flop_library(), GENERATOR).unwrap();
+
+        println!("garbled: flip-flop templates without a sequential cell");
+        let cell = text.find("  cell (livote_dfr_x1)").unwrap();
+        let without = format!("{}}}\n", &text[..cell]);
+        expect_error(read_liberty(&without), &["flip-flop templates"]);
+
+        println!("garbled: a sequential cell without its templates");
+        let template = text.find("  lu_table_template (CONSTRAINT_3x3)").unwrap();
+        let end = text.find("  cell (livote_maj3_x1)").unwrap();
+        let stripped = format!("{}{}", &text[..template], &text[end..]);
+        expect_error(read_liberty(&stripped), &["livote_dfr_x1", "CONSTRAINT_3x3"]);
+
+        println!("garbled: no clock : true on CLK");
+        let lines: Vec<&str> = text.lines().filter(|line| *line != "      clock : true;").collect();
+        expect_error(read_liberty(&lines.join("\n")), &["internal_power"]);
+
+        println!("garbled: a clear arc with the wrong timing_sense names its line");
+        let lines: Vec<&str> = text.lines().collect();
+        let at = lines.iter().position(|line| *line == "        timing_type : clear;").unwrap() - 1;
+        let mut broken = lines.clone();
+        broken[at] = "        timing_sense : negative_unate;";
+        expect_error(read_liberty(&broken.join("\n")), &[&format!("line {}:", at + 1), "positive_unate"]);
+
+        println!("garbled: an unknown timing check");
+        let mut broken = lines.clone();
+        let at = lines.iter().position(|line| *line == "        timing_type : hold_rising;").unwrap();
+        broken[at] = "        timing_type : nochange_high_high;";
+        expect_error(read_liberty(&broken.join("\n")), &[&format!("line {}:", at + 1), "nochange_high_high"]);
+    }
+
+    #[test]
+    fn opensta_times_the_flop() {
+        let folder = scratch_folder("sta_flop");
+        std::fs::write(folder.join("x.lib"), write_liberty(&flop_library(), GENERATOR).unwrap()).unwrap();
+        std::fs::write(
+            folder.join("pair.v"),
+            "module pair (clk, rst_n, d, q);\n  input clk, rst_n, d;\n  output q;\n  wire mid;\n\
+             \x20 livote_dfr_x1 first (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(mid));\n\
+             \x20 livote_dfr_x1 second (.CLK(clk), .D(mid), .RESET_B(rst_n), .Q(q));\nendmodule\n",
+        )
+        .unwrap();
+        std::fs::write(
+            folder.join("read.tcl"),
+            "read_liberty x.lib\nputs \"cells [llength [get_lib_cells */*]]\"\n\
+             read_verilog pair.v\nlink_design pair\ncreate_clock -name clk -period 2 [get_ports clk]\n\
+             set_input_delay 0.1 -clock clk [get_ports {d rst_n}]\nset_input_transition 0.3294 [all_inputs]\n\
+             report_checks -path_delay max -to [get_pins second/D]\nreport_checks -path_delay min -to [get_pins second/D]\n\
+             report_checks -path_delay max -to [get_pins second/RESET_B]\n\
+             report_checks -path_delay min -to [get_pins second/RESET_B]\n\
+             report_check_types -min_pulse_width -verbose\nexit\n",
+        )
+        .unwrap();
+
+        println!("opensta: sta reads the library with livote_dfr_x1 and times two flops in a row");
+        let output = Command::new("sta")
+            .args(["-no_init", "-no_splash", "read.tcl"])
+            .current_dir(&folder)
+            .output()
+            .expect("sta (OpenSTA) must be on PATH");
+        let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        println!("{}", log.trim_end());
+        std::fs::remove_dir_all(&folder).ok();
+
+        println!("opensta: exit 0, no Warning or Error, four cells");
+        assert!(output.status.success(), "sta failed");
+        assert!(!log.contains("Warning") && !log.contains("Error"), "sta complained");
+        assert!(log.contains("cells 4"), "sta did not list four cells");
+
+        println!("opensta: the clock-to-Q arc and every timing check are used");
+        for phrase in [
+            "rising edge-triggered flip-flop clocked by clk",
+            "library setup time",
+            "library hold time",
+            "library recovery time",
+            "library removal time",
+            "required pulse width",
+        ] {
+            println!("  expect {:?}", phrase);
+            assert!(log.contains(phrase), "missing {:?}", phrase);
+        }
+    }
+
+    #[test]
+    fn yosys_maps_a_reset_flop() {
+        let folder = scratch_folder("yosys_flop");
+        std::fs::write(folder.join("x.lib"), write_liberty(&flop_library(), GENERATOR).unwrap()).unwrap();
+        std::fs::write(
+            folder.join("flop.v"),
+            "module flop (input clk, input rst_n, input d, output reg q);\n\
+             \x20 always @(posedge clk or negedge rst_n)\n    if (!rst_n) q <= 1'b0;\n    else q <= d;\nendmodule\n",
+        )
+        .unwrap();
+
+        println!("yosys: read_liberty -lib, then dfflibmap onto livote_dfr_x1");
+        let output = Command::new("yosys")
+            .args(["-p", "read_liberty -lib x.lib; read_verilog flop.v; synth -top flop; dfflibmap -liberty x.lib"])
+            .current_dir(&folder)
+            .output()
+            .expect("yosys must be on PATH");
+        let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        std::fs::remove_dir_all(&folder).ok();
+        let mapped: Vec<&str> = log.lines().filter(|line| line.contains("livote_dfr_x1")).collect();
+        println!("{}", mapped.join("\n"));
+        assert!(output.status.success(), "yosys failed:\n{}", log);
+        assert!(!log.contains("Warning") && !log.contains("ERROR"), "yosys complained:\n{}", log);
+        assert!(log.contains("mapped 1 $_DFF_PN0_ cells to \\livote_dfr_x1 cells"), "the flop was not mapped");
     }
 }

@@ -74,6 +74,7 @@ pub fn spec_from_sticks(cell: &str, root: &Path, netlist_folder: &Path, row: &Ro
         ports,
         inputs: source.pins.iter().filter(|(_, u)| *u == PinUse::Input).map(|(n, _)| n.clone()).collect(),
         outputs: source.functions.clone(),
+        flipflop: source.flipflop.clone(),
     })
 }
 
@@ -109,6 +110,7 @@ pub fn specs_from_description(path: &Path, netlist_folder: &Path) -> Result<Vec<
                 ports: Vec::new(),
                 inputs: Vec::new(),
                 outputs: Vec::new(),
+                flipflop: None,
             }),
             "area" => {
                 let area: f64 = rest.parse().map_err(|_| error(line, format!("area '{rest}' is no number")))?;

@@ -15,6 +15,7 @@ const USAGE: &str = "usage:
   livote verilog CONFIG --lib TYP.lib --out DIR          write each cell's Verilog model
   livote datasheet CONFIG --cell NAME --out FILE.md      write a cell's datasheet from lib/*/livote.lib
   livote compare CONFIG --kit DIR --out FILE.md          compare the voters with the kit-gate majorities
+  livote dcu                                             the double-cell-upset bench, run by signoff ([[bench]] dcu)
   livote template                                        print the row template measured from the kit";
 
 const GENERATOR: &str = concat!("livote ", env!("CARGO_PKG_VERSION"));
@@ -139,7 +140,12 @@ fn characterise_command(arguments: &[String]) -> Result<(), String> {
     // Characterise and report the effort
     let settings = Settings { workers, run_root: run_root.clone(), pdk_root, slews: SLEW_INDEX.to_vec(), loads: LOAD_INDEX.to_vec() };
     let start = Instant::now();
-    let cells = characterise::characterise(&specs, &corner, &settings)?;
+    let (flops, gates): (Vec<_>, Vec<_>) = specs.into_iter().partition(|s| s.flipflop.is_some());
+    let mut cells = characterise::characterise(&gates, &corner, &settings)?;
+    for spec in &flops {
+        let ff = spec.flipflop.as_ref().expect("partitioned");
+        cells.push(livote::sequential::characterise_flop(spec, ff, &corner, &settings)?);
+    }
     let mut report = format!("# Characterisation effort at {}, {} workers\n# cell transients cpu_s\n", corner.name, workers);
     let (mut runs, mut cpu) = (0, 0.0);
     for cell in &cells {
@@ -260,6 +266,7 @@ fn main() -> ExitCode {
         Some("verilog") => verilog_command(&arguments[1..]),
         Some("datasheet") => datasheet_command(&arguments[1..]),
         Some("compare") => compare_command(&arguments[1..]),
+        Some("dcu") => livote::dcu::bench_main(),
         Some("template") => Template::kit_gds().and_then(|path| Template::from_gds(&path)).map(|t| println!("{t:#?}")),
         _ => Err(USAGE.to_string()),
     };

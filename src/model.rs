@@ -94,8 +94,84 @@ pub struct CellModel {
     pub leakage: Vec<Leakage>,
     /// pW, the mean over all input states.
     pub cell_leakage: f64,
+    /// The flip-flop of a sequential cell; its output pins then carry no combinational arcs.
+    pub sequential: Option<Sequential>,
     pub stats: RunStats,
 }
+
+/// Delay, transition and internal energy tables of one arc of a flip-flop (ns, ns, pJ).
+#[derive(Clone, Debug, PartialEq)]
+pub struct EdgeTables {
+    pub cell: Table,
+    pub transition: Table,
+    pub power: Table,
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ConstraintKind {
+    SetupRising,
+    HoldRising,
+    RecoveryRising,
+    RemovalRising,
+}
+
+impl ConstraintKind {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            ConstraintKind::SetupRising => "setup_rising",
+            ConstraintKind::HoldRising => "hold_rising",
+            ConstraintKind::RecoveryRising => "recovery_rising",
+            ConstraintKind::RemovalRising => "removal_rising",
+        }
+    }
+}
+
+/// A timing check of `pin` against the rising edge of `related_pin`, in ns. index_1 is the constrained
+/// pin's transition, index_2 the related pin's. rise_constraint holds for a rising pin, fall for a falling
+/// one; a recovery or removal of an active-low clear has only the rising side.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Constraint {
+    pub pin: String,
+    pub related_pin: String,
+    pub kind: ConstraintKind,
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
+}
+
+/// Least pulse widths in ns: a clock high and low, a clear at its active level.
+#[derive(Clone, Debug, PartialEq)]
+pub struct PulseWidth {
+    pub pin: String,
+    pub high: Option<f64>,
+    pub low: Option<f64>,
+}
+
+/// A rising-edge flip-flop in Liberty's terms, with its arcs to the output.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sequential {
+    /// State variable, as in `ff (IQ, IQN)`.
+    pub state: String,
+    pub clocked_on: String,
+    pub next_state: String,
+    /// Such as "!RESET_B".
+    pub clear: Option<String>,
+    pub clock: String,
+    pub output: String,
+    /// rising_edge arc from the clock: output rising and falling.
+    pub clock_rise: EdgeTables,
+    pub clock_fall: EdgeTables,
+    /// clear arc from the clear pin: the output falls.
+    pub clear_pin: Option<String>,
+    pub clear_fall: Option<EdgeTables>,
+    pub constraints: Vec<Constraint>,
+    pub pulse_widths: Vec<PulseWidth>,
+    /// Energy of a clock edge that leaves the output as it is, in pJ, per clock transition index.
+    pub clock_rise_energy: Vec<f64>,
+    pub clock_fall_energy: Vec<f64>,
+}
+
+/// The kit's slew points used for constraint tables: the ends and the middle of SLEW_INDEX.
+pub const CONSTRAINT_INDEX: [f64; 3] = [0.0186, 0.3294, 2.5074];
 
 /// One whole library at one corner.
 #[derive(Clone, Debug, PartialEq)]

@@ -1,0 +1,968 @@
+// Sequential characterisation: clock and clear arcs, constraints and pulse widths of a flip-flop
+
+use std::collections::VecDeque;
+use std::fmt::Write as _;
+use std::sync::Mutex;
+
+use crate::characterise::{check_errors, header, instance, node, prepare, run_ngspice, table, tagged_numbers, CellSpec, Settings};
+use crate::model::{
+    CellModel, Constraint, ConstraintKind, Corner, EdgeTables, InputPin, Leakage, OutputPin, PulseWidth, RunStats, Sequential, Table, CONSTRAINT_INDEX,
+    DELAY_THRESHOLD, SLEW_DERATE, SLEW_LOWER, SLEW_UPPER,
+};
+use crate::sticks::FlipFlop;
+
+/// The pins of a rising-edge flip-flop with an optional active-low clear.
+#[derive(Clone, Debug)]
+pub struct Flop {
+    pub clock: String,
+    pub data: String,
+    pub clear: Option<String>,
+    pub output: String,
+    pub ff: FlipFlop,
+}
+
+impl Flop {
+    /// Reads the pins from the stick source's flip-flop: clocked_on and next_state must be plain pins,
+    /// and a clear must be a pin held low ("!PIN").
+    pub fn from_flipflop(spec: &CellSpec, ff: &FlipFlop) -> Result<Flop, String> {
+        let plain = |text: &str, what: &str| -> Result<String, String> {
+            if spec.inputs.iter().any(|i| i == text) {
+                Ok(text.to_string())
+            } else {
+                Err(format!("{}: {what} '{text}' must be one input pin", spec.name))
+            }
+        };
+        let clear = match &ff.clear {
+            Some(text) => Some(plain(text.strip_prefix('!').ok_or_else(|| format!("{}: clear '{text}' must be an active-low pin, such as !RESET_B", spec.name))?, "clear")?),
+            None => None,
+        };
+        let outputs: Vec<&(String, String)> = spec.outputs.iter().filter(|(_, f)| f.trim() == ff.state).collect();
+        if outputs.len() != 1 || spec.outputs.len() != 1 {
+            return Err(format!("{}: a flip-flop needs exactly one output, whose function is {}", spec.name, ff.state));
+        }
+        Ok(Flop { clock: plain(&ff.clocked_on, "clocked_on")?, data: plain(&ff.next_state, "next_state")?, clear, output: outputs[0].0.clone(), ff: ff.clone() })
+    }
+}
+
+/// Time after an input edge for the cell to settle, and the extra for each pF of load, in s.
+const SETTLE: f64 = 2e-9;
+const SETTLE_PER_PF: f64 = 50e-9;
+/// Ramp of the inputs whose transition no table is indexed by, in s.
+const QUIET_RAMP: f64 = 50e-12;
+/// Trials in one search run, and runs allowed for one search.
+const TRIALS: usize = 16;
+const ROUNDS: usize = 3;
+/// Largest steps of a search run: the first, then the ones tried where ngspice stalls.
+const MAX_STEPS: [f64; 3] = [5e-12, 20e-12, 50e-12];
+/// A published constraint must fail this much short of itself.
+const SHORT: f64 = 0.3;
+
+fn ramp(slew_ns: f64) -> f64 {
+    slew_ns * 1e-9 / (SLEW_UPPER - SLEW_LOWER) * SLEW_DERATE
+}
+
+/// The value 30% short of a constraint: less time for a positive one, more negative for a negative one.
+pub fn short_of(value: f64) -> f64 {
+    value - SHORT * value.abs()
+}
+
+/// A piecewise-linear voltage, built from ramps in time order.
+#[derive(Clone, Debug)]
+struct Wave {
+    points: Vec<(f64, f64)>,
+}
+
+impl Wave {
+    fn new(level: f64) -> Wave {
+        Wave { points: vec![(0.0, level)] }
+    }
+
+    fn level(&self) -> f64 {
+        self.points.last().expect("a first point").1
+    }
+
+    /// Holds the level until `start`, then ramps to `to` over `length`.
+    fn ramp(&mut self, start: f64, length: f64, to: f64) -> Result<(), String> {
+        let (last, level) = *self.points.last().expect("a first point");
+
+        // Snap times to 10 fs, so that rounding never leaves two corners a hair apart
+        let snap = |t: f64| (t * 1e14).round() / 1e14;
+        let (start, end) = (snap(start), snap(start + length));
+        if start < last {
+            return Err(format!("an edge at {start:e} s comes before the previous one ends at {last:e} s"));
+        }
+        if start > last {
+            self.points.push((start, level));
+        }
+        self.points.push((end, to));
+        Ok(())
+    }
+
+    fn pwl(&self) -> String {
+        let body: Vec<String> = self.points.iter().map(|(t, v)| format!("{:.2}p {v}", t * 1e12)).collect();
+        format!("PWL({})", body.join(" "))
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+enum Search {
+    Setup { data_rising: bool, data_slew: f64, clock_slew: f64 },
+    Hold { data_rising: bool, data_slew: f64, clock_slew: f64 },
+    Recovery { clear_slew: f64, clock_slew: f64 },
+    Removal { clear_slew: f64, clock_slew: f64 },
+    ClockHigh,
+    ClockLow,
+    ClearLow,
+}
+
+/// One trial cycle of a search: the input waves it adds to and the time by which Q must be right.
+struct Trial {
+    check_at: f64,
+    expect_high: bool,
+    side: usize,
+}
+
+struct Stimulus {
+    clock: Wave,
+    data: Wave,
+    clear: Wave,
+    trials: Vec<Trial>,
+    stop: f64,
+}
+
+/// Builds one search run: each trial tries one offset (or width) of one side, in s.
+fn search_stimulus(sides: &[(Search, Vec<f64>)], vdd: f64) -> Result<Stimulus, String> {
+    let mut s = Stimulus { clock: Wave::new(0.0), data: Wave::new(0.0), clear: Wave::new(0.0), trials: Vec::new(), stop: 0.0 };
+
+    // Reset first, then release
+    s.clear.ramp(0.5e-9, QUIET_RAMP, vdd)?;
+    let mut t = 1.5e-9;
+    let settle = SETTLE;
+    let pulse_ramp = ramp(CONSTRAINT_INDEX[0]);
+    let trials: Vec<(usize, &Search, f64)> = sides.iter().enumerate().flat_map(|(side, (search, offsets))| offsets.iter().map(move |o| (side, search, *o))).collect();
+    for (side, search, offset) in trials {
+        let before = s.trials.len();
+        match *search {
+            Search::Setup { data_rising, data_slew, clock_slew } | Search::Hold { data_rising, data_slew, clock_slew } => {
+                let (rc, rd) = (ramp(clock_slew), ramp(data_slew));
+                let hold = matches!(search, Search::Hold { .. });
+                let new = if data_rising { vdd } else { 0.0 };
+                let old = vdd - new;
+
+                // Prepare the opposite value in Q: D at the old level (setup) or the new level (hold)
+                let prepare = if hold { new } else { old };
+                if (s.data.level() - prepare).abs() > 1e-9 {
+                    s.data.ramp(t, QUIET_RAMP, prepare)?;
+                }
+                t += QUIET_RAMP + 0.5e-9;
+                s.clock.ramp(t, rc, vdd)?;
+                s.clock.ramp(t + rc + settle, rc, 0.0)?;
+                t += 2.0 * rc + settle + 0.3e-9;
+                if hold {
+                    s.data.ramp(t, QUIET_RAMP, old)?;
+                    t += QUIET_RAMP + 0.3e-9;
+                }
+
+                // Test edge: D moves before it (setup) or after it (hold) by the offset
+                let margin = offset.abs() + rd + 0.3e-9;
+                let edge = t + margin;
+                let clock_mid = edge + rc / 2.0;
+                let data_mid = if hold { clock_mid + offset } else { clock_mid - offset };
+                s.data.ramp(data_mid - rd / 2.0, rd, new)?;
+                s.clock.ramp(edge, rc, vdd)?;
+                let end = edge.max(data_mid + rd / 2.0) + rc + settle;
+                s.trials.push(Trial { check_at: end, expect_high: if hold { old > vdd / 2.0 } else { new > vdd / 2.0 }, side: 0 });
+                s.clock.ramp(end + 0.05e-9, rc, 0.0)?;
+                t = end + rc + 0.5e-9;
+            }
+            Search::Recovery { clear_slew, clock_slew } | Search::Removal { clear_slew, clock_slew } => {
+                let (rc, rr) = (ramp(clock_slew), ramp(clear_slew));
+                let removal = matches!(search, Search::Removal { .. });
+
+                // Hold D high and the clear asserted, so that Q is 0
+                if s.data.level() < vdd / 2.0 {
+                    s.data.ramp(t, QUIET_RAMP, vdd)?;
+                }
+                if s.clear.level() > vdd / 2.0 {
+                    s.clear.ramp(t, QUIET_RAMP, 0.0)?;
+                }
+                t += QUIET_RAMP + settle;
+
+                // Release the clear before (recovery) or after (removal) the edge by the offset
+                let margin = offset.abs() + rr + 0.3e-9;
+                let edge = t + margin;
+                let clock_mid = edge + rc / 2.0;
+                let clear_mid = if removal { clock_mid + offset } else { clock_mid - offset };
+                s.clear.ramp(clear_mid - rr / 2.0, rr, vdd)?;
+                s.clock.ramp(edge, rc, vdd)?;
+                let end = edge.max(clear_mid + rr / 2.0) + rc + settle;
+                s.trials.push(Trial { check_at: end, expect_high: !removal, side: 0 });
+                s.clock.ramp(end + 0.05e-9, rc, 0.0)?;
+                t = end + rc + 0.5e-9;
+            }
+            Search::ClockHigh | Search::ClockLow => {
+                let rc = pulse_ramp;
+                let low = matches!(search, Search::ClockLow);
+
+                // Capture the opposite of the new value with a long pulse
+                let new = if s.data.level() > vdd / 2.0 { 0.0 } else { vdd };
+                s.clock.ramp(t, rc, vdd)?;
+                if low {
+                    // Move D while the clock is high, so that only the low phase can pass it
+                    s.data.ramp(t + rc + settle / 2.0, QUIET_RAMP, new)?;
+                }
+                s.clock.ramp(t + rc + settle, rc, 0.0)?;
+                t += 2.0 * rc + settle;
+                if low {
+                    // The low phase lasts the width, 50% to 50%
+                    let rise = t - rc / 2.0 + offset - rc / 2.0;
+                    s.clock.ramp(rise.max(t), rc, vdd)?;
+                    let end = rise.max(t) + rc + settle;
+                    s.trials.push(Trial { check_at: end, expect_high: new > vdd / 2.0, side: 0 });
+                    s.clock.ramp(end + 0.05e-9, rc, 0.0)?;
+                    t = end + rc + 0.5e-9;
+                } else {
+                    s.data.ramp(t + 0.3e-9, QUIET_RAMP, new)?;
+                    t += 0.3e-9 + QUIET_RAMP + settle;
+                    s.clock.ramp(t, rc, vdd)?;
+                    s.clock.ramp(t + rc / 2.0 + offset - rc / 2.0, rc, 0.0)?;
+                    let end = t + offset + rc + settle;
+                    s.trials.push(Trial { check_at: end, expect_high: new > vdd / 2.0, side: 0 });
+                    t = end + 0.3e-9;
+                }
+            }
+            Search::ClearLow => {
+                let rr = pulse_ramp;
+
+                // Capture a 1, then pull the clear low for the width
+                if s.data.level() < vdd / 2.0 {
+                    s.data.ramp(t, QUIET_RAMP, vdd)?;
+                }
+                t += QUIET_RAMP + 0.3e-9;
+                s.clock.ramp(t, QUIET_RAMP, vdd)?;
+                s.clock.ramp(t + QUIET_RAMP + settle, QUIET_RAMP, 0.0)?;
+                t += 2.0 * QUIET_RAMP + settle + 0.3e-9;
+                s.clear.ramp(t, rr, 0.0)?;
+                s.clear.ramp(t + offset, rr, vdd)?;
+                let end = t + offset + rr + settle;
+                s.trials.push(Trial { check_at: end, expect_high: false, side: 0 });
+                t = end + 0.3e-9;
+            }
+        }
+        for trial in &mut s.trials[before..] {
+            trial.side = side;
+        }
+    }
+    s.stop = t + 0.5e-9;
+    Ok(s)
+}
+
+fn search_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, stimulus: &Stimulus, max_step: f64, title: &str) -> String {
+    let mut deck = header(spec, corner, title);
+    let _ = writeln!(deck, "V{} {} 0 {}", node(&flop.clock), node(&flop.clock), stimulus.clock.pwl());
+    let _ = writeln!(deck, "V{} {} 0 {}", node(&flop.data), node(&flop.data), stimulus.data.pwl());
+    if let Some(clear) = &flop.clear {
+        let _ = writeln!(deck, "V{} {} 0 {}", node(clear), node(clear), stimulus.clear.pwl());
+    }
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, "Cload {} 0 1f", node(&flop.output));
+    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p {:e} 0 {max_step:e}", stimulus.stop);
+    for (index, trial) in stimulus.trials.iter().enumerate() {
+        let _ = writeln!(deck, "let q{index} = -1e30\nmeas tran q{index} FIND v({}) AT={:e}\necho \"TRIAL {index} $&q{index}\"", node(&flop.output), trial.check_at);
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// Outcome of each trial: whether Q ended right.
+fn parse_trials(log: &str, stimulus: &Stimulus, vdd: f64, title: &str) -> Result<Vec<bool>, String> {
+    check_errors(log, title)?;
+    let rows = tagged_numbers(log, "TRIAL", 2, title)?;
+    if rows.len() != stimulus.trials.len() {
+        return Err(format!("{title}: ngspice printed {} of {} trials", rows.len(), stimulus.trials.len()));
+    }
+    rows.iter()
+        .zip(&stimulus.trials)
+        .enumerate()
+        .map(|(index, (row, trial))| {
+            if row[0] as usize != index || row[1] <= -1e29 {
+                return Err(format!("{title}: trial {index} has no result"));
+            }
+            let high = row[1] > DELAY_THRESHOLD * vdd;
+            let rail = (row[1] - if trial.expect_high { vdd } else { 0.0 }).abs() < 0.1 * vdd;
+            Ok(high == trial.expect_high && rail)
+        })
+        .collect()
+}
+
+/// Picks the next bracket from one run's trials. Offsets rise and the cell works at larger ones: returns
+/// Ok(Some(published)) when the least working offset fails 30% short, Ok(None) to search on, with the
+/// new range in `range`.
+pub fn next_bracket(offsets: &[f64], works: &[bool], range: &mut (f64, f64), floor: Option<f64>) -> Option<f64> {
+    let failing = offsets.iter().zip(works).filter(|(_, w)| !**w).map(|(o, _)| *o).fold(f64::NEG_INFINITY, f64::max);
+    let working = offsets.iter().zip(works).filter(|(o, w)| **w && **o > failing).map(|(o, _)| *o).fold(f64::INFINITY, f64::min);
+    let span = range.1 - range.0;
+    if failing == f64::NEG_INFINITY {
+        *range = match floor {
+            Some(floor) => (floor, offsets.first().copied().unwrap_or(range.0)),
+            None => (range.0 - 2.0 * span, range.0),
+        };
+        return None;
+    }
+    if working == f64::INFINITY {
+        *range = (range.1, range.1 + 2.0 * span);
+        return None;
+    }
+    if short_of(working) <= failing {
+        return Some(working);
+    }
+    *range = (failing, working);
+    None
+}
+
+fn offsets(range: (f64, f64)) -> Vec<f64> {
+    (0..TRIALS).map(|i| range.0 + (range.1 - range.0) * (i as f64 + 1.0) / TRIALS as f64).collect()
+}
+
+fn first_range(search: &Search) -> (f64, f64) {
+    match *search {
+        Search::Setup { data_slew, clock_slew, .. } | Search::Recovery { clear_slew: data_slew, clock_slew } => {
+            let spread = (ramp(data_slew) + ramp(clock_slew)) / 2.0;
+            (-0.5e-9 - spread, 1.0e-9 + spread)
+        }
+        Search::Hold { data_slew, clock_slew, .. } | Search::Removal { clear_slew: data_slew, clock_slew } => {
+            let spread = (ramp(data_slew) + ramp(clock_slew)) / 2.0;
+            (-1.0e-9 - spread, 0.5e-9 + spread)
+        }
+        Search::ClockHigh | Search::ClockLow | Search::ClearLow => (0.0, 1.0e-9),
+    }
+}
+
+/// Runs the sides of one search together, one run per round, to the published values (ns), with at
+/// most ROUNDS runs.
+fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, sides: &[Search], title: &str) -> Result<(Vec<f64>, usize, f64), String> {
+    let mut ranges: Vec<(f64, f64)> = sides.iter().map(first_range).collect();
+    let mut found: Vec<Option<f64>> = vec![None; sides.len()];
+    let mut cpu = 0.0;
+    let mut runs = 0;
+    for _ in 0..ROUNDS {
+        let open: Vec<usize> = (0..sides.len()).filter(|&k| found[k].is_none()).collect();
+        let plan: Vec<(Search, Vec<f64>)> = open.iter().map(|&k| (sides[k].clone(), offsets(ranges[k]))).collect();
+        let stimulus = search_stimulus(&plan, corner.vdd).map_err(|e| format!("{title}: {e}"))?;
+        // Retry with another fixed step where ngspice stalls on a corner of the stimulus
+        let mut outcome = Err(String::new());
+        for max_step in MAX_STEPS {
+            let deck = search_deck(spec, flop, corner, &stimulus, max_step, title);
+            runs += 1;
+            outcome = run_ngspice(folder, &deck, &settings.pdk_root, title);
+            let stalled = outcome.is_err() && std::fs::read_to_string(folder.join("ngspice.out")).is_ok_and(|l| l.contains("Timestep too small"));
+            if !stalled {
+                break;
+            }
+            println!("characterise: {title}: ngspice stalled at a {:.0} ps step, running again", max_step * 1e12);
+        }
+        let (log, seconds) = outcome?;
+        cpu += seconds;
+        let works = parse_trials(&log, &stimulus, corner.vdd, title)?;
+        for (position, &k) in open.iter().enumerate() {
+            let side_works: Vec<bool> = stimulus.trials.iter().zip(&works).filter(|(t, _)| t.side == position).map(|(_, w)| *w).collect();
+            let floor = matches!(sides[k], Search::ClockHigh | Search::ClockLow | Search::ClearLow).then_some(0.0);
+            found[k] = next_bracket(&plan[position].1, &side_works, &mut ranges[k], floor).map(|v| v * 1e9);
+        }
+        if found.iter().all(|f| f.is_some()) {
+            return Ok((found.into_iter().map(|f| f.expect("all found")).collect(), runs, cpu));
+        }
+    }
+    let open: Vec<String> = (0..sides.len()).filter(|&k| found[k].is_none()).map(|k| format!("side {k} last range {:.4} to {:.4} ns", ranges[k].0 * 1e9, ranges[k].1 * 1e9)).collect();
+    Err(format!("{title}: no value that works and fails 30% short of itself was bracketed in {ROUNDS} runs of {TRIALS} trials: {}", open.join(", ")))
+}
+
+/// The clock arc: Q rising, Q falling and a clock edge that leaves Q, at every slew and load, in one process.
+fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, title: &str) -> String {
+    let vdd = corner.vdd;
+    let (clk, d, q) = (node(&flop.clock), node(&flop.data), node(&flop.output));
+    let mut deck = header(spec, corner, title);
+    let _ = writeln!(deck, ".param rc=1e-10 hw=3e-9 load=1e-15");
+    let t1 = 3e-9;
+    let _ = writeln!(
+        deck,
+        "V{clk} {clk} 0 PWL(0 0 {t1:e} 0 {{{t1:e}+rc}} {vdd} {{{t1:e}+hw}} {vdd} {{{t1:e}+hw+rc}} 0 {{{t1:e}+2*hw}} 0 {{{t1:e}+2*hw+rc}} {vdd} {{{t1:e}+3*hw}} {vdd} {{{t1:e}+3*hw+rc}} 0 {{{t1:e}+4*hw}} 0 {{{t1:e}+4*hw+rc}} {vdd} {{{t1:e}+5*hw}} {vdd} {{{t1:e}+5*hw+rc}} 0)"
+    );
+    let _ = writeln!(deck, "V{d} {d} 0 PWL(0 {vdd} {{{t1:e}+hw+rc+0.5e-9}} {vdd} {{{t1:e}+hw+rc+0.55e-9}} 0)");
+    if let Some(clear) = &flop.clear {
+        let c = node(clear);
+        let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd})");
+    }
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, "Cload {q} 0 {{load}}");
+    let (half, low, high) = (DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd);
+    let _ = writeln!(deck, ".control\nset num_threads=1");
+    for (i, slew) in settings.slews.iter().enumerate() {
+        for (j, load) in settings.loads.iter().enumerate() {
+            let rc = ramp(*slew);
+            let hw = rc + SETTLE + SETTLE_PER_PF * load;
+            let (t2, t3) = (t1 + 2.0 * hw, t1 + 4.0 * hw);
+            let stop = t1 + 6.0 * hw;
+            let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
+            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", (rc / 25.0).min(5e-12));
+            for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3", "c3", "c4"] {
+                let _ = writeln!(deck, "let {name} = -1e30");
+            }
+            let _ = writeln!(deck, "meas tran d1 TRIG v({clk}) VAL={half} RISE=1 TARG v({q}) VAL={half} RISE=1");
+            let _ = writeln!(deck, "meas tran s1 TRIG v({q}) VAL={low} RISE=1 TARG v({q}) VAL={high} RISE=1");
+            let _ = writeln!(deck, "meas tran d2 TRIG v({clk}) VAL={half} RISE=2 TARG v({q}) VAL={half} FALL=1");
+            let _ = writeln!(deck, "meas tran s2 TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
+            for (name, from, to) in [("e1", t1, t1 + hw), ("e2", t2, t2 + hw), ("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + 2.0 * hw)] {
+                let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
+            }
+            for (name, at) in [("l1", t1 + hw), ("l2", t2 + hw), ("l3", t3 + hw), ("l4", t3 + 2.0 * hw)] {
+                let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
+            }
+            for (name, at) in [("v1", t1 + hw), ("v2", t2 + hw), ("v3", t3 + 2.0 * hw)] {
+                let _ = writeln!(deck, "meas tran {name} FIND v({q}) AT={:e}", at - 1e-11);
+            }
+            let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
+            let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + 2.0 * hw);
+            let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&e1 $&e2 $&e3 $&e4 $&l1 $&l2 $&l3 $&l4 $&v1 $&v2 $&v3 $&c3 $&c4\"");
+        }
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// The clear arc: the clear pulled low with the clock low, then again with the clock high.
+fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settings: &Settings, title: &str) -> String {
+    let vdd = corner.vdd;
+    let (clk, d, q, c) = (node(&flop.clock), node(&flop.data), node(&flop.output), node(clear));
+    let mut deck = header(spec, corner, title);
+    let _ = writeln!(deck, ".param rr=1e-10 hw=3e-9 load=1e-15");
+    let ta = 6e-9;
+    let _ = writeln!(deck, "V{d} {d} 0 {vdd}");
+    let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} {ta:e} {vdd} {{{ta:e}+rr}} 0 {{{ta:e}+hw}} 0 {{{ta:e}+hw+0.05e-9}} {vdd} {{{ta:e}+hw+3e-9}} {vdd} {{{ta:e}+hw+3e-9+rr}} 0)");
+    let _ = writeln!(deck, "V{clk} {clk} 0 PWL(0 0 2e-9 0 2.05e-9 {vdd} 4e-9 {vdd} 4.05e-9 0 {{{ta:e}+hw+1e-9}} 0 {{{ta:e}+hw+1.05e-9}} {vdd})");
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, "Cload {q} 0 {{load}}");
+    let (half, low, high) = (DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd);
+    let _ = writeln!(deck, ".control\nset num_threads=1");
+    for (i, slew) in settings.slews.iter().enumerate() {
+        for (j, load) in settings.loads.iter().enumerate() {
+            let rr = ramp(*slew);
+            let hw = rr + SETTLE + SETTLE_PER_PF * load;
+            let tb = ta + hw + 3e-9;
+            let stop = tb + hw;
+            let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
+            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", (rr / 25.0).min(5e-12));
+            for name in ["da", "sa", "db", "sb", "ea", "eb", "la", "lb", "va", "vb", "vc"] {
+                let _ = writeln!(deck, "let {name} = -1e30");
+            }
+            let _ = writeln!(deck, "meas tran da TRIG v({c}) VAL={half} FALL=1 TARG v({q}) VAL={half} FALL=1");
+            let _ = writeln!(deck, "meas tran sa TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
+            let _ = writeln!(deck, "meas tran db TRIG v({c}) VAL={half} FALL=2 TARG v({q}) VAL={half} FALL=2");
+            let _ = writeln!(deck, "meas tran sb TRIG v({q}) VAL={high} FALL=2 TARG v({q}) VAL={low} FALL=2");
+            let _ = writeln!(deck, "meas tran ea INTEG i(vvdd) FROM={ta:e} TO={:e}", ta + hw);
+            let _ = writeln!(deck, "meas tran eb INTEG i(vvdd) FROM={tb:e} TO={stop:e}");
+            let _ = writeln!(deck, "meas tran la FIND i(vvdd) AT={:e}", ta + hw - 1e-11);
+            let _ = writeln!(deck, "meas tran lb FIND i(vvdd) AT={:e}", stop - 1e-11);
+            let _ = writeln!(deck, "meas tran va FIND v({q}) AT={:e}", ta + hw - 1e-11);
+            let _ = writeln!(deck, "meas tran vb FIND v({q}) AT={:e}", stop - 1e-11);
+            let _ = writeln!(deck, "meas tran vc FIND v({q}) AT={:e}", tb - 1e-11);
+            let _ = writeln!(deck, "echo \"POINT {i} {j} $&da $&sa $&db $&sb $&ea $&eb $&la $&lb $&va $&vb $&vc\"");
+        }
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// One state of the static walk: clear, clock, data levels and the Q it must hold.
+const LEAKAGE_WALK: [(bool, bool, bool, Option<bool>); 14] = [
+    (false, false, false, Some(false)),
+    (false, false, true, Some(false)),
+    (false, true, true, Some(false)),
+    (false, true, false, Some(false)),
+    (true, true, false, Some(false)),
+    (true, true, true, Some(false)),
+    (true, false, true, Some(false)),
+    (true, false, false, Some(false)),
+    (true, false, true, None),
+    (true, true, true, Some(true)),
+    (true, true, false, Some(true)),
+    (true, false, false, Some(true)),
+    (true, false, true, Some(true)),
+    (true, false, true, None),
+];
+
+/// Static states reached in one transient, with the supply and input currents at the end of each.
+fn leakage_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, title: &str) -> String {
+    let vdd = corner.vdd;
+    let step = 4e-9;
+    let level = |on: bool| if on { vdd } else { 0.0 };
+    let mut waves = [Wave::new(0.0), Wave::new(0.0), Wave::new(0.0)];
+    for (index, (clear, clock, data, _)) in LEAKAGE_WALK.iter().enumerate() {
+        for (wave, on) in waves.iter_mut().zip([clear, clock, data]) {
+            if (wave.level() - level(*on)).abs() > 1e-9 {
+                wave.ramp(index as f64 * step + 0.1e-9, QUIET_RAMP, level(*on)).expect("ordered walk");
+            }
+        }
+    }
+    let mut deck = header(spec, corner, title);
+    let names = [flop.clear.clone().unwrap_or_default(), flop.clock.clone(), flop.data.clone()];
+    for (name, wave) in names.iter().zip(&waves) {
+        if !name.is_empty() {
+            let _ = writeln!(deck, "V{} {} 0 {}", node(name), node(name), wave.pwl());
+        }
+    }
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p {:e} 0 20p", LEAKAGE_WALK.len() as f64 * step);
+    for index in 0..LEAKAGE_WALK.len() {
+        let at = (index as f64 + 1.0) * step - 1e-11;
+        let mut line = format!("echo \"STATE {index}");
+        let _ = writeln!(deck, "let s{index}a = -1e30\nmeas tran s{index}a FIND i(vvdd) AT={at:e}");
+        let _ = write!(line, " $&s{index}a");
+        for (k, name) in names.iter().enumerate().filter(|(_, n)| !n.is_empty()) {
+            let _ = writeln!(deck, "let s{index}i{k} = -1e30\nmeas tran s{index}i{k} FIND i(v{}) AT={at:e}", node(name));
+            let _ = write!(line, " $&s{index}i{k}");
+        }
+        let _ = writeln!(deck, "let s{index}q = -1e30\nmeas tran s{index}q FIND v({}) AT={at:e}", node(&flop.output));
+        let _ = write!(line, " $&s{index}q");
+        let _ = writeln!(deck, "{line}\"");
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// Pin capacitances of data and clear: each toggled while the cell holds, with the clock high.
+fn pins_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, title: &str) -> String {
+    let vdd = corner.vdd;
+    let r = ramp(CONSTRAINT_INDEX[1]);
+    let mut deck = header(spec, corner, title);
+    let (clk, d) = (node(&flop.clock), node(&flop.data));
+    let _ = writeln!(deck, "V{clk} {clk} 0 PWL(0 0 2e-9 0 2.05e-9 {vdd})");
+    let _ = writeln!(deck, "V{d} {d} 0 PWL(0 0 4e-9 0 {:e} {vdd} 8e-9 {vdd} {:e} 0)", 4e-9 + r, 8e-9 + r);
+    if let Some(clear) = &flop.clear {
+        let c = node(clear);
+        let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} 12e-9 {vdd} {:e} 0 16e-9 0 {:e} {vdd})", 12e-9 + r, 16e-9 + r);
+    }
+    deck.push_str(&instance(spec));
+    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p 20e-9 0 5p");
+    let _ = writeln!(deck, "let p1 = -1e30\nlet p2 = -1e30\nlet p3 = -1e30\nlet p4 = -1e30");
+    let _ = writeln!(deck, "meas tran p1 INTEG i(v{d}) FROM=4e-9 TO=8e-9\nmeas tran p2 INTEG i(v{d}) FROM=8e-9 TO=12e-9");
+    match &flop.clear {
+        Some(clear) => {
+            let c = node(clear);
+            let _ = writeln!(deck, "meas tran p3 INTEG i(v{c}) FROM=16e-9 TO=20e-9\nmeas tran p4 INTEG i(v{c}) FROM=12e-9 TO=16e-9");
+        }
+        None => {
+            let _ = writeln!(deck, "let p3 = 0\nlet p4 = 0");
+        }
+    }
+    let _ = writeln!(deck, "echo \"PINS $&p1 $&p2 $&p3 $&p4\"\n.endc\n.end");
+    deck
+}
+
+#[derive(Clone, Debug)]
+enum Job {
+    Clock,
+    Clear,
+    Leakage,
+    Pins,
+    Search { sides: Vec<Search>, kind: Option<ConstraintKind>, i: usize, j: usize },
+}
+
+#[derive(Clone, Debug)]
+enum Outcome {
+    Points(Vec<Vec<f64>>),
+    Rows(Vec<Vec<f64>>),
+    Values(Vec<f64>),
+}
+
+fn sentinel_free(row: &[f64], title: &str, what: &str) -> Result<(), String> {
+    if row.iter().any(|v| *v <= -1e29) {
+        return Err(format!("{title}: {what}: a measurement never crossed its threshold"));
+    }
+    Ok(())
+}
+
+/// Characterises a flip-flop at one corner, within a bound of transient runs.
+pub fn characterise_flop(spec: &CellSpec, ff: &FlipFlop, corner: &Corner, settings: &Settings) -> Result<CellModel, String> {
+    if !spec.netlist.is_file() {
+        return Err(format!("{}: {}: netlist {} is missing", spec.name, corner.name, spec.netlist.display()));
+    }
+    let flop = Flop::from_flipflop(spec, ff)?;
+    let vdd = corner.vdd;
+
+    // List the jobs: two swept arcs, the static states, the pins and one search for each constraint point
+    let mut jobs: Vec<(Job, String)> = vec![
+        (Job::Clock, format!("{} {} {}->{} rising_edge", spec.name, corner.name, flop.clock, flop.output)),
+        (Job::Leakage, format!("{} {} leakage", spec.name, corner.name)),
+        (Job::Pins, format!("{} {} pin capacitance", spec.name, corner.name)),
+    ];
+    if let Some(clear) = &flop.clear {
+        jobs.push((Job::Clear, format!("{} {} {clear}->{} clear", spec.name, corner.name, flop.output)));
+    }
+    for (i, constrained) in CONSTRAINT_INDEX.iter().enumerate() {
+        for (j, clock) in CONSTRAINT_INDEX.iter().enumerate() {
+            let (data_slew, clock_slew) = (*constrained, *clock);
+            jobs.push((
+                Job::Search { sides: vec![Search::Setup { data_rising: true, data_slew, clock_slew }, Search::Setup { data_rising: false, data_slew, clock_slew }], kind: Some(ConstraintKind::SetupRising), i, j },
+                format!("{} {} setup_rising {} [{i}][{j}]", spec.name, corner.name, flop.data),
+            ));
+            jobs.push((
+                Job::Search { sides: vec![Search::Hold { data_rising: true, data_slew, clock_slew }, Search::Hold { data_rising: false, data_slew, clock_slew }], kind: Some(ConstraintKind::HoldRising), i, j },
+                format!("{} {} hold_rising {} [{i}][{j}]", spec.name, corner.name, flop.data),
+            ));
+            if let Some(clear) = &flop.clear {
+                let (clear_slew, clock_slew) = (*constrained, *clock);
+                jobs.push((
+                    Job::Search { sides: vec![Search::Recovery { clear_slew, clock_slew }], kind: Some(ConstraintKind::RecoveryRising), i, j },
+                    format!("{} {} recovery_rising {clear} [{i}][{j}]", spec.name, corner.name),
+                ));
+                jobs.push((
+                    Job::Search { sides: vec![Search::Removal { clear_slew, clock_slew }], kind: Some(ConstraintKind::RemovalRising), i, j },
+                    format!("{} {} removal_rising {clear} [{i}][{j}]", spec.name, corner.name),
+                ));
+            }
+        }
+    }
+    let mut widths = vec![Search::ClockHigh, Search::ClockLow];
+    if flop.clear.is_some() {
+        widths.push(Search::ClearLow);
+    }
+    jobs.push((Job::Search { sides: widths, kind: None, i: 0, j: 0 }, format!("{} {} min_pulse_width", spec.name, corner.name)));
+
+    // Run them on the workers
+    let queue: Mutex<VecDeque<usize>> = Mutex::new((0..jobs.len()).collect());
+    let results: Mutex<Vec<Option<Result<(Outcome, usize, f64), String>>>> = Mutex::new(vec![None; jobs.len()]);
+    let points = settings.slews.len() * settings.loads.len();
+    std::thread::scope(|scope| {
+        for worker in 0..settings.workers.max(1).min(jobs.len()) {
+            let (queue, results, jobs, flop) = (&queue, &results, &jobs, &flop);
+            scope.spawn(move || {
+                let folder = settings.run_root.join(format!("worker{worker}"));
+                loop {
+                    let Some(index) = queue.lock().unwrap().pop_front() else { break };
+                    let (job, title) = &jobs[index];
+                    let outcome = prepare(&folder, spec, settings, title).and_then(|_| match job {
+                        Job::Clock => {
+                            let (log, cpu) = run_ngspice(&folder, &clock_deck(spec, flop, corner, settings, title), &settings.pdk_root, title)?;
+                            check_errors(&log, title)?;
+                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 19, title)?), points, cpu))
+                        }
+                        Job::Clear => {
+                            let clear = flop.clear.as_ref().expect("a clear job needs a clear pin");
+                            let (log, cpu) = run_ngspice(&folder, &clear_deck(spec, flop, clear, corner, settings, title), &settings.pdk_root, title)?;
+                            check_errors(&log, title)?;
+                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 13, title)?), points, cpu))
+                        }
+                        Job::Leakage => {
+                            let (log, cpu) = run_ngspice(&folder, &leakage_deck(spec, flop, corner, title), &settings.pdk_root, title)?;
+                            check_errors(&log, title)?;
+                            let inputs = 2 + usize::from(flop.clear.is_some());
+                            Ok((Outcome::Rows(tagged_numbers(&log, "STATE", 3 + inputs, title)?), 1, cpu))
+                        }
+                        Job::Pins => {
+                            let (log, cpu) = run_ngspice(&folder, &pins_deck(spec, flop, corner, title), &settings.pdk_root, title)?;
+                            check_errors(&log, title)?;
+                            Ok((Outcome::Rows(tagged_numbers(&log, "PINS", 4, title)?), 1, cpu))
+                        }
+                        Job::Search { sides, .. } => {
+                            let (values, runs, cpu) = run_search(&folder, spec, flop, corner, settings, sides, title)?;
+                            Ok((Outcome::Values(values), runs, cpu))
+                        }
+                    });
+                    match &outcome {
+                        Ok((_, runs, cpu)) => println!("characterise: {title}: {runs} transients, {cpu:.2} s CPU"),
+                        Err(error) => {
+                            println!("characterise: {error}");
+                            queue.lock().unwrap().clear();
+                        }
+                    }
+                    results.lock().unwrap()[index] = Some(outcome);
+                }
+            });
+        }
+    });
+    let results: Vec<(Outcome, usize, f64)> = results
+        .into_inner()
+        .unwrap()
+        .into_iter()
+        .zip(&jobs)
+        .map(|(r, (_, title))| r.unwrap_or_else(|| Err(format!("{title}: never ran"))))
+        .collect::<Result<_, _>>()?;
+    let mut stats = RunStats::default();
+    for (_, runs, cpu) in &results {
+        stats.transients += runs;
+        stats.cpu_seconds += cpu;
+    }
+    assemble(spec, &flop, corner, settings, &jobs, &results, stats, vdd)
+}
+
+fn grid_of(rows: &[Vec<f64>], settings: &Settings, title: &str) -> Result<Vec<Vec<Vec<f64>>>, String> {
+    let mut grid: Vec<Vec<Option<Vec<f64>>>> = vec![vec![None; settings.loads.len()]; settings.slews.len()];
+    for row in rows {
+        let (i, j) = (row[0] as usize, row[1] as usize);
+        if i >= settings.slews.len() || j >= settings.loads.len() || grid[i][j].is_some() {
+            return Err(format!("{title}: ngspice printed an unexpected point {} {}", row[0], row[1]));
+        }
+        sentinel_free(&row[2..], title, &format!("slew {} ns, load {} pF", settings.slews[i], settings.loads[j]))?;
+        grid[i][j] = Some(row[2..].to_vec());
+    }
+    grid.into_iter()
+        .enumerate()
+        .map(|(i, r)| r.into_iter().enumerate().map(|(j, p)| p.ok_or_else(|| format!("{title}: no result at slew {} ns, load {} pF", settings.slews[i], settings.loads[j]))).collect())
+        .collect()
+}
+
+#[allow(clippy::too_many_arguments)]
+fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, jobs: &[(Job, String)], results: &[(Outcome, usize, f64)], stats: RunStats, vdd: f64) -> Result<CellModel, String> {
+    let find = |wanted: fn(&Job) -> bool| jobs.iter().zip(results).find(|((job, _), _)| wanted(job)).map(|((_, title), (outcome, _, _))| (title, outcome));
+
+    // Clock arc
+    let (title, outcome) = find(|j| matches!(j, Job::Clock)).ok_or("no clock arc job")?;
+    let Outcome::Points(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
+    let clock = grid_of(rows, settings, title)?;
+    let mid_i = settings.slews.len() / 2;
+    for (i, row) in clock.iter().enumerate() {
+        for (j, p) in row.iter().enumerate() {
+            let checks = [(p[12], vdd, "after the rising output"), (p[13], 0.0, "after the falling output"), (p[14], 0.0, "after the quiet clock edges")];
+            for (level, target, when) in checks {
+                if (level - target).abs() > 0.02 * vdd {
+                    return Err(format!("{title}: the output stands at {level:.3} V, not {target} V, {when} at slew {} ns, load {} pF", settings.slews[i], settings.loads[j]));
+                }
+            }
+        }
+    }
+    let energy = |p: &Vec<f64>, e: usize, l: usize, i: usize, j: usize, rises: bool| {
+        let hw = ramp(settings.slews[i]) + SETTLE + SETTLE_PER_PF * settings.loads[j];
+        let load = settings.loads[j] * 1e-12;
+        ((-p[e] * vdd) - (-p[l] * vdd * hw) - if rises { load * vdd * vdd } else { 0.0 }) * 1e12
+    };
+    let clock_rise = EdgeTables {
+        cell: table(settings, |i, j| clock[i][j][0] * 1e9),
+        transition: table(settings, |i, j| clock[i][j][1] * 1e9),
+        power: table(settings, |i, j| energy(&clock[i][j], 4, 8, i, j, true)),
+    };
+    let clock_fall = EdgeTables {
+        cell: table(settings, |i, j| clock[i][j][2] * 1e9),
+        transition: table(settings, |i, j| clock[i][j][3] * 1e9),
+        power: table(settings, |i, j| energy(&clock[i][j], 5, 9, i, j, false)),
+    };
+    let clock_rise_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy(&clock[i][0], 6, 10, i, 0, false)).collect();
+    let clock_fall_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy(&clock[i][0], 7, 11, i, 0, false)).collect();
+    let clock_cap = clock[mid_i][0][15].abs().max(clock[mid_i][0][16].abs()) / vdd * 1e12;
+
+    // Clear arc: the slower of clock low and clock high at each point
+    let (clear_pin, clear_fall) = match &flop.clear {
+        Some(clear) => {
+            let (title, outcome) = find(|j| matches!(j, Job::Clear)).ok_or("no clear arc job")?;
+            let Outcome::Points(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
+            let grid = grid_of(rows, settings, title)?;
+            for (i, row) in grid.iter().enumerate() {
+                for (j, p) in row.iter().enumerate() {
+                    for (level, target) in [(p[8], 0.0), (p[9], 0.0), (p[10], vdd)] {
+                        if (level - target).abs() > 0.02 * vdd {
+                            return Err(format!("{title}: the output stands at {level:.3} V, not {target} V, at slew {} ns, load {} pF", settings.slews[i], settings.loads[j]));
+                        }
+                    }
+                }
+            }
+            let slower = |i: usize, j: usize| if grid[i][j][2] > grid[i][j][0] { 1 } else { 0 };
+            let pick = |i: usize, j: usize, first: usize| grid[i][j][first + 2 * slower(i, j)];
+            let tables = EdgeTables {
+                cell: table(settings, |i, j| pick(i, j, 0) * 1e9),
+                transition: table(settings, |i, j| pick(i, j, 1) * 1e9),
+                power: table(settings, |i, j| {
+                    let side = slower(i, j);
+                    energy(&grid[i][j], 4 + side, 6 + side, i, j, false)
+                }),
+            };
+            (Some(clear.clone()), Some(tables))
+        }
+        None => (None, None),
+    };
+
+    // Constraints and pulse widths from the searches
+    let value = |kind: ConstraintKind, rising: Option<bool>, i: usize, j: usize| -> Result<f64, String> {
+        for ((job, _), (outcome, _, _)) in jobs.iter().zip(results) {
+            if let (Job::Search { sides, kind: Some(k), i: a, j: b }, Outcome::Values(values)) = (job, outcome) {
+                if *k != kind || (*a, *b) != (i, j) {
+                    continue;
+                }
+                for (search, v) in sides.iter().zip(values) {
+                    let side = match search {
+                        Search::Setup { data_rising, .. } | Search::Hold { data_rising, .. } => Some(*data_rising),
+                        _ => None,
+                    };
+                    if side == rising {
+                        return Ok(*v);
+                    }
+                }
+            }
+        }
+        Err(format!("{} {}: no {} result at [{i}][{j}]", spec.name, corner.name, kind.liberty()))
+    };
+    let grid3 = |kind: ConstraintKind, rising: Option<bool>| -> Result<Table, String> {
+        let n = CONSTRAINT_INDEX.len();
+        let mut values = vec![vec![0.0; n]; n];
+        for (i, row) in values.iter_mut().enumerate() {
+            for (j, cell) in row.iter_mut().enumerate() {
+                *cell = value(kind, rising, i, j)?;
+            }
+        }
+        Ok(Table { index_1: CONSTRAINT_INDEX.to_vec(), index_2: CONSTRAINT_INDEX.to_vec(), values })
+    };
+    let mut constraints = Vec::new();
+    for kind in [ConstraintKind::SetupRising, ConstraintKind::HoldRising] {
+        constraints.push(Constraint { pin: flop.data.clone(), related_pin: flop.clock.clone(), kind, rise: Some(grid3(kind, Some(true))?), fall: Some(grid3(kind, Some(false))?) });
+    }
+    if let Some(clear) = &flop.clear {
+        for kind in [ConstraintKind::RecoveryRising, ConstraintKind::RemovalRising] {
+            constraints.push(Constraint { pin: clear.clone(), related_pin: flop.clock.clone(), kind, rise: Some(grid3(kind, None)?), fall: None });
+        }
+    }
+    let width = |wanted: Search| -> Result<f64, String> {
+        jobs.iter()
+            .zip(results)
+            .find_map(|((job, _), (outcome, _, _))| match (job, outcome) {
+                (Job::Search { sides, kind: None, .. }, Outcome::Values(values)) => sides.iter().position(|s| *s == wanted).map(|k| values[k]),
+                _ => None,
+            })
+            .ok_or_else(|| format!("{} {}: no pulse width result", spec.name, corner.name))
+    };
+    let mut pulse_widths = vec![PulseWidth { pin: flop.clock.clone(), high: Some(width(Search::ClockHigh)?), low: Some(width(Search::ClockLow)?) }];
+    if let Some(clear) = &flop.clear {
+        pulse_widths.push(PulseWidth { pin: clear.clone(), high: None, low: Some(width(Search::ClearLow)?) });
+    }
+
+    // Static states and pin capacitance
+    let (title, outcome) = find(|j| matches!(j, Job::Leakage)).ok_or("no leakage job")?;
+    let Outcome::Rows(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
+    if rows.len() != LEAKAGE_WALK.len() {
+        return Err(format!("{title}: ngspice printed {} of {} states", rows.len(), LEAKAGE_WALK.len()));
+    }
+    let mut leakage = Vec::new();
+    for (row, (clear, clock_on, data, q)) in rows.iter().zip(LEAKAGE_WALK.iter()) {
+        sentinel_free(row, title, "static state")?;
+        let Some(q) = q else { continue };
+        let level = row[row.len() - 1];
+        if (level - if *q { vdd } else { 0.0 }).abs() > 0.1 * vdd {
+            return Err(format!("{title}: {} stands at {level:.3} V where it must be {}", flop.output, u8::from(*q)));
+        }
+        let mut power = -row[1] * vdd;
+        let mut levels = Vec::new();
+        if flop.clear.is_some() {
+            levels.push(*clear);
+        }
+        levels.extend([*clock_on, *data]);
+        for (k, on) in levels.iter().enumerate() {
+            if *on {
+                power -= row[2 + k] * vdd;
+            }
+        }
+        let term = |name: &str, on: bool| if on { name.to_string() } else { format!("!{name}") };
+        let mut when = vec![term(&flop.clock, *clock_on), term(&flop.data, *data)];
+        if let Some(c) = &flop.clear {
+            when.push(term(c, *clear));
+        }
+        when.push(term(&flop.output, *q));
+        leakage.push(Leakage { when: when.join("&"), value: power * 1e12 });
+    }
+    let cell_leakage = leakage.iter().map(|l| l.value).sum::<f64>() / leakage.len() as f64;
+    let (title, outcome) = find(|j| matches!(j, Job::Pins)).ok_or("no pin job")?;
+    let Outcome::Rows(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
+    let pins = rows.first().ok_or(format!("{title}: no result"))?;
+    sentinel_free(pins, title, "input charge")?;
+    let cap = |q: f64| q.abs() / vdd * 1e12;
+    let mut inputs = Vec::new();
+    for name in &spec.inputs {
+        let (rise, fall) = if *name == flop.data {
+            (cap(pins[0]), cap(pins[1]))
+        } else if Some(name) == flop.clear.as_ref() {
+            (cap(pins[2]), cap(pins[3]))
+        } else if *name == flop.clock {
+            (clock_cap, clock_cap)
+        } else {
+            return Err(format!("{}: input {name} is neither clock, data nor clear", spec.name));
+        };
+        inputs.push(InputPin { name: name.clone(), capacitance: rise.max(fall), rise_capacitance: rise, fall_capacitance: fall });
+    }
+
+    let sequential = Sequential {
+        state: flop.ff.state.clone(),
+        clocked_on: flop.ff.clocked_on.clone(),
+        next_state: flop.ff.next_state.clone(),
+        clear: flop.ff.clear.clone(),
+        clock: flop.clock.clone(),
+        output: flop.output.clone(),
+        clock_rise,
+        clock_fall,
+        clear_pin,
+        clear_fall,
+        constraints,
+        pulse_widths,
+        clock_rise_energy,
+        clock_fall_energy,
+    };
+    let outputs = vec![OutputPin { name: flop.output.clone(), function: flop.ff.state.clone(), max_capacitance: *settings.loads.last().unwrap_or(&0.0), arcs: Vec::new() }];
+    Ok(CellModel { name: spec.name.clone(), area: spec.area, inputs, outputs, leakage, cell_leakage, sequential: Some(sequential), stats })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn short_of_a_constraint_in_both_signs() {
+        println!("search: 30% short of 100 ps is 70 ps, of -100 ps is -130 ps");
+        assert!((short_of(1.0e-10) - 0.7e-10).abs() < 1e-20);
+        assert!((short_of(-1.0e-10) + 1.3e-10).abs() < 1e-20);
+    }
+
+    #[test]
+    fn bracket_publishes_a_value_that_fails_30_percent_short() {
+        println!("search: works from 0.5 ns, trials every 0.1 ns, publishes 0.5 ns only once 0.35 ns is known to fail");
+        let offsets: Vec<f64> = (1..=10).map(|i| i as f64 * 1e-10).collect();
+        let works: Vec<bool> = offsets.iter().map(|o| *o >= 4.95e-10).collect();
+        let mut range = (0.0, 1e-9);
+        assert_eq!(next_bracket(&offsets, &works, &mut range, None), Some(5e-10));
+        println!("search: works from 0.15 ns at 0.1 ns steps cannot publish, and narrows to 0.1 to 0.2 ns");
+        let works: Vec<bool> = offsets.iter().map(|o| *o >= 1.45e-10).collect();
+        let mut range = (0.0, 1e-9);
+        assert_eq!(next_bracket(&offsets, &works, &mut range, None), None);
+        assert!((range.0 - 1e-10).abs() < 1e-20 && (range.1 - 2e-10).abs() < 1e-20);
+    }
+
+    #[test]
+    fn bracket_widens_when_all_trials_agree() {
+        println!("search: all working moves the range down, all failing moves it up");
+        let offsets = vec![1e-10, 2e-10];
+        let mut range = (0.0, 2e-10);
+        assert_eq!(next_bracket(&offsets, &[true, true], &mut range, None), None);
+        assert!(range.1 <= 0.0);
+        let mut range = (0.0, 2e-10);
+        assert_eq!(next_bracket(&offsets, &[false, false], &mut range, None), None);
+        assert!(range.0 >= 2e-10);
+        println!("search: a pulse width that works at every trial narrows towards zero, never below it");
+        let mut range = (0.0, 2e-10);
+        assert_eq!(next_bracket(&offsets, &[true, true], &mut range, Some(0.0)), None);
+        assert_eq!(range, (0.0, 1e-10));
+    }
+
+    #[test]
+    fn wave_refuses_edges_out_of_order() {
+        println!("stimulus: an edge that starts before the previous one ends is refused");
+        let mut wave = Wave::new(0.0);
+        wave.ramp(1e-9, 1e-10, 1.2).unwrap();
+        assert!(wave.ramp(1.05e-9, 1e-10, 0.0).is_err());
+        assert_eq!(wave.pwl(), "PWL(0.00p 0 1000.00p 0 1100.00p 1.2)");
+    }
+
+    #[test]
+    fn garbled_trial_line_fails() {
+        println!("parse: a garbled TRIAL line and a missing trial fail");
+        let stimulus = Stimulus { clock: Wave::new(0.0), data: Wave::new(0.0), clear: Wave::new(0.0), trials: vec![Trial { check_at: 1e-9, expect_high: true, side: 0 }], stop: 2e-9 };
+        assert!(parse_trials("TRIAL 0 1.2x\n", &stimulus, 1.2, "t").unwrap_err().contains("unparsed ngspice line"));
+        assert!(parse_trials("", &stimulus, 1.2, "t").unwrap_err().contains("0 of 1 trials"));
+        assert_eq!(parse_trials("TRIAL 0 1.19\n", &stimulus, 1.2, "t").unwrap(), vec![true]);
+        assert_eq!(parse_trials("TRIAL 0 0.7\n", &stimulus, 1.2, "t").unwrap(), vec![false]);
+    }
+}

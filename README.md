@@ -2,12 +2,13 @@
 
 livote is a library of self-voting triple-modular-redundancy flip-flops for the IHP SG13G2 kit (ihp-sg13g2 0.3.0). The cells are one-row transistor-level cells that abut the kit's `sg13g2_stdcell` cells. Each is drawn from a stick source by the project's own grid router, written in Rust, and is delivered with the views a digital flow needs.
 
-This landing holds the two majority voters with their layout, abstract, schematic, timing and power models at three corners, Verilog models and datasheets. The flip-flops and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
+This landing holds the two majority voters with their layout, abstract, schematic, timing and power models at three corners, Verilog models and datasheets, and the replica core livote_dfr_x1 with its layout, abstract and schematic. The flip-flop's timing model, the redundant cells and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
 
 | cell | function | pins | size | area |
 |---|---|---|---|---|
 | livote_maj3_x1 | Y = majority(A, B, C), mirror AND-NOR stage and output inverter | A B C Y | 16 sites, 7.68 x 3.78 um | 29.03 um2 |
 | livote_maj3n_x1 | Y = majority(A, B, C), three NAND2 and one NAND3 | A B C Y | 22 sites, 10.56 x 3.78 um | 39.92 um2 |
+| livote_dfr_x1 | rising-edge D flip-flop, asynchronous active-low reset, the replica core | CLK D RESET_B Q | 37 sites, 17.76 x 3.78 um | 67.13 um2 |
 
 Each cell has these views:
 
@@ -44,7 +45,9 @@ A cell starts as `cells/<cell>.sticks`. Each `col` line places one gate on the 0
     #    x     gate  P left  right  width  N left  right  width  shared
     col  0.96  YB    Y       VDD    1.12   Y       VSS    0.74   pn
 
-The last field says which rows share their right-hand diffusion with the next column (`-`, `p`, `n` or `pn`). Shared diffusion must carry the same net and width on both sides. Unshared neighbours need 1.92 um between their gates for the diffusion break (Act.b). VDD and VSS are always present. Widths must lie between 0.51 and 0.96 um for NMOS and between 0.51 and 1.24 um for PMOS, so that each device holds a contact and keeps its gate 0.30 um inside the implant edges (pSD.i, pSD.j). Every error names the file, the line and the problem.
+A row may hold no device in a column (`- - -` for its nets and width), so that a transmission gate or a clocked inverter can put its PMOS and NMOS under gates of different nets. The poly of such a column stops at its gate contact. A sequential cell states its flip-flop in Liberty's terms (`ff IQ CLK D !RESET_B` gives the state, clocked_on, next_state and clear), and `label M1 M2 S1 S2` puts a text label on the kit's TEXT layer on each named inner net, which no extraction takes for a port.
+
+The last field says which rows share their right-hand diffusion with the next device in the same row (`-`, `p`, `n` or `pn`). Shared diffusion must carry the same net and width on both sides. Unshared neighbours need 1.92 um between their gates for the diffusion break (Act.b). VDD and VSS are always present. Widths must lie between 0.51 and 0.96 um for NMOS and between 0.51 and 1.24 um for PMOS, so that each device holds a contact and keeps its gate 0.30 um inside the implant edges (pSD.i, pSD.j). Every error names the file, the line and the problem.
 
 The schematic `cells/<cell>.cdl` is written from the circuit, apart from the layout, with the kit's devices `sg13_lv_nmos` and `sg13_lv_pmos`.
 
@@ -71,4 +74,14 @@ Internal energy (rise_power and fall_power) is the VDD supply's energy over each
 A failed ngspice run, an unparsed output line, a measurement that never crosses its threshold or an output that has not settled within 2% of its rail at the end of a half stops the run with an error that names the cell, the corner and the table. The characteriser prints the transient count and the ngspice CPU time of each table, cell and corner, and writes them to build/char/<corner>/effort.txt.
 
 `tests/check_models.sh` compares one figure of each kind in the typical Liberty of livote_maj3_x1 with a calculation or a deck of its own: pin capacitance with the gate-area estimate, leakage with a DC operating point, one delay with a separate transient deck and one energy with the integrated supply charge.
+
+## Double-cell-upset bench
+
+`livote dcu` is a signoff `[[bench]]` (`dcu` in signoff/livote.toml) that reads the netlist signoff gives it in `$SIGNOFF_NETLIST`. It finds the critical charge of each storage node of livote_dfr_x1 (M1 and M2 in the master, S1 and S2 in the slave) at each stored value, by bisection to 1%, with a double-exponential current pulse (5 ps rise, 50 ps fall) in the direction that flips the node. The clock period is 10 ns, the node's latch is opaque (master nodes with CLK high, slave nodes with CLK low), the pulse comes at mid-phase, and Q is judged from the hit until the next rising edge. The bench prints each node's figure and the largest as `dfr_x1_qcrit_max_fc`. Its maximum step of 10 ps was chosen on M1 at the typical corner, where 2, 5, 10 and 20 ps gave 15.13, 15.13, 15.05 and 16.95 fC. `tests/test_dcu.sh` compares one node with a rectangular pulse of its own deck and shows that a pulse in the wrong direction never disturbs Q.
+
+## Flip-flop characterisation
+
+`livote characterise ... --only livote_dfr_x1` runs the sequential characteriser (src/sequential.rs) on a flip-flop: CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns, and the least pulse widths of CLK high, CLK low and RESET_B low. Each constraint is searched with runs of 16 trials, at most 3 runs for each table point and each run on one transient, and the value published is the least one that worked where the value 30% short of it failed. The cell count stays within 250 transients per corner.
+
+The characteriser is not part of `make` yet, because it does not finish: some searches do not bracket a value within their 3 runs (setup of D at the middle clock slew, where the boundary lies near zero, at the typical corner), and ngspice stops with "timestep too small" on long search runs at a 5 ps step, which the characteriser meets by running again at 20 and then 50 ps. livote_dfr_x1 therefore has no Liberty or Verilog model yet, and its logic, liberty and arcs items stand in `signoff/pending`.
 
