@@ -2,8 +2,6 @@
 
 SHELL := bash
 CELLS := livote_maj3_x1 livote_maj3n_x1 livote_dfr_x1
-# Cells the characteriser covers so far; sequential arcs are not built yet
-CHARACTERISED := livote_maj3_x1 livote_maj3n_x1
 CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 TYPICAL := typ_1p20V_25C
 CONFIG := signoff/livote.toml
@@ -16,17 +14,14 @@ SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
-COMMA := ,
-EMPTY :=
-SPACE := $(EMPTY) $(EMPTY)
 LIBS := $(CORNERS:%=build/lib/%/livote.lib)
-VERILOG := $(CHARACTERISED:%=build/verilog/%.v)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 PICTURES := $(CELLS:%=build/datasheets/%.png)
 
 KIT_GATES := sg13g2_a221oi_1 sg13g2_and2_1 sg13g2_inv_1
 KIT_MAJORITY := kit_majority kit_majority_inverting
 
-.PHONY: all gds lef extract libs verilog views datasheets compare test cargo-test scripts-test signoff identical clean
+.PHONY: all gds lef extract libs verilog views datasheets compare compare-flop test cargo-test scripts-test signoff identical clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -45,7 +40,7 @@ build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 
 # Characterise each corner on every core, one ngspice process per table
 build/lib/%/livote.lib: $(NETLISTS) $(LIVOTE) $(CELLS:%=cells/%.sticks)
-	$(LIVOTE) characterise $(CONFIG) --corner $* --lib $@ --run build/char/$* --only $(subst $(SPACE),$(COMMA),$(CHARACTERISED))
+	$(LIVOTE) characterise $(CONFIG) --corner $* --lib $@ --run build/char/$*
 
 $(VERILOG) &: build/lib/$(TYPICAL)/livote.lib
 	$(LIVOTE) verilog $(CONFIG) --lib $< --out build/verilog
@@ -76,6 +71,17 @@ build/kit/%/kit.lib: $(KIT_MAJORITY:%=build/extracted/%.spice) reports/kit_major
 compare: $(CORNERS:%=build/kit/%/kit.lib) $(LIVOTE)
 	$(LIVOTE) compare $(CONFIG) --kit build/kit --out reports/voters.md
 
+# The kit's flip-flop with reset, characterised the same way at the typical corner for reports/dfr.md
+build/extracted/sg13g2_dfrbpq_1.spice:
+	signoff extract $(CONFIG) sg13g2_dfrbpq_1
+
+build/kit/$(TYPICAL)/flipflop.lib: build/extracted/sg13g2_dfrbpq_1.spice reports/kit_flipflop/cells.txt $(LIVOTE)
+	$(LIVOTE) characterise $(CONFIG) --corner $(TYPICAL) --cells reports/kit_flipflop/cells.txt --lib $@ --run build/char/kit_flipflop
+
+# Needs a signoff run first, for the dcu bench's log
+compare-flop: build/kit/$(TYPICAL)/flipflop.lib $(LIVOTE)
+	$(LIVOTE) compare-flop --ours lib/$(TYPICAL)/livote.lib --kit $< --bench build/signoff/livote/spec/dcu/$(TYPICAL)/command.log --out reports/dfr.md
+
 # Datasheets from the committed Liberty, with the layout rendered into build/
 build/datasheets/%.png: build/gds/%.gds klayout/render.py
 	@mkdir -p build/datasheets
@@ -83,7 +89,7 @@ build/datasheets/%.png: build/gds/%.gds klayout/render.py
 
 datasheets: $(PICTURES) $(LIVOTE)
 	@mkdir -p doc/datasheets
-	for cell in $(CHARACTERISED); do $(LIVOTE) datasheet $(CONFIG) --cell $$cell --out doc/datasheets/$$cell.md; done
+	for cell in $(CELLS); do $(LIVOTE) datasheet $(CONFIG) --cell $$cell --out doc/datasheets/$$cell.md; done
 
 cargo-test:
 	$(CARGO) test --release --locked
@@ -107,7 +113,7 @@ signoff: all
 # The same characterisation run twice gives the same bytes as the committed Liberty
 identical: libs verilog
 	for corner in $(CORNERS); do cmp lib/$$corner/livote.lib build/lib/$$corner/livote.lib; done
-	for cell in $(CHARACTERISED); do cmp verilog/$$cell.v build/verilog/$$cell.v; done
+	for cell in $(CELLS); do cmp verilog/$$cell.v build/verilog/$$cell.v; done
 
 test: cargo-test scripts-test identical signoff
 

@@ -22,7 +22,7 @@ The status column reflects the first landing. It contains the voter cells (livot
      - blocks
      - Constraint tables are 3 x 3 for livote_dfr_x1 and 2 x 2 for redundant cells. They are searched on the replica core and confirmed on the whole cell with two runs per point. One ngspice process sweeps a whole table, and the budget of 400 transients per redundant cell and corner is counted and printed.
      - Characteriser run-count report in CI, checked against the budget
-     - Partly addressed. The characteriser sweeps each table in one ngspice process and prints the transient count and CPU time of every table, cell and corner. Each voter takes 294 transients per corner, 0.7 to 0.95 s of CPU each (``make libs``, 22 December 2026, 8 workers, about 82 s per corner). No check against the 400-transient budget exists yet, because no redundant cell or constraint search is built.
+     - Partly addressed. The characteriser sweeps each table in one ngspice process and prints the transient count and CPU time of every table, cell and corner. Each voter takes 294 transients per corner, 0.7 to 0.95 s of CPU each (``make libs``, 22 December 2026, 8 workers, about 82 s per corner). livote_dfr_x1 takes 197, 195 and 200 transients at the typical, slow and fast corners with its 3 x 3 constraint searches, within its own bound of 250, at about 1,800 s of CPU each. No check against the 400-transient budget of a redundant cell exists yet, because no redundant cell is built.
    * - 2
      - A planted layout fault loses the storage-net names. Under a layout fault, signoff lets benches probe only nets labelled in the top cell. With the voter-B cut fault the bench's pulses would land on unknown nets and the run would be void (a crash is no catch).
      - blocks

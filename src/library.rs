@@ -86,7 +86,8 @@ pub fn spec_from_sticks(cell: &str, root: &Path, netlist_folder: &Path, row: &Ro
 /// output X A&B
 /// ```
 ///
-/// Inputs are the function's variables in the netlist's port order.
+/// A flip-flop adds a line `ff IQ CLK D !RESET_B` (state, clocked_on, next_state, clear) and an output
+/// whose function is the state. Inputs are the variables in the netlist's port order.
 pub fn specs_from_description(path: &Path, netlist_folder: &Path) -> Result<Vec<CellSpec>, String> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let mut specs: Vec<CellSpec> = Vec::new();
@@ -116,6 +117,15 @@ pub fn specs_from_description(path: &Path, netlist_folder: &Path) -> Result<Vec<
                 let area: f64 = rest.parse().map_err(|_| error(line, format!("area '{rest}' is no number")))?;
                 specs.last_mut().expect("checked").area = area;
             }
+            "ff" => {
+                let words: Vec<&str> = rest.split_whitespace().collect();
+                if words.len() < 3 || words.len() > 4 {
+                    return Err(error(line, "missing field: 'ff' needs a state, clocked_on, next_state and an optional clear".into()));
+                }
+                let clear = words.get(3).map(|w| w.to_string());
+                specs.last_mut().expect("checked").flipflop =
+                    Some(crate::sticks::FlipFlop { state: words[0].into(), clocked_on: words[1].into(), next_state: words[2].into(), clear });
+            }
             "output" => {
                 let (name, function) = rest.split_once(char::is_whitespace).ok_or_else(|| error(line, "missing field: 'output' needs a pin and a function".into()))?;
                 crate::logic::parse(function.trim()).map_err(|e| error(line, e))?;
@@ -134,6 +144,12 @@ pub fn specs_from_description(path: &Path, netlist_folder: &Path) -> Result<Vec<
         let mut used = std::collections::BTreeSet::new();
         for (_, function) in &spec.outputs {
             used.extend(crate::logic::parse(function).expect("checked").variables());
+        }
+        if let Some(ff) = &spec.flipflop {
+            used.remove(&ff.state);
+            for text in [Some(&ff.clocked_on), Some(&ff.next_state), ff.clear.as_ref()].into_iter().flatten() {
+                used.extend(crate::logic::parse(text).map_err(|e| format!("{}: cell {}: {e}", path.display(), spec.name))?.variables());
+            }
         }
         spec.inputs = spec.ports.iter().filter(|p| used.contains(*p)).cloned().collect();
         if spec.ports.is_empty() {
@@ -175,6 +191,10 @@ mod tests {
         let good = scratch("good", "cell sg13g2_and2_1\narea 9.072\noutput X A&B\n");
         let specs = specs_from_description(&good, Path::new("nowhere")).unwrap();
         assert_eq!(specs[0].inputs, vec!["A", "B"]);
+        let flop = scratch("flop", "cell sg13g2_dfrbpq_1\narea 48.9888\nff IQ CLK D !RESET_B\noutput Q IQ\n");
+        let specs = specs_from_description(&flop, Path::new("nowhere")).unwrap();
+        assert_eq!(specs[0].inputs, vec!["CLK", "D", "RESET_B"]);
+        assert_eq!(specs[0].flipflop.as_ref().unwrap().clear.as_deref(), Some("!RESET_B"));
         let bad = scratch("bad", "cell x\narea 9,0\noutput X A\n");
         assert!(specs_from_description(&bad, Path::new("nowhere")).unwrap_err().contains(":2: area '9,0' is no number"));
         let early = scratch("early", "area 1\ncell x\n");

@@ -15,6 +15,8 @@ const USAGE: &str = "usage:
   livote verilog CONFIG --lib TYP.lib --out DIR          write each cell's Verilog model
   livote datasheet CONFIG --cell NAME --out FILE.md      write a cell's datasheet from lib/*/livote.lib
   livote compare CONFIG --kit DIR --out FILE.md          compare the voters with the kit-gate majorities
+  livote compare-flop --ours LIB --kit LIB --bench LOG --out FILE.md
+                                                         compare livote_dfr_x1 with the kit's flip-flop
   livote dcu                                             the double-cell-upset bench, run by signoff ([[bench]] dcu)
   livote template                                        print the row template measured from the kit";
 
@@ -248,11 +250,83 @@ Delays are the slowest arc at an input transition of {} ns and a load of {} pF, 
         let ours = read_library(&Path::new("lib").join(&corner.name).join("livote.lib"))?;
         let theirs = read_library(&kit.join(&corner.name).join("kit.lib"))?;
         text.push_str(&format!("\n## {}\n\n| cell | area (um2) | cell_rise (ps) | cell_fall (ps) | energy (fJ) | leakage (pW) |\n|---|---|---|---|---|---|\n", corner.name));
-        for cell in ours.cells.iter().chain(theirs.cells.iter()) {
+        for cell in ours.cells.iter().filter(|c| c.sequential.is_none()).chain(theirs.cells.iter()) {
             let (rise, fall, energy, leakage) = figures(cell)?;
             text.push_str(&format!("| {} | {:.2} | {:.1} | {:.1} | {:.2} | {:.1} |\n", cell.name, cell.area, rise, fall, energy, leakage));
         }
     }
+    write_file(&out, text.as_bytes())?;
+    println!("compare: wrote {}", out.display());
+    Ok(())
+}
+
+/// Figures of a flip-flop at the middle points: CLK to Q rise and fall (ps), setup and hold of the data
+/// pin, the larger of rise and fall (ps), clock energy per cycle with Q still (fJ) and mean leakage (pW).
+fn flop_figures(cell: &livote::model::CellModel) -> Result<[f64; 6], String> {
+    let flop = cell.sequential.as_ref().ok_or_else(|| format!("{} is no flip-flop", cell.name))?;
+    let (i, j) = (SLEW_INDEX.len() / 2, LOAD_INDEX.len() / 2);
+    let check = |kind: livote::model::ConstraintKind| -> Result<f64, String> {
+        let c = flop.constraints.iter().find(|c| c.kind == kind).ok_or_else(|| format!("{} has no {}", cell.name, kind.liberty()))?;
+        let value = |t: &Option<livote::model::Table>| t.as_ref().map(|t| t.values[1][1]).unwrap_or(f64::MIN);
+        Ok(value(&c.rise).max(value(&c.fall)) * 1000.0)
+    };
+    Ok([
+        flop.clock_rise.cell.values[i][j] * 1000.0,
+        flop.clock_fall.cell.values[i][j] * 1000.0,
+        check(livote::model::ConstraintKind::SetupRising)?,
+        check(livote::model::ConstraintKind::HoldRising)?,
+        (flop.clock_rise_energy[i] + flop.clock_fall_energy[i]) * 1000.0,
+        cell.cell_leakage,
+    ])
+}
+
+/// Critical charges that the dcu bench printed under signoff, by figure name.
+fn bench_figures(path: &Path) -> Result<Vec<(String, f64)>, String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut out = Vec::new();
+    for line in text.lines() {
+        if let Some((name, value)) = line.split_once(" = ") {
+            let value: f64 = value.trim().parse().map_err(|_| format!("{}: unparsed line '{line}'", path.display()))?;
+            out.push((name.trim().to_string(), value));
+        }
+    }
+    if out.is_empty() {
+        return Err(format!("{}: no figures", path.display()));
+    }
+    Ok(out)
+}
+
+fn compare_flop_command(arguments: &[String]) -> Result<(), String> {
+    let (_, values) = options(arguments, &["ours", "kit", "bench", "out", "run"])?;
+    let ours = read_library(Path::new(values.get("ours").ok_or("no --ours given")?))?;
+    let kit = read_library(Path::new(values.get("kit").ok_or("no --kit given")?))?;
+    let bench = PathBuf::from(values.get("bench").ok_or("no --bench given")?);
+    let out = PathBuf::from(values.get("out").ok_or("no --out given")?);
+    let run = values.get("run").cloned().unwrap_or_else(|| "make compare-flop".to_string());
+    let flop = ours.cells.iter().find(|c| c.name == "livote_dfr_x1").ok_or("livote_dfr_x1 is not in the Liberty given")?;
+    let reference = kit.cells.iter().find(|c| c.name == "sg13g2_dfrbpq_1").ok_or("sg13g2_dfrbpq_1 is not in the kit Liberty given")?;
+    let mut text = String::from("# livote_dfr_x1 beside the kit's flip-flop\n\n");
+    text.push_str(&format!(
+        "livote_dfr_x1 is compared with the kit's sg13g2_dfrbpq_1 at {}. Both were characterised by the same characteriser on netlists that `signoff extract` wrote, livote_dfr_x1 in the committed `lib/{}/livote.lib` and sg13g2_dfrbpq_1 in `build/kit/{}/flipflop.lib`. CLK to Q is read at a clock transition of {} ns and a load of {} pF, setup and hold at {} ns on both pins (the larger of the rising and falling data), and the clock energy is one rising and one falling clock edge that leave Q as it is, at {} ns. These figures were made by `{run}`.\n\n",
+        ours.corner.name, ours.corner.name, ours.corner.name, SLEW_INDEX[SLEW_INDEX.len() / 2], LOAD_INDEX[LOAD_INDEX.len() / 2], livote::model::CONSTRAINT_INDEX[1], SLEW_INDEX[SLEW_INDEX.len() / 2]
+    ));
+    text.push_str("| cell | area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | setup (ps) | hold (ps) | clock energy (fJ) | leakage (pW) |\n|---|---|---|---|---|---|---|---|\n");
+    for cell in [flop, reference] {
+        let f = flop_figures(cell)?;
+        text.push_str(&format!("| {} | {:.2} | {:.1} | {:.1} | {:.1} | {:.1} | {:.2} | {:.1} |\n", cell.name, cell.area, f[0], f[1], f[2], f[3], f[4], f[5]));
+    }
+    text.push_str(&format!(
+        "\nThe critical charge of each storage node of livote_dfr_x1, from the dcu bench as signoff ran it at {} (`{}`), is the least charge of a double-exponential pulse (5 ps rise, 50 ps fall) that disturbs Q with the node's latch opaque.\n\n| node | stored 1 (fC) | stored 0 (fC) |\n|---|---|---|\n",
+        ours.corner.name,
+        bench.display()
+    ));
+    let figures = bench_figures(&bench)?;
+    let find = |name: &str| figures.iter().find(|(n, _)| n == name).map(|(_, v)| *v).ok_or_else(|| format!("{}: no figure {name}", bench.display()));
+    for node in ["m1", "m2", "s1", "s2"] {
+        text.push_str(&format!("| {} | {:.2} | {:.2} |\n", node.to_uppercase(), find(&format!("dfr_x1_qcrit_{node}_1_fc"))?, find(&format!("dfr_x1_qcrit_{node}_0_fc"))?));
+    }
+    text.push_str(&format!("\nThe largest, dfr_x1_qcrit_max_fc, is {:.2} fC. The same bench on sg13g2_dfrbpq_1 is not run yet, because the bench names the storage nets of livote_dfr_x1.\n", find("dfr_x1_qcrit_max_fc")?));
+    text.push_str("\nThe leakage of both flip-flops is read 4 ns after each change of the characteriser's static-state walk, before the currents have settled, and signoff's operating points give 2 to 20 times less in some states of livote_dfr_x1, so the leakage column reads high. That item is in `signoff/pending`.\n");
     write_file(&out, text.as_bytes())?;
     println!("compare: wrote {}", out.display());
     Ok(())
@@ -266,6 +340,7 @@ fn main() -> ExitCode {
         Some("verilog") => verilog_command(&arguments[1..]),
         Some("datasheet") => datasheet_command(&arguments[1..]),
         Some("compare") => compare_command(&arguments[1..]),
+        Some("compare-flop") => compare_flop_command(&arguments[1..]),
         Some("dcu") => livote::dcu::bench_main(),
         Some("template") => Template::kit_gds().and_then(|path| Template::from_gds(&path)).map(|t| println!("{t:#?}")),
         _ => Err(USAGE.to_string()),

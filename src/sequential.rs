@@ -56,6 +56,9 @@ const ROUNDS: usize = 3;
 const MAX_STEPS: [f64; 3] = [5e-12, 20e-12, 50e-12];
 /// A published constraint must fail this much short of itself.
 const SHORT: f64 = 0.3;
+/// Bracket width at which the least working offset is published. Beyond 10 ps from zero this width
+/// already makes the offset fail 30% short; nearer zero, 30% short cannot be told apart from it.
+const RESOLUTION: f64 = 3e-12;
 
 fn ramp(slew_ns: f64) -> f64 {
     slew_ns * 1e-9 / (SLEW_UPPER - SLEW_LOWER) * SLEW_DERATE
@@ -295,25 +298,27 @@ fn parse_trials(log: &str, stimulus: &Stimulus, vdd: f64, title: &str) -> Result
         .collect()
 }
 
-/// Picks the next bracket from one run's trials. Offsets rise and the cell works at larger ones: returns
-/// Ok(Some(published)) when the least working offset fails 30% short, Ok(None) to search on, with the
-/// new range in `range`.
-pub fn next_bracket(offsets: &[f64], works: &[bool], range: &mut (f64, f64), floor: Option<f64>) -> Option<f64> {
-    let failing = offsets.iter().zip(works).filter(|(_, w)| !**w).map(|(o, _)| *o).fold(f64::NEG_INFINITY, f64::max);
-    let working = offsets.iter().zip(works).filter(|(o, w)| **w && **o > failing).map(|(o, _)| *o).fold(f64::INFINITY, f64::min);
+/// Picks the next bracket from every trial of a search so far, as (offset, worked). Offsets rise and
+/// the cell works at larger ones: returns the published value when the least working offset above
+/// every failing one fails 30% short, or lies within RESOLUTION of the greatest failing one, or None to
+/// search on, with the new range in `range`.
+pub fn next_bracket(history: &[(f64, bool)], range: &mut (f64, f64), floor: Option<f64>) -> Option<f64> {
+    let failing = history.iter().filter(|(_, w)| !*w).map(|(o, _)| *o).fold(f64::NEG_INFINITY, f64::max);
+    let working = history.iter().filter(|(o, w)| *w && *o > failing).map(|(o, _)| *o).fold(f64::INFINITY, f64::min);
     let span = range.1 - range.0;
     if failing == f64::NEG_INFINITY {
+        let least = history.iter().map(|(o, _)| *o).fold(f64::INFINITY, f64::min);
         *range = match floor {
-            Some(floor) => (floor, offsets.first().copied().unwrap_or(range.0)),
-            None => (range.0 - 2.0 * span, range.0),
+            Some(floor) => (floor, least),
+            None => (least - 2.0 * span, least),
         };
         return None;
     }
     if working == f64::INFINITY {
-        *range = (range.1, range.1 + 2.0 * span);
+        *range = (failing, failing + 2.0 * span);
         return None;
     }
-    if short_of(working) <= failing {
+    if short_of(working) <= failing || working - failing <= RESOLUTION {
         return Some(working);
     }
     *range = (failing, working);
@@ -343,6 +348,7 @@ fn first_range(search: &Search) -> (f64, f64) {
 fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, sides: &[Search], title: &str) -> Result<(Vec<f64>, usize, f64), String> {
     let mut ranges: Vec<(f64, f64)> = sides.iter().map(first_range).collect();
     let mut found: Vec<Option<f64>> = vec![None; sides.len()];
+    let mut history: Vec<Vec<(f64, bool)>> = vec![Vec::new(); sides.len()];
     let mut cpu = 0.0;
     let mut runs = 0;
     for _ in 0..ROUNDS {
@@ -367,7 +373,8 @@ fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
         for (position, &k) in open.iter().enumerate() {
             let side_works: Vec<bool> = stimulus.trials.iter().zip(&works).filter(|(t, _)| t.side == position).map(|(_, w)| *w).collect();
             let floor = matches!(sides[k], Search::ClockHigh | Search::ClockLow | Search::ClearLow).then_some(0.0);
-            found[k] = next_bracket(&plan[position].1, &side_works, &mut ranges[k], floor).map(|v| v * 1e9);
+            history[k].extend(plan[position].1.iter().copied().zip(side_works));
+            found[k] = next_bracket(&history[k], &mut ranges[k], floor).map(|v| v * 1e9);
         }
         if found.iter().all(|f| f.is_some()) {
             return Ok((found.into_iter().map(|f| f.expect("all found")).collect(), runs, cpu));
@@ -430,7 +437,8 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
     deck
 }
 
-/// The clear arc: the clear pulled low with the clock low, then again with the clock high.
+/// The clear arc: the clear pulled low with the clock low, then again with the clock high, after a
+/// window in which the clock captures a 1 again.
 fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settings: &Settings, title: &str) -> String {
     let vdd = corner.vdd;
     let (clk, d, q, c) = (node(&flop.clock), node(&flop.data), node(&flop.output), node(clear));
@@ -438,7 +446,7 @@ fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settin
     let _ = writeln!(deck, ".param rr=1e-10 hw=3e-9 load=1e-15");
     let ta = 6e-9;
     let _ = writeln!(deck, "V{d} {d} 0 {vdd}");
-    let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} {ta:e} {vdd} {{{ta:e}+rr}} 0 {{{ta:e}+hw}} 0 {{{ta:e}+hw+0.05e-9}} {vdd} {{{ta:e}+hw+3e-9}} {vdd} {{{ta:e}+hw+3e-9+rr}} 0)");
+    let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} {ta:e} {vdd} {{{ta:e}+rr}} 0 {{{ta:e}+hw}} 0 {{{ta:e}+hw+0.05e-9}} {vdd} {{{ta:e}+2*hw+1e-9}} {vdd} {{{ta:e}+2*hw+1e-9+rr}} 0)");
     let _ = writeln!(deck, "V{clk} {clk} 0 PWL(0 0 2e-9 0 2.05e-9 {vdd} 4e-9 {vdd} 4.05e-9 0 {{{ta:e}+hw+1e-9}} 0 {{{ta:e}+hw+1.05e-9}} {vdd})");
     deck.push_str(&instance(spec));
     let _ = writeln!(deck, "Cload {q} 0 {{load}}");
@@ -448,7 +456,7 @@ fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settin
         for (j, load) in settings.loads.iter().enumerate() {
             let rr = ramp(*slew);
             let hw = rr + SETTLE + SETTLE_PER_PF * load;
-            let tb = ta + hw + 3e-9;
+            let tb = ta + 2.0 * hw + 1e-9;
             let stop = tb + hw;
             let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
             let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", (rr / 25.0).min(5e-12));
@@ -920,30 +928,36 @@ mod tests {
     #[test]
     fn bracket_publishes_a_value_that_fails_30_percent_short() {
         println!("search: works from 0.5 ns, trials every 0.1 ns, publishes 0.5 ns only once 0.35 ns is known to fail");
-        let offsets: Vec<f64> = (1..=10).map(|i| i as f64 * 1e-10).collect();
-        let works: Vec<bool> = offsets.iter().map(|o| *o >= 4.95e-10).collect();
+        let history: Vec<(f64, bool)> = (1..=10).map(|i| i as f64 * 1e-10).map(|o| (o, o >= 4.95e-10)).collect();
         let mut range = (0.0, 1e-9);
-        assert_eq!(next_bracket(&offsets, &works, &mut range, None), Some(5e-10));
+        assert_eq!(next_bracket(&history, &mut range, None), Some(5e-10));
         println!("search: works from 0.15 ns at 0.1 ns steps cannot publish, and narrows to 0.1 to 0.2 ns");
-        let works: Vec<bool> = offsets.iter().map(|o| *o >= 1.45e-10).collect();
+        let history: Vec<(f64, bool)> = (1..=10).map(|i| i as f64 * 1e-10).map(|o| (o, o >= 1.45e-10)).collect();
         let mut range = (0.0, 1e-9);
-        assert_eq!(next_bracket(&offsets, &works, &mut range, None), None);
+        assert_eq!(next_bracket(&history, &mut range, None), None);
         assert!((range.0 - 1e-10).abs() < 1e-20 && (range.1 - 2e-10).abs() < 1e-20);
+        println!("search: a later run inside the bracket that all works still publishes, from the earlier failure");
+        let mut later = history.clone();
+        later.extend([(1.1e-10, true), (1.2e-10, true)]);
+        assert_eq!(next_bracket(&later, &mut range, None), Some(1.1e-10));
+        println!("search: a boundary near zero publishes the least working offset once the bracket is 3 ps wide");
+        let mut range = (-1e-11, 1e-11);
+        assert_eq!(next_bracket(&[(3e-13, false), (2.7e-12, true)], &mut range, None), Some(2.7e-12));
+        assert_eq!(next_bracket(&[(-2e-12, false), (2e-12, true)], &mut range, None), None);
     }
 
     #[test]
     fn bracket_widens_when_all_trials_agree() {
         println!("search: all working moves the range down, all failing moves it up");
-        let offsets = vec![1e-10, 2e-10];
         let mut range = (0.0, 2e-10);
-        assert_eq!(next_bracket(&offsets, &[true, true], &mut range, None), None);
-        assert!(range.1 <= 0.0);
+        assert_eq!(next_bracket(&[(1e-10, true), (2e-10, true)], &mut range, None), None);
+        assert!(range.1 <= 1e-10 && range.0 < 0.0);
         let mut range = (0.0, 2e-10);
-        assert_eq!(next_bracket(&offsets, &[false, false], &mut range, None), None);
+        assert_eq!(next_bracket(&[(1e-10, false), (2e-10, false)], &mut range, None), None);
         assert!(range.0 >= 2e-10);
         println!("search: a pulse width that works at every trial narrows towards zero, never below it");
         let mut range = (0.0, 2e-10);
-        assert_eq!(next_bracket(&offsets, &[true, true], &mut range, Some(0.0)), None);
+        assert_eq!(next_bracket(&[(1e-10, true), (2e-10, true)], &mut range, Some(0.0)), None);
         assert_eq!(range, (0.0, 1e-10));
     }
 

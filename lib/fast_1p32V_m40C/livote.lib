@@ -39,6 +39,16 @@ library (livote_fast_1p32V_m40C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  power_lut_template (PASSIVE_POWER_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (livote_maj3_x1) {
     area : 29.0304;
     cell_leakage_power : 612.335;
@@ -674,6 +684,310 @@ library (livote_fast_1p32V_m40C) {
             "0.0237978, 0.0239583, 0.0240328, 0.0241096, 0.0241844, 0.0242481, 0.0242993", \
             "0.0308483, 0.0308078, 0.0308517, 0.0309102, 0.030977, 0.0310437, 0.0311008", \
             "0.0489099, 0.0453109, 0.0452807, 0.0452821, 0.045311, 0.0453544, 0.0454034" \
+          );
+        }
+      }
+    }
+  }
+  cell (livote_dfr_x1) {
+    area : 67.1328;
+    cell_leakage_power : 4485.87;
+    leakage_power () {
+      value : 859.901;
+      when : "!CLK&!D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 6993.07;
+      when : "!CLK&D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 8807.58;
+      when : "CLK&D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 4263.65;
+      when : "CLK&!D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2936.85;
+      when : "CLK&!D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2637.03;
+      when : "CLK&D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 4146.54;
+      when : "!CLK&D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 4438.23;
+      when : "!CLK&!D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 5536.19;
+      when : "CLK&D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 3001.63;
+      when : "CLK&!D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 5524.87;
+      when : "!CLK&!D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 4684.92;
+      when : "!CLK&D&RESET_B&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00258979;
+      rise_capacitance : 0.00258979;
+      fall_capacitance : 0.00258979;
+      max_transition : 2.5074;
+      min_pulse_width_high : 0.0859375;
+      min_pulse_width_low : 0.0859375;
+      internal_power () {
+        rise_power (PASSIVE_POWER_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0183495, 0.0180748, 0.0183215, 0.0192114, 0.0215632, 0.0270652, 0.0391537" \
+          );
+        }
+        fall_power (PASSIVE_POWER_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0251562, 0.0249829, 0.0252775, 0.0262703, 0.0287511, 0.0343953, 0.0466284" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00158108;
+      rise_capacitance : 0.00158108;
+      fall_capacitance : 0.00157956;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0127485, -0.099375, -0.285312", \
+            "0.111875, 0.0184888, -0.163578", \
+            "0.383828, 0.274328, 0.134477" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.00631885, -0.0425, -0.12918", \
+            "0.079375, 0.0368828, -0.0145684", \
+            "0.183086, 0.128359, 0.0959687" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0306719, 0.115625, 0.307617", \
+            "-0.03875, 0.0443047, 0.212234", \
+            "-0.205391, -0.152687, 0.0171479" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.000164063, 0.05875, 0.151484", \
+            "-0.0235156, 0.00624805, 0.0358555", \
+            "0.010686, 0.0328145, -0.0117329" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.00379115;
+      rise_capacitance : 0.00379115;
+      fall_capacitance : 0.00379099;
+      max_transition : 2.5074;
+      min_pulse_width_low : 0.0742188;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0306719, -0.12375, -0.329922", \
+            "0.046875, -0.0443047, -0.236562", \
+            "0.316914, 0.225672, -0.000300781" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.042875, 0.131875, 0.352227", \
+            "-0.03875, 0.0544531, 0.260891", \
+            "-0.294609, -0.201344, 0.00270752" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.145098, 0.207718, 0.238131, 0.285298, 0.361736, 0.487846, 0.697571", \
+            "0.177424, 0.240076, 0.270484, 0.317636, 0.394069, 0.520173, 0.729896", \
+            "0.203962, 0.266625, 0.29703, 0.34419, 0.420617, 0.546719, 0.756438", \
+            "0.242922, 0.305565, 0.335973, 0.383127, 0.459553, 0.585655, 0.795377", \
+            "0.296587, 0.359129, 0.389553, 0.436736, 0.513193, 0.639318, 0.849044", \
+            "0.367785, 0.429935, 0.46033, 0.507536, 0.583991, 0.710119, 0.919883", \
+            "0.457992, 0.519536, 0.54981, 0.596984, 0.673421, 0.799517, 1.00924" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0245893, 0.0802279, 0.116443, 0.179097, 0.287046, 0.469788, 0.77656", \
+            "0.0249479, 0.080351, 0.116503, 0.17911, 0.287052, 0.469795, 0.776564", \
+            "0.0249924, 0.0803189, 0.116528, 0.179137, 0.287062, 0.469794, 0.776559", \
+            "0.0249618, 0.0803034, 0.116524, 0.179138, 0.287062, 0.469797, 0.77656", \
+            "0.0245674, 0.0803251, 0.116535, 0.179189, 0.287135, 0.469843, 0.776576", \
+            "0.024333, 0.080131, 0.116466, 0.179208, 0.287175, 0.46988, 0.776646", \
+            "0.024559, 0.0797065, 0.11613, 0.179046, 0.287104, 0.469805, 0.776577" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.108201, 0.163019, 0.189211, 0.229292, 0.293601, 0.399226, 0.574745", \
+            "0.140136, 0.194938, 0.22113, 0.261213, 0.325522, 0.431147, 0.606669", \
+            "0.166779, 0.22146, 0.247654, 0.287747, 0.352069, 0.457707, 0.633243", \
+            "0.206521, 0.261437, 0.287673, 0.327812, 0.39216, 0.497819, 0.673371", \
+            "0.261776, 0.31772, 0.34414, 0.384429, 0.448834, 0.554487, 0.730049", \
+            "0.335327, 0.394169, 0.421143, 0.461906, 0.526548, 0.632262, 0.807796", \
+            "0.430412, 0.495204, 0.523518, 0.565475, 0.630885, 0.736789, 0.91234" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0207013, 0.0663795, 0.0954556, 0.145139, 0.230203, 0.374694, 0.61796", \
+            "0.0210461, 0.066495, 0.0955576, 0.145176, 0.23022, 0.3747, 0.617964", \
+            "0.0210198, 0.0665382, 0.095491, 0.145174, 0.230216, 0.374704, 0.617962", \
+            "0.021764, 0.0667146, 0.0956608, 0.145263, 0.230272, 0.374719, 0.617964", \
+            "0.023451, 0.0675293, 0.0962732, 0.145702, 0.230465, 0.374744, 0.617949", \
+            "0.0270384, 0.0699357, 0.0983067, 0.147228, 0.231363, 0.375046, 0.617944", \
+            "0.0326585, 0.0755833, 0.103294, 0.151294, 0.233983, 0.376304, 0.618313" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0997995, 0.156462, 0.181943, 0.221025, 0.284665, 0.39007, 0.565548", \
+            "0.130501, 0.187327, 0.21283, 0.251928, 0.315578, 0.42099, 0.596474", \
+            "0.158724, 0.215667, 0.241178, 0.280279, 0.343931, 0.449351, 0.624843", \
+            "0.201833, 0.26155, 0.287193, 0.326328, 0.389971, 0.495377, 0.670867", \
+            "0.259288, 0.323834, 0.34978, 0.389074, 0.452766, 0.55821, 0.733671", \
+            "0.332137, 0.402542, 0.428751, 0.468122, 0.531729, 0.637036, 0.812506", \
+            "0.42203, 0.498304, 0.524607, 0.563903, 0.627293, 0.732346, 0.907619" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.024942, 0.0662004, 0.0935627, 0.142334, 0.227744, 0.373085, 0.616888", \
+            "0.0254012, 0.0665493, 0.0937418, 0.142422, 0.227777, 0.37309, 0.616894", \
+            "0.0262982, 0.0668334, 0.0939418, 0.142472, 0.227801, 0.373099, 0.61689", \
+            "0.0312088, 0.0686172, 0.0948744, 0.142943, 0.227945, 0.373125, 0.616898", \
+            "0.0395374, 0.071897, 0.0968674, 0.14411, 0.22859, 0.373411, 0.617004", \
+            "0.0515373, 0.0761428, 0.0993079, 0.145404, 0.229191, 0.373701, 0.617267", \
+            "0.0676992, 0.0812134, 0.102053, 0.146913, 0.229854, 0.373933, 0.617335" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0432609, 0.0430373, 0.0432818, 0.0433235, 0.0434613, 0.0432672, 0.0438644", \
+            "0.0431267, 0.0430126, 0.0430596, 0.0431183, 0.0431781, 0.0432316, 0.0432755", \
+            "0.0436251, 0.043514, 0.0435608, 0.0436184, 0.0436782, 0.0437304, 0.0437729", \
+            "0.0448623, 0.0447574, 0.0448041, 0.0448611, 0.0449184, 0.0449694, 0.0450121", \
+            "0.0476604, 0.0475597, 0.0476067, 0.0476623, 0.0477185, 0.0477684, 0.0478112", \
+            "0.0536794, 0.0535753, 0.053621, 0.0536755, 0.0537307, 0.0537822, 0.0538253", \
+            "0.0664055, 0.0662717, 0.0663144, 0.0663666, 0.0664209, 0.0664727, 0.0665175" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0384304, 0.0385869, 0.0388185, 0.0388611, 0.0389877, 0.0387237, 0.0393898", \
+            "0.0380597, 0.0382903, 0.038362, 0.0384132, 0.0384505, 0.0384655, 0.03848", \
+            "0.0382602, 0.0384645, 0.0385397, 0.0385964, 0.0386343, 0.038657, 0.0386688", \
+            "0.0392438, 0.0393695, 0.0394463, 0.0395102, 0.0395568, 0.0395842, 0.0396", \
+            "0.0419705, 0.0419557, 0.0420276, 0.0420948, 0.0421472, 0.0421832, 0.0422047", \
+            "0.0483993, 0.0481456, 0.0481964, 0.0482556, 0.0483086, 0.0483482, 0.0483745", \
+            "0.062322, 0.0616642, 0.0616661, 0.0616961, 0.0617362, 0.0617721, 0.0617981" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0402108, 0.039932, 0.0402357, 0.0402669, 0.0403819, 0.0401928, 0.0406644", \
+            "0.0402351, 0.0400079, 0.0400662, 0.0401322, 0.0401942, 0.0402536, 0.0402904", \
+            "0.0408726, 0.0405106, 0.0405509, 0.0406105, 0.0406709, 0.0407281, 0.0407762", \
+            "0.0430896, 0.0423812, 0.042368, 0.0423909, 0.0424343, 0.0424872, 0.0425345", \
+            "0.0484265, 0.0472068, 0.0470906, 0.0470354, 0.0470275, 0.0470494, 0.047083", \
+            "0.0593177, 0.0574376, 0.0571709, 0.0569806, 0.0568691, 0.0568205, 0.0568147", \
+            "0.079742, 0.0770406, 0.0765604, 0.0761644, 0.0758735, 0.0756912, 0.0755961" \
           );
         }
       }

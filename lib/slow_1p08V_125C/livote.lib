@@ -39,6 +39,16 @@ library (livote_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  power_lut_template (PASSIVE_POWER_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (livote_maj3_x1) {
     area : 29.0304;
     cell_leakage_power : 1032.33;
@@ -674,6 +684,310 @@ library (livote_slow_1p08V_125C) {
             "0.0125438, 0.0127108, 0.01276, 0.0128036, 0.0128422, 0.0128734, 0.0128982", \
             "0.0132529, 0.0133921, 0.0134401, 0.0134877, 0.0135317, 0.0135694, 0.013599", \
             "0.0150041, 0.0150972, 0.0151387, 0.0151839, 0.0152304, 0.0152725, 0.0153077" \
+          );
+        }
+      }
+    }
+  }
+  cell (livote_dfr_x1) {
+    area : 67.1328;
+    cell_leakage_power : 6666.3;
+    leakage_power () {
+      value : 1807.12;
+      when : "!CLK&!D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 9704.46;
+      when : "!CLK&D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 12150;
+      when : "CLK&D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 6478.87;
+      when : "CLK&!D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 4836.95;
+      when : "CLK&!D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 4465.01;
+      when : "CLK&D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 6812.8;
+      when : "!CLK&D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 5935.24;
+      when : "!CLK&!D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 8195.18;
+      when : "CLK&D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 5512.3;
+      when : "CLK&!D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 7381.46;
+      when : "!CLK&!D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 6716.22;
+      when : "!CLK&D&RESET_B&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.00240328;
+      rise_capacitance : 0.00240328;
+      fall_capacitance : 0.00240328;
+      max_transition : 2.5074;
+      min_pulse_width_high : 0.25;
+      min_pulse_width_low : 0.25;
+      internal_power () {
+        rise_power (PASSIVE_POWER_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0122887, 0.0121355, 0.012024, 0.011945, 0.0120335, 0.0124959, 0.013765" \
+          );
+        }
+        fall_power (PASSIVE_POWER_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0166766, 0.0165215, 0.0164386, 0.0163666, 0.016456, 0.0169066, 0.0181386" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00176043;
+      rise_capacitance : 0.00176043;
+      fall_capacitance : 0.00175799;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0245703, -0.15625, -0.575273", \
+            "0.12, -0.0202021, -0.455516", \
+            "0.696094, 0.566266, 0.172984" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0242422, -0.05875, -0.263008", \
+            "0.144375, 0.0673281, -0.114922", \
+            "0.473047, 0.371641, 0.288508" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0672813, 0.205, 0.619883", \
+            "-0.03875, 0.0950469, 0.504172", \
+            "-0.383828, -0.274328, 0.0941636" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0067002, 0.09125, 0.307617", \
+            "-0.0875, -0.0197573, 0.187906", \
+            "-0.160781, -0.058416, -0.0285801" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.00345173;
+      rise_capacitance : 0.00345166;
+      fall_capacitance : 0.00345173;
+      max_transition : 2.5074;
+      min_pulse_width_low : 0.183594;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0977891, -0.2375, -0.709102", \
+            "0.0108203, -0.125492, -0.601484", \
+            "0.495352, 0.371641, -0.113417" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.103891, 0.245625, 0.731406", \
+            "-0.0108203, 0.135641, 0.625813", \
+            "-0.473047, -0.347312, 0.135078" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.360677, 0.509222, 0.581587, 0.695899, 0.883556, 1.19467, 1.71256", \
+            "0.39661, 0.545174, 0.617536, 0.731845, 0.919498, 1.23062, 1.7485", \
+            "0.432787, 0.581344, 0.653708, 0.768013, 0.955665, 1.26678, 1.78467", \
+            "0.502319, 0.650894, 0.723258, 0.837558, 1.0252, 1.33632, 1.8542", \
+            "0.615061, 0.763669, 0.836031, 0.950326, 1.13796, 1.44907, 1.96695", \
+            "0.77675, 0.925367, 0.997788, 1.11213, 1.29977, 1.61088, 2.12876", \
+            "0.99642, 1.14463, 1.21704, 1.3315, 1.51921, 1.83038, 2.34834" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0600867, 0.188723, 0.275749, 0.427847, 0.690403, 1.13291, 1.87349", \
+            "0.0602438, 0.188764, 0.275778, 0.42786, 0.690405, 1.13292, 1.87349", \
+            "0.0602538, 0.188781, 0.275773, 0.427858, 0.690409, 1.13291, 1.87349", \
+            "0.0602609, 0.18878, 0.275773, 0.427859, 0.69041, 1.13291, 1.87349", \
+            "0.0602397, 0.188756, 0.275777, 0.427864, 0.690407, 1.13292, 1.87349", \
+            "0.0601128, 0.188833, 0.275902, 0.427989, 0.690481, 1.13293, 1.87349", \
+            "0.0598763, 0.188638, 0.275903, 0.428178, 0.690733, 1.13312, 1.87362" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.264138, 0.398401, 0.462229, 0.561108, 0.721308, 0.985705, 1.4256", \
+            "0.300206, 0.434498, 0.498328, 0.597206, 0.757406, 1.0218, 1.4617", \
+            "0.336121, 0.470414, 0.534251, 0.633134, 0.79334, 1.05774, 1.49764", \
+            "0.404734, 0.538913, 0.602762, 0.701667, 0.861896, 1.12632, 1.56624", \
+            "0.51822, 0.652299, 0.716187, 0.815148, 0.975435, 1.23991, 1.67988", \
+            "0.683687, 0.819203, 0.88335, 0.982522, 1.14289, 1.40745, 1.84749", \
+            "0.909704, 1.05165, 1.11672, 1.2167, 1.37742, 1.64199, 2.08198" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0530234, 0.159914, 0.229306, 0.349676, 0.556688, 0.907609, 1.49711", \
+            "0.0531755, 0.159973, 0.229346, 0.349689, 0.556696, 0.90761, 1.49711", \
+            "0.0531529, 0.160012, 0.229341, 0.349691, 0.556692, 0.907613, 1.49712", \
+            "0.053066, 0.159999, 0.22934, 0.349682, 0.556695, 0.907611, 1.49712", \
+            "0.0536414, 0.160078, 0.229395, 0.349708, 0.556707, 0.907617, 1.49712", \
+            "0.0570608, 0.16109, 0.230119, 0.350218, 0.55693, 0.907663, 1.49713", \
+            "0.0661644, 0.165294, 0.233417, 0.352664, 0.558194, 0.907893, 1.49701" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.251478, 0.389936, 0.452572, 0.549641, 0.708798, 0.972991, 1.41296", \
+            "0.286519, 0.424991, 0.487632, 0.584704, 0.743861, 1.00805, 1.44803", \
+            "0.32136, 0.45986, 0.522511, 0.619595, 0.778765, 1.04297, 1.48295", \
+            "0.389856, 0.528588, 0.59127, 0.688381, 0.847578, 1.11181, 1.55181", \
+            "0.513089, 0.653787, 0.716482, 0.813598, 0.972812, 1.23708, 1.67711", \
+            "0.69193, 0.845391, 0.908789, 1.00622, 1.1655, 1.42972, 1.86976", \
+            "0.928268, 1.10141, 1.16572, 1.2635, 1.42276, 1.68701, 2.12721" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0623418, 0.159383, 0.225438, 0.344, 0.551624, 0.90412, 1.49449", \
+            "0.0624651, 0.159473, 0.225475, 0.344015, 0.551633, 0.904121, 1.49449", \
+            "0.062533, 0.159578, 0.225534, 0.344034, 0.551637, 0.904123, 1.49449", \
+            "0.062967, 0.160003, 0.225747, 0.344115, 0.551659, 0.904126, 1.49449", \
+            "0.0686641, 0.16109, 0.226265, 0.344316, 0.551715, 0.904135, 1.49449", \
+            "0.0869839, 0.167954, 0.230173, 0.346338, 0.552518, 0.904342, 1.4945", \
+            "0.118758, 0.178499, 0.23608, 0.349499, 0.554108, 0.90526, 1.49506" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0286534, 0.028756, 0.0288458, 0.028892, 0.0289559, 0.0289482, 0.0290914", \
+            "0.0284997, 0.0286254, 0.028673, 0.0287236, 0.0287725, 0.0288142, 0.0288485", \
+            "0.0284115, 0.0285378, 0.0285857, 0.0286361, 0.0286845, 0.0287262, 0.0287606", \
+            "0.0284515, 0.0285798, 0.0286279, 0.0286777, 0.0287254, 0.0287673, 0.0288008", \
+            "0.0287845, 0.0289157, 0.0289637, 0.0290127, 0.0290591, 0.0291002, 0.0291339", \
+            "0.0295473, 0.0296798, 0.0297276, 0.0297757, 0.0298207, 0.0298612, 0.0298942", \
+            "0.0311434, 0.03127, 0.0313169, 0.0313642, 0.0314084, 0.0314484, 0.031482" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0256949, 0.0259464, 0.0260378, 0.026069, 0.0261115, 0.0260696, 0.0261929", \
+            "0.0255366, 0.0258082, 0.0258596, 0.0258959, 0.0259227, 0.0259338, 0.0259442", \
+            "0.0253802, 0.0256553, 0.0257072, 0.0257442, 0.0257684, 0.0257827, 0.0257901", \
+            "0.0252317, 0.0254979, 0.025551, 0.0255906, 0.0256177, 0.0256323, 0.0256403", \
+            "0.0252592, 0.0255011, 0.0255599, 0.0256062, 0.0256385, 0.0256588, 0.0256695", \
+            "0.0257435, 0.02594, 0.0260018, 0.0260554, 0.0260958, 0.0261226, 0.0261386", \
+            "0.0272318, 0.0273463, 0.0274048, 0.0274617, 0.0275093, 0.0275435, 0.0275654" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0266261, 0.0267744, 0.0268205, 0.026884, 0.026928, 0.0269983, 0.0269758", \
+            "0.0264376, 0.0265617, 0.0266276, 0.0266892, 0.0267435, 0.0267935, 0.0268287", \
+            "0.0263684, 0.0264838, 0.0265494, 0.0266126, 0.0266667, 0.0267145, 0.0267555", \
+            "0.0263208, 0.0263994, 0.0264625, 0.0265283, 0.0265886, 0.0266426, 0.0266878", \
+            "0.0265319, 0.0265098, 0.0265601, 0.0266228, 0.0266872, 0.0267458, 0.0267965", \
+            "0.0275293, 0.027333, 0.0273527, 0.0273945, 0.0274504, 0.0275082, 0.0275622", \
+            "0.0301209, 0.0296549, 0.0296186, 0.0296157, 0.0296407, 0.0296824, 0.0297303" \
           );
         }
       }

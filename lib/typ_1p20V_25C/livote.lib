@@ -39,6 +39,16 @@ library (livote_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (CONSTRAINT_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.3294, 2.5074");
+    index_2 ("0.0186, 0.3294, 2.5074");
+  }
+  power_lut_template (PASSIVE_POWER_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (livote_maj3_x1) {
     area : 29.0304;
     cell_leakage_power : 234.033;
@@ -674,6 +684,310 @@ library (livote_typ_1p20V_25C) {
             "0.0163875, 0.016587, 0.0166523, 0.0167142, 0.0167694, 0.0168151, 0.0168512", \
             "0.0185187, 0.0186587, 0.0187173, 0.0187793, 0.0188401, 0.0188941, 0.0189372", \
             "0.0233365, 0.023366, 0.0234068, 0.023459, 0.0235159, 0.0235717, 0.0236211" \
+          );
+        }
+      }
+    }
+  }
+  cell (livote_dfr_x1) {
+    area : 67.1328;
+    cell_leakage_power : 4143.93;
+    leakage_power () {
+      value : 362.36;
+      when : "!CLK&!D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 7357.22;
+      when : "!CLK&D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 8631.5;
+      when : "CLK&D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 4233.9;
+      when : "CLK&!D&!RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2719.88;
+      when : "CLK&!D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 2318.51;
+      when : "CLK&D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 3964.77;
+      when : "!CLK&D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 3273.1;
+      when : "!CLK&!D&RESET_B&!Q";
+    }
+    leakage_power () {
+      value : 5507.8;
+      when : "CLK&D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 2805.81;
+      when : "CLK&!D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 4805.83;
+      when : "!CLK&!D&RESET_B&Q";
+    }
+    leakage_power () {
+      value : 3746.42;
+      when : "!CLK&D&RESET_B&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+      clear : "!RESET_B";
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      capacitance : 0.0024937;
+      rise_capacitance : 0.0024937;
+      fall_capacitance : 0.0024937;
+      max_transition : 2.5074;
+      min_pulse_width_high : 0.128906;
+      min_pulse_width_low : 0.125;
+      internal_power () {
+        rise_power (PASSIVE_POWER_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0151401, 0.0148626, 0.0147688, 0.0148669, 0.0153984, 0.0168884, 0.0204518" \
+          );
+        }
+        fall_power (PASSIVE_POWER_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ( \
+            "0.0206558, 0.0204193, 0.0203531, 0.0204733, 0.0210422, 0.0225754, 0.0261824" \
+          );
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      capacitance : 0.00165719;
+      rise_capacitance : 0.00165719;
+      fall_capacitance : 0.00165552;
+      max_transition : 2.5074;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0184687, -0.12375, -0.396836", \
+            "0.128125, 0.00707178, -0.285219", \
+            "0.495352, 0.395969, 0.134477" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0116577, -0.050625, -0.196094", \
+            "0.111875, 0.0571797, -0.0632246", \
+            "0.316914, 0.225672, 0.172984" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.042875, 0.15625, 0.441445", \
+            "-0.046875, 0.0646016, 0.333875", \
+            "-0.294609, -0.201344, 0.0436221" \
+          );
+        }
+        fall_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.00250537, 0.075, 0.218398", \
+            "-0.046875, -0.00960889, 0.0905938", \
+            "-0.0715625, 0.00696582, -0.0213599" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : "input";
+      capacitance : 0.00361149;
+      rise_capacitance : 0.00361148;
+      fall_capacitance : 0.00361149;
+      max_transition : 2.5074;
+      min_pulse_width_low : 0.117188;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "-0.0611797, -0.180625, -0.486055", \
+            "0.03875, -0.07475, -0.382531", \
+            "0.383828, 0.274328, -0.053249" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (CONSTRAINT_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ( \
+            "0.0672813, 0.18875, 0.508359", \
+            "-0.030625, 0.0848984, 0.406859", \
+            "-0.361523, -0.25, 0.0556558" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.219558, 0.313165, 0.35947, 0.43254, 0.552345, 0.750902, 1.08139", \
+            "0.254598, 0.348231, 0.394536, 0.467597, 0.587396, 0.785951, 1.11644", \
+            "0.288134, 0.381766, 0.428068, 0.501131, 0.620925, 0.819478, 1.14997", \
+            "0.343533, 0.437197, 0.483503, 0.556556, 0.676346, 0.874896, 1.20539", \
+            "0.423682, 0.517373, 0.563703, 0.63676, 0.756546, 0.955093, 1.28558", \
+            "0.53294, 0.626472, 0.672824, 0.745946, 0.865777, 1.06437, 1.39487", \
+            "0.675006, 0.768005, 0.814331, 0.887505, 1.00735, 1.20592, 1.53646" \
+          );
+        }
+        rise_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0365338, 0.120579, 0.177377, 0.276104, 0.445923, 0.732151, 1.21128", \
+            "0.0367846, 0.120669, 0.177425, 0.276113, 0.445934, 0.732154, 1.21128", \
+            "0.0367951, 0.120671, 0.177423, 0.276124, 0.445934, 0.732151, 1.21128", \
+            "0.0367947, 0.120668, 0.177426, 0.276116, 0.445935, 0.732155, 1.21128", \
+            "0.0367726, 0.120695, 0.177452, 0.27616, 0.445946, 0.732159, 1.21129", \
+            "0.0365584, 0.120614, 0.1775, 0.276294, 0.446098, 0.732251, 1.21134", \
+            "0.0364129, 0.120407, 0.177435, 0.276327, 0.446153, 0.732274, 1.21141" \
+          );
+        }
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.163987, 0.247506, 0.286658, 0.346657, 0.443003, 0.6013, 0.864371", \
+            "0.19885, 0.282366, 0.321519, 0.381518, 0.477861, 0.63616, 0.899232", \
+            "0.231874, 0.31532, 0.354477, 0.414483, 0.510836, 0.669141, 0.932221", \
+            "0.287413, 0.370728, 0.409898, 0.469926, 0.5663, 0.724629, 0.987731", \
+            "0.369304, 0.453099, 0.492366, 0.55247, 0.648902, 0.807265, 1.0704", \
+            "0.481822, 0.568121, 0.607776, 0.668238, 0.764808, 0.923174, 1.18628", \
+            "0.628933, 0.72211, 0.763001, 0.824583, 0.921716, 1.0802, 1.34331" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0322192, 0.0984924, 0.140537, 0.212845, 0.336943, 0.547781, 0.902764", \
+            "0.032422, 0.0985893, 0.140586, 0.212871, 0.336955, 0.547787, 0.902767", \
+            "0.0323307, 0.0986021, 0.140577, 0.212855, 0.336944, 0.547782, 0.902768", \
+            "0.0325096, 0.09861, 0.140556, 0.212852, 0.336948, 0.547785, 0.902768", \
+            "0.0339483, 0.0989655, 0.140842, 0.21305, 0.337039, 0.547821, 0.902776", \
+            "0.037784, 0.10066, 0.142178, 0.21405, 0.337545, 0.547888, 0.90271", \
+            "0.0451887, 0.105867, 0.146661, 0.217562, 0.339668, 0.548704, 0.902817" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.157351, 0.243625, 0.281827, 0.340407, 0.435797, 0.593797, 0.856838", \
+            "0.190636, 0.276959, 0.315175, 0.373762, 0.469158, 0.627164, 0.890209", \
+            "0.22317, 0.309606, 0.347841, 0.406449, 0.50186, 0.65988, 0.922935", \
+            "0.283245, 0.370201, 0.40845, 0.467066, 0.562495, 0.720534, 0.983608", \
+            "0.372766, 0.465724, 0.504315, 0.563106, 0.658548, 0.816573, 1.07966", \
+            "0.491505, 0.594121, 0.633257, 0.692321, 0.787866, 0.945964, 1.2091", \
+            "0.640892, 0.755337, 0.794957, 0.854206, 0.949677, 1.10759, 1.37067" \
+          );
+        }
+        fall_transition (TIMING_DELAY_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0387704, 0.0979509, 0.13762, 0.208629, 0.333176, 0.545232, 0.900994", \
+            "0.0389342, 0.0981443, 0.137715, 0.208681, 0.333195, 0.545239, 0.900996", \
+            "0.0391908, 0.098326, 0.137837, 0.208704, 0.333197, 0.545237, 0.900998", \
+            "0.0413695, 0.0988312, 0.138092, 0.208827, 0.333239, 0.545245, 0.900998", \
+            "0.0505324, 0.102112, 0.139994, 0.209795, 0.333617, 0.545323, 0.901", \
+            "0.0665228, 0.107649, 0.143263, 0.211714, 0.334665, 0.545893, 0.901287", \
+            "0.0900855, 0.114801, 0.147259, 0.213917, 0.335698, 0.546325, 0.901664" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0352189, 0.0352736, 0.0354352, 0.0354868, 0.0355838, 0.0355109, 0.0358278", \
+            "0.0349702, 0.0350817, 0.0351388, 0.035201, 0.0352608, 0.0353127, 0.0353527", \
+            "0.0349847, 0.0350982, 0.0351552, 0.0352163, 0.035275, 0.0353269, 0.035367", \
+            "0.035337, 0.0354537, 0.035511, 0.0355707, 0.0356284, 0.0356781, 0.0357183", \
+            "0.0362031, 0.0363219, 0.0363791, 0.0364383, 0.0364939, 0.0365426, 0.0365829", \
+            "0.0380725, 0.0381911, 0.0382476, 0.0383058, 0.0383606, 0.0384085, 0.0384491", \
+            "0.0420258, 0.0421313, 0.0421869, 0.0422447, 0.0422987, 0.042347, 0.0423881" \
+          );
+        }
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0315238, 0.0317923, 0.0319607, 0.0319931, 0.0320653, 0.0319485, 0.0322463", \
+            "0.0311989, 0.0315204, 0.031584, 0.0316286, 0.031662, 0.0316767, 0.0316906", \
+            "0.0310268, 0.0313469, 0.031412, 0.0314587, 0.03149, 0.0315091, 0.0315198", \
+            "0.0310525, 0.0313454, 0.0314145, 0.0314678, 0.0315057, 0.0315274, 0.0315405", \
+            "0.0315976, 0.0318368, 0.0319113, 0.031973, 0.0320183, 0.0320484, 0.032066", \
+            "0.0333122, 0.0334577, 0.0335298, 0.0335973, 0.033651, 0.0336887, 0.0337129", \
+            "0.037471, 0.0374516, 0.0375105, 0.0375748, 0.0376327, 0.0376769, 0.0377068" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (POWER_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0327519, 0.0328187, 0.03295, 0.0330113, 0.0330857, 0.0330672, 0.0332426", \
+            "0.0325157, 0.0325839, 0.032657, 0.0327265, 0.032787, 0.0328425, 0.0328786", \
+            "0.0325039, 0.032541, 0.0326123, 0.0326851, 0.0327481, 0.0328034, 0.032849", \
+            "0.032791, 0.0327092, 0.0327664, 0.032836, 0.0329042, 0.0329676, 0.0330191", \
+            "0.034073, 0.0337608, 0.033781, 0.0338287, 0.0338897, 0.0339513, 0.0340064", \
+            "0.0373892, 0.0367273, 0.03668, 0.0366737, 0.0367017, 0.0367459, 0.0367957", \
+            "0.0444357, 0.0432974, 0.0431457, 0.0430478, 0.0430037, 0.0430018, 0.0430258" \
           );
         }
       }

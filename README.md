@@ -2,7 +2,7 @@
 
 livote is a library of self-voting triple-modular-redundancy flip-flops for the IHP SG13G2 kit (ihp-sg13g2 0.3.0). The cells are one-row transistor-level cells that abut the kit's `sg13g2_stdcell` cells. Each is drawn from a stick source by the project's own grid router, written in Rust, and is delivered with the views a digital flow needs.
 
-This landing holds the two majority voters with their layout, abstract, schematic, timing and power models at three corners, Verilog models and datasheets, and the replica core livote_dfr_x1 with its layout, abstract and schematic. The flip-flop's timing model, the redundant cells and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
+This landing holds the two majority voters and the replica core livote_dfr_x1, each with its layout, abstract, schematic, timing and power models at three corners, Verilog model and datasheet, and the first part of the double-cell-upset bench. The redundant cells and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
 
 | cell | function | pins | size | area |
 |---|---|---|---|---|
@@ -81,7 +81,6 @@ A failed ngspice run, an unparsed output line, a measurement that never crosses 
 
 ## Flip-flop characterisation
 
-`livote characterise ... --only livote_dfr_x1` runs the sequential characteriser (src/sequential.rs) on a flip-flop: CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns, and the least pulse widths of CLK high, CLK low and RESET_B low. Each constraint is searched with runs of 16 trials, at most 3 runs for each table point and each run on one transient, and the value published is the least one that worked where the value 30% short of it failed. The cell count stays within 250 transients per corner.
+A cell whose stick source has an `ff` line goes to the sequential characteriser (src/sequential.rs): CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns on both pins, and the least pulse widths of CLK high, CLK low and RESET_B low. The arcs sweep their tables in one ngspice process each, as for the voters.
 
-The characteriser is not part of `make` yet, because it does not finish: some searches do not bracket a value within their 3 runs (setup of D at the middle clock slew, where the boundary lies near zero, at the typical corner), and ngspice stops with "timestep too small" on long search runs at a 5 ps step, which the characteriser meets by running again at 20 and then 50 ps. livote_dfr_x1 therefore has no Liberty or Verilog model yet, and its logic, liberty and arcs items stand in `signoff/pending`.
-
+Each constraint is searched at each table point with runs of 16 trials on one transient, at most 3 runs, the rising and falling data sharing the runs. The value published is the least offset that worked above every offset that failed, once the value 30% short of it has failed too (30% short of a negative value is 30% further below zero). Once the bracket is 3 ps wide the least working offset is published. Beyond 10 ps from zero that width already makes it fail 30% short, and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin. ngspice stops with "timestep too small" on some long search runs at a 5 ps step, and such a run is repeated at 20 ps and then at 50 ps, which counts as another transient. livote_dfr_x1 takes 195 to 197 transients per corner, within the 250 the characteriser is allowed, and about 1,600 s of ngspice CPU (`make views`, 22 December 2026).

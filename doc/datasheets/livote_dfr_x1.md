@@ -1,0 +1,85 @@
+# livote_dfr_x1
+
+D flip-flop with asynchronous active-low reset, the replica core. The output Q is a flip-flop that takes D on the rising edge of CLK and is cleared to 0 while RESET_B is low.
+
+The cell is 17.760 um wide and 3.780 um high, with an area of 67.133 um2.
+
+## Pins
+
+Input capacitance is the larger of the rise and fall values. The outputs are characterised up to a load of 0.3 pF.
+
+| Pin | Direction | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) | fast_1p32V_m40C (pF) |
+|---|---|---|---|---|
+| CLK | input | 0.0025 | 0.0024 | 0.0026 |
+| D | input | 0.0017 | 0.0018 | 0.0016 |
+| RESET_B | input | 0.0036 | 0.0035 | 0.0038 |
+| Q | output | - | - | - |
+
+## Timing and energy
+
+Delays and transitions are read at an input transition of 0.3294 ns and an output load of 0.0648 pF, the middle point of the kit's 7 x 7 tables. Timing checks are read at a transition of 0.3294 ns on both the checked pin and the clock, the middle point of the 3 x 3 constraint tables.
+
+### Propagation delay
+
+| Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
+|---|---|---|---|---|
+| CLK to Q | cell_rise | 556.6 | 837.6 | 383.1 |
+| CLK to Q | cell_fall | 469.9 | 701.7 | 327.8 |
+| RESET_B to Q | cell_fall | 467.1 | 688.4 | 326.3 |
+
+### Output transition
+
+| Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
+|---|---|---|---|---|
+| CLK to Q | rise_transition | 276.1 | 427.9 | 179.1 |
+| CLK to Q | fall_transition | 212.9 | 349.7 | 145.3 |
+| RESET_B to Q | fall_transition | 208.8 | 344.1 | 142.9 |
+
+### Timing checks
+
+A negative setup means that the data may arrive after the clock edge, and a negative hold that it may change before the edge.
+
+| Pin | Check | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
+|---|---|---|---|---|---|
+| D | setup_rising | rise_constraint | 7.1 | -20.2 | 18.5 |
+| D | setup_rising | fall_constraint | 57.2 | 67.3 | 36.9 |
+| D | hold_rising | rise_constraint | 64.6 | 95.0 | 44.3 |
+| D | hold_rising | fall_constraint | -9.6 | -19.8 | 6.2 |
+| RESET_B | recovery_rising | rise_constraint | -74.8 | -125.5 | -44.3 |
+| RESET_B | removal_rising | rise_constraint | 84.9 | 135.6 | 54.5 |
+
+### Minimum pulse width
+
+| Pin | Level | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
+|---|---|---|---|---|
+| CLK | high | 128.9 | 250.0 | 85.9 |
+| CLK | low | 125.0 | 250.0 | 85.9 |
+| RESET_B | low | 117.2 | 183.6 | 74.2 |
+
+### Clock energy
+
+This is the internal energy of a clock edge that leaves Q as it is, at a clock transition of 0.3294 ns. The sum is the energy of one idle clock cycle.
+
+| Pin | Edge | typ_1p20V_25C (fJ) | slow_1p08V_125C (fJ) | fast_1p32V_m40C (fJ) |
+|---|---|---|---|---|
+| CLK | rise | 14.87 | 11.95 | 19.21 |
+| CLK | fall | 20.47 | 16.37 | 26.27 |
+| CLK | rise + fall | 35.34 | 28.31 | 45.48 |
+
+## Leakage
+
+The mean is taken over every input state.
+
+| Corner | Mean | Largest | Largest in state |
+|---|---|---|---|
+| typ_1p20V_25C | 4.14 nW | 8.63 nW | `CLK&D&!RESET_B&!Q` |
+| slow_1p08V_125C | 6.67 nW | 12.15 nW | `CLK&D&!RESET_B&!Q` |
+| fast_1p32V_m40C | 4.49 nW | 8.81 nW | `CLK&D&!RESET_B&!Q` |
+
+## Layout
+
+![layout of livote_dfr_x1](../../build/datasheets/livote_dfr_x1.png)
+
+Run `make datasheets` to render the picture to build/datasheets/livote_dfr_x1.png, because it is not committed.
+
+The figures come from the characterisation run `make views (lib/*/livote.lib)`.
