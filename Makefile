@@ -21,7 +21,7 @@ PICTURES := $(CELLS:%=build/datasheets/%.png)
 KIT_GATES := sg13g2_a221oi_1 sg13g2_and2_1 sg13g2_inv_1
 KIT_MAJORITY := kit_majority kit_majority_inverting
 
-.PHONY: all gds lef extract libs verilog views datasheets compare compare-flop test cargo-test scripts-test signoff identical clean
+.PHONY: all gds lef extract libs verilog views datasheets compare compare-flop step-study step-check test cargo-test scripts-test signoff identical clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -69,7 +69,7 @@ build/kit/%/kit.lib: $(KIT_MAJORITY:%=build/extracted/%.spice) reports/kit_major
 	$(LIVOTE) characterise $(CONFIG) --corner $* --cells reports/kit_majority/cells.txt --lib $@ --run build/char/kit_$*
 
 compare: $(CORNERS:%=build/kit/%/kit.lib) $(LIVOTE)
-	$(LIVOTE) compare $(CONFIG) --kit build/kit --out reports/voters.md
+	$(LIVOTE) compare $(CONFIG) --kit build/kit --out reports/voters.md --run "make compare, $$(date '+%-d %B %Y')"
 
 # The kit's flip-flop with reset, characterised the same way at the typical corner for reports/dfr.md
 build/extracted/sg13g2_dfrbpq_1.spice:
@@ -78,9 +78,47 @@ build/extracted/sg13g2_dfrbpq_1.spice:
 build/kit/$(TYPICAL)/flipflop.lib: build/extracted/sg13g2_dfrbpq_1.spice reports/kit_flipflop/cells.txt $(LIVOTE)
 	$(LIVOTE) characterise $(CONFIG) --corner $(TYPICAL) --cells reports/kit_flipflop/cells.txt --lib $@ --run build/char/kit_flipflop
 
-# Needs a signoff run first, for the dcu bench's log
-compare-flop: build/kit/$(TYPICAL)/flipflop.lib $(LIVOTE)
-	$(LIVOTE) compare-flop --ours lib/$(TYPICAL)/livote.lib --kit $< --bench build/signoff/livote/spec/dcu/$(TYPICAL)/command.log --out reports/dfr.md
+# The dcu bench on the kit's flip-flop at the typical corner, run outside signoff with the same variables
+build/kit/dcu/header.spice:
+	@mkdir -p $(@D)
+	printf '* $(TYPICAL)\n.lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 25\n' > $@
+
+build/kit/dcu/bench.log: build/extracted/sg13g2_dfrbpq_1.spice build/kit/dcu/header.spice $(LIVOTE)
+	SIGNOFF_NETLIST=$(abspath $<) SIGNOFF_HEADER=$(abspath build/kit/dcu/header.spice) SIGNOFF_DIR=$(abspath build/kit/dcu) \
+	SIGNOFF_CORNER=$(TYPICAL) SIGNOFF_VDD=1.2 LIVOTE_DCU_CELL=sg13g2_dfrbpq_1 $(LIVOTE) dcu > $@.partial
+	mv $@.partial $@
+
+# Needs a signoff run first, for the dcu_dfr bench's log
+compare-flop: build/kit/$(TYPICAL)/flipflop.lib build/kit/dcu/bench.log $(LIVOTE)
+	$(LIVOTE) compare-flop --ours lib/$(TYPICAL)/livote.lib --kit $< --bench build/signoff/livote/spec/dcu_dfr/$(TYPICAL)/command.log --kit-bench build/kit/dcu/bench.log --out reports/dfr.md --run "make compare-flop, $$(date '+%-d %B %Y')"
+
+# Table steps against a 1 ps step, at every slew and three loads of each cell at the typical corner
+STUDY_POINTS := --loads 0.001,0.0648,0.3
+
+build/study/%/reference.lib: $(NETLISTS) $(LIVOTE) cells/%.sticks
+	$(LIVOTE) characterise $(CONFIG) --corner $(TYPICAL) --only $* $(STUDY_POINTS) --steps table=1p --lib $@ --run build/char/study_reference_$*
+
+build/study/%/chosen.lib: $(NETLISTS) $(LIVOTE) cells/%.sticks
+	$(LIVOTE) characterise $(CONFIG) --corner $(TYPICAL) --only $* $(STUDY_POINTS) --lib $@ --run build/char/study_chosen_$*
+
+step-study: $(CELLS:%=build/study/%/reference.lib) $(CELLS:%=build/study/%/chosen.lib) $(LIVOTE)
+	{ echo "# Table steps against a 1 ps step"; echo; \
+	  echo "Each cell at $(TYPICAL) on the kit's seven slews and loads of 0.001, 0.0648 and 0.3 pF, with the library's steps (chosen) beside a 1 ps maximum step (reference): the largest difference of each kind of figure. Made by \`make step-study\`."; \
+	  for cell in $(CELLS); do echo; echo "## $$cell"; echo; \
+	    for run in reference chosen; do echo "- $$run: $$(grep "^$$cell " build/char/study_$${run}_$$cell/effort.txt | awk '{print $$3 " transients, " $$4 " s of ngspice CPU"}')"; done; echo; \
+	    $(LIVOTE) compare-libs build/study/$$cell/reference.lib build/study/$$cell/chosen.lib || exit 1; done; } > reports/steps.md.partial
+	mv reports/steps.md.partial reports/steps.md
+
+# Every constraint of livote_dfr_x1 searched again at a 5 ps step, beside the built ones
+build/steps/$(TYPICAL)/livote.lib: $(NETLISTS) $(LIVOTE) cells/livote_dfr_x1.sticks
+	$(LIVOTE) characterise $(CONFIG) --corner $(TYPICAL) --only livote_dfr_x1 --steps search=5p/2p/1p,pulse=1p/0.5p --lib $@ --run build/char/steps
+
+step-check: build/steps/$(TYPICAL)/livote.lib build/lib/$(TYPICAL)/livote.lib $(LIVOTE)
+	{ echo "# Constraints of livote_dfr_x1 at two search steps"; echo; \
+	  echo "Each constraint of livote_dfr_x1 at $(TYPICAL), searched with the library's steps (build/lib) and again with a 5 ps maximum step (build/steps), side by side, and each least pulse width, searched at a 5 ps step and again at 1 ps. Each pair must agree within 5 ps. Made by \`make step-check\`."; echo; \
+	  $(LIVOTE) compare-libs build/lib/$(TYPICAL)/livote.lib $< --list=constraint:0.005 --list=pulse_width:0.005 2>&1; echo "exit status $$?"; } > reports/constraint_steps.md
+	tail -n 2 reports/constraint_steps.md
+	tail -n 1 reports/constraint_steps.md | grep -q "exit status 0"
 
 # Datasheets from the committed Liberty, with the layout rendered into build/
 build/datasheets/%.png: build/gds/%.gds klayout/render.py
@@ -99,6 +137,8 @@ scripts-test: libs
 	bash tests/test_cdl_truth.sh
 	bash tests/check_models.sh
 	bash tests/test_check_models.sh
+	bash tests/check_flop.sh
+	bash tests/test_check_flop.sh
 	bash tests/test_dcu.sh
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending

@@ -3,9 +3,9 @@ Design review
 
 This table carries every finding of the design review of the plan (the livote architecture) as one row, with the fix the plan took and the result as it stands now. If you change the architecture, the change gets the same kind of review, and its findings are added here as new rows. Every row that is still open is also a row of ``signoff/pending``, the project's list of unmet items, which CI prints.
 
-Rows 14 to 17 come from a second review of the plan. They were found by reading the plan, and nothing was simulated for them. Their fix column gives the rule that the part must follow when it is built.
+Rows 14 to 17 come from a second review of the plan. They were found by reading the plan. Each was then simulated once at the typical corner on a structure composed from the extracted livote_dfr_x1 and livote_maj3_x1 (``tests/review_cases.sh``, with its decks in ``tests/cases/review/``), because the self-voting cells are not drawn, and each case held there. Their fix column gives the rule that the part must follow when it is built.
 
-The status column reflects the first landing. It contains the voter cells (livote_maj3_x1 and livote_maj3n_x1), the Rust crate with its technology module, stick parser, grid router and GDS and LEF writers, the signoff configuration ``signoff/livote.toml``, and CI.
+The status column reflects the library as it stands: the voter cells (livote_maj3_x1 and livote_maj3n_x1) and the replica core livote_dfr_x1, each drawn, characterised at three corners and signed off, the Rust crate with its generator and characteriser, the dcu_dfr bench, the signoff configuration ``signoff/livote.toml``, and CI.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The status column reflects the first landing. It contains the voter cells (livot
      - blocks
      - Constraint tables are 3 x 3 for livote_dfr_x1 and 2 x 2 for redundant cells. They are searched on the replica core and confirmed on the whole cell with two runs per point. One ngspice process sweeps a whole table, and the budget of 400 transients per redundant cell and corner is counted and printed.
      - Characteriser run-count report in CI, checked against the budget
-     - Partly addressed. The characteriser sweeps each table in one ngspice process and prints the transient count and CPU time of every table, cell and corner. Each voter takes 294 transients per corner, 0.7 to 0.95 s of CPU each (``make libs``, 22 December 2026, 8 workers, about 82 s per corner). livote_dfr_x1 takes 197, 195 and 200 transients at the typical, slow and fast corners with its 3 x 3 constraint searches, within its own bound of 250, at about 1,800 s of CPU each. No check against the 400-transient budget of a redundant cell exists yet, because no redundant cell is built.
+     - Partly addressed. The characteriser sweeps each table in one ngspice process, prints the transient count and ngspice CPU time of every table, cell and corner, and stops with no Liberty when a cell is over its bound (4 core-minutes for a voter, 6 for a flip-flop or a redundant cell, at one corner). With steps chosen by measurement, each voter takes 294 transients and 1.4 to 1.9 core-minutes per corner, and livote_dfr_x1 takes 215 transients and 4.1 to 4.3 core-minutes, where it took 195 to 200 transients and 26 to 33 core-minutes at a fixed 5 ps step (``make all``, 22 December 2026, 8 workers, 86 s per corner). No redundant cell is built yet, so the 400-transient budget of a redundant cell has nothing to hold.
    * - 2
      - A planted layout fault loses the storage-net names. Under a layout fault, signoff lets benches probe only nets labelled in the top cell. With the voter-B cut fault the bench's pulses would land on unknown nets and the run would be void (a crash is no catch).
      - blocks
@@ -100,22 +100,22 @@ The status column reflects the first landing. It contains the voter cells (livot
      - wrong result
      - The separation script counts every drain of voter D (Q and any internal stage) as sensitive, and holds it 2 um from the storage drains of every replica.
      - Replica separation script (spec row replica_spacing)
-     - Not built yet; listed in ``signoff/pending``.
+     - Shown on a composed structure, not built yet, and listed in ``signoff/pending``. Three extracted livote_dfr_x1 and four livote_maj3_x1 wired as the paper's self-voter, holding 0, took 60 fC on replica A's s1 and 120 fC on Q at once. Q stayed at 1 until the next rising edge, while each hit alone let Q return to 0 (``tests/review_cases.sh``, reports/review_cases.md, 22 December 2026). A Q pulse of 157 ps at VDD/2 was too short to close the loop and one of 220 ps closed it. The separation script and the voter_spacing row are not built.
    * - 15
      - One upset at a data-changing edge can lose a write for good. livote_svedfr_x1 writes 1 with DE high, and replica A is upset before Q switches, so Q stays 0. At the next edge DE is low, and the hold paths load A = 0, B = 1 and C = 0. All three replicas then settle at 0 and the write is lost. A FIFO pointer on livote_svdfr_x1 can skip in the same way, because 0111 to 1000 with the top bit missed gives 0000. Row 6 treats this window as a one-cycle lapse only.
      - wrong result
      - For a fixed time after each rising clock edge, longer than CLK-to-Q, each self-voter takes the third replica in place of Q. The switch is inside each voter, so no node is shared between replicas.
      - Data-change window bench (stretch spec row dcu_sv_window), extended to livote_svedfr_x1 and to a FIFO pointer case
-     - Not built yet; listed in ``signoff/pending``.
+     - Shown on a composed structure, not built yet, and listed in ``signoff/pending``. On the paper's self-voter composed from extracted cells, a 60 fC hit on replica A's m1 0 to 200 ps after an edge that writes 1 left Q at 0 until the next edge, where plain TMR switched. With each replica's D fed from its own self-voter while DE is low (behavioural multiplexers), all three replicas held 0 two edges later, so the write was lost for good (reports/review_cases.md). The edge window and the dcu_sv_window row are not built.
    * - 16
      - A constraint confirmed at Q alone can pass while replicas capture the wrong value. Removal on livote_svdfr_x1 and setup on livote_tmrdfr_x1 can both look right at Q while a replica holds the wrong value, so the cell works at that point without its redundancy.
      - wrong result
      - In the whole-cell confirmation and search, a point counts as working only when Q and all three replica outputs are correct.
      - Characteriser's whole-cell confirmation and search, with the replica outputs probed in the extracted netlist
-     - Not built yet; listed in ``signoff/pending``.
+     - Shown on a composed structure, not built yet, and listed in ``signoff/pending``. On plain TMR composed from extracted cells, with replica C's D behind 2 kOhm and 10 fF, D falling 65.9 ps before the edge left Q right and replica C wrong, and 46.1 ps (30% short) failed at Q. A check judged at Q alone would have accepted 65.9 ps (reports/review_cases.md). The redundant-cell confirmation is not built.
    * - 17
      - Upset masking is checked on livote_svdfr_x1 only, while the FIFO relies on the other self-voting cells too. A livote_svdfs_x1 with voter A wired to replica A twice passes every check.
      - wrong result
      - Fault injection recovers the voter structure from the extracted netlist of every self-voting cell and runs on each. The figure fi.max_abs_z is the largest over all of them.
      - Spec row fi_agreement, taken over every self-voting cell
-     - Not built yet; listed in ``signoff/pending``.
+     - Shown on a composed structure, not built yet, and listed in ``signoff/pending``. The paper's self-voter composed from extracted cells, holding 1, with voter A wired to replica A twice, lost Q to 0 under a double upset of replicas A and C (60 fC each on s1), while the right wiring kept Q above 1.14 V (reports/review_cases.md). The fault-injection bench is not built.

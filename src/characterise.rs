@@ -32,6 +32,105 @@ pub struct Settings {
     pub pdk_root: PathBuf,
     pub slews: Vec<f64>,
     pub loads: Vec<f64>,
+    pub steps: Steps,
+}
+
+/// Largest transient step and settling time of each kind of run, in s.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Steps {
+    /// Delay, slew and energy tables: the step grows with the load between a floor and a cap, because
+    /// the output edge slows with the load, and never exceeds this share of the input ramp.
+    pub ramp_share: f64,
+    pub table_floor: f64,
+    /// s of step per pF of load
+    pub table_per_pf: f64,
+    pub table_cap: f64,
+    /// Time for a table run's output to settle after the input ramp, and the extra for each pF of load.
+    pub settle: f64,
+    pub settle_per_pf: f64,
+    /// Constraint searches: the first step, then the ones tried where ngspice stalls.
+    pub search: Vec<f64>,
+    /// Pulse-width searches, which signoff does not simulate again, at a finer step.
+    pub pulse: Vec<f64>,
+    /// Time a search trial leaves the cell after each clock edge before Q is read.
+    pub trial_settle: f64,
+    /// Pin capacitance runs of a flip-flop.
+    pub pins: f64,
+}
+
+impl Default for Steps {
+    fn default() -> Steps {
+        Steps {
+            ramp_share: 0.1,
+            table_floor: 5e-12,
+            table_per_pf: 200e-12,
+            table_cap: 50e-12,
+            settle: 2e-9,
+            settle_per_pf: 50e-9,
+            search: vec![50e-12, 20e-12, 10e-12],
+            pulse: vec![5e-12, 2e-12, 1e-12],
+            trial_settle: 1.0e-9,
+            pins: 5e-12,
+        }
+    }
+}
+
+impl Steps {
+    /// Largest step of a table run whose input ramp lasts `ramp` seconds into `load_pf`.
+    pub fn table_step(&self, ramp: f64, load_pf: f64) -> f64 {
+        (load_pf * self.table_per_pf).max(self.table_floor).min(self.table_cap).min(ramp * self.ramp_share)
+    }
+
+    /// Time from the start of an input ramp to the end of the half it begins.
+    pub fn table_half(&self, ramp: f64, load_pf: f64) -> f64 {
+        ramp + self.settle + self.settle_per_pf * load_pf
+    }
+
+    /// Takes overrides such as "table=1p,search=5p/20p/50p,pins=5p,ramp_share=0.04"; "table" fixes floor and cap.
+    pub fn with_overrides(mut self, text: &str) -> Result<Steps, String> {
+        for item in text.split(',').filter(|i| !i.trim().is_empty()) {
+            let (name, value) = item.split_once('=').ok_or(format!("step override '{item}' is not NAME=VALUE"))?;
+            let values: Vec<f64> = value.split('/').map(|v| parse_seconds(v).ok_or(format!("step override '{item}': '{v}' is no time"))).collect::<Result<_, _>>()?;
+            let single = || if values.len() == 1 { Ok(values[0]) } else { Err(format!("step override '{item}' takes one value")) };
+            match name.trim() {
+                "table" => {
+                    self.table_floor = single()?;
+                    self.table_cap = single()?;
+                }
+                "table_floor" => self.table_floor = single()?,
+                "table_per_pf" => self.table_per_pf = single()?,
+                "table_cap" => self.table_cap = single()?,
+                "settle" => self.settle = single()?,
+                "settle_per_pf" => self.settle_per_pf = single()?,
+                "search" => self.search = values.clone(),
+                "pulse" => self.pulse = values.clone(),
+                "trial_settle" => self.trial_settle = single()?,
+                "pins" => self.pins = single()?,
+                "ramp_share" => self.ramp_share = single()?,
+                other => return Err(format!("step override '{item}': no kind of run is called {other}")),
+            }
+        }
+        let positive = [self.table_floor, self.table_cap, self.settle, self.trial_settle, self.pins, self.ramp_share];
+        if self.search.is_empty() || self.pulse.is_empty() || positive.iter().chain(&self.search).chain(&self.pulse).any(|v| !(*v > 0.0)) || !(self.table_per_pf >= 0.0 && self.settle_per_pf >= 0.0) {
+            return Err(format!("step overrides '{text}' leave a step or time that is not positive"));
+        }
+        if self.table_floor > self.table_cap {
+            return Err(format!("step overrides '{text}' put the table floor above its cap"));
+        }
+        Ok(self)
+    }
+}
+
+/// A time in seconds, with an optional SPICE suffix (5p, 0.2n).
+pub fn parse_seconds(text: &str) -> Option<f64> {
+    let text = text.trim();
+    let (number, scale) = match text.char_indices().last()? {
+        (i, 'p') => (&text[..i], 1e-12),
+        (i, 'n') => (&text[..i], 1e-9),
+        (i, 'f') => (&text[..i], 1e-15),
+        _ => (text, 1.0),
+    };
+    number.parse::<f64>().ok().filter(|v| v.is_finite()).map(|v| v * scale)
 }
 
 /// Transient timing of one run, in seconds.
@@ -44,22 +143,19 @@ pub(crate) struct Timing {
     max_step: f64,
 }
 
-/// Least settling time after an input edge, and the extra time for each pF of load.
-const SETTLE_BASE: f64 = 2e-9;
-const SETTLE_PER_PF: f64 = 50e-9;
 /// The output must end each half within this share of the supply from its rail.
 const SETTLED: f64 = 0.02;
 
-fn timing(slew_ns: f64, load_pf: f64) -> Timing {
+fn timing(slew_ns: f64, load_pf: f64, steps: &Steps) -> Timing {
     let ramp = slew_ns * 1e-9 / (SLEW_UPPER - SLEW_LOWER) * SLEW_DERATE;
-    let half = ramp + SETTLE_BASE + SETTLE_PER_PF * load_pf;
+    let half = steps.table_half(ramp, load_pf);
     let rise_start = 0.1e-9;
     Timing {
         rise_start,
         ramp,
         fall_start: rise_start + half,
         stop: rise_start + 2.0 * half,
-        max_step: (ramp / 25.0).min(5e-12),
+        max_step: steps.table_step(ramp, load_pf),
     }
 }
 
@@ -134,8 +230,8 @@ struct Job {
     kind: JobKind,
     /// Names the table in messages: cell, corner and what is measured.
     title: String,
+    /// The whole deck of a job that is no table sweep.
     deck: String,
-    transients: usize,
 }
 
 /// One grid point of one arc run: index 0 is the input's rising edge, 1 its falling edge.
@@ -175,7 +271,8 @@ pub(crate) fn instance(spec: &CellSpec) -> String {
     format!("Xdut {} {}\n", nodes.join(" "), spec.name)
 }
 
-fn arc_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize, input: usize, state: usize, title: &str) -> String {
+#[allow(clippy::too_many_arguments)]
+fn arc_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize, input: usize, state: usize, title: &str, points: &[(usize, usize)], scale: f64) -> String {
     let vdd = corner.vdd;
     let function = logic::parse(&spec.outputs[output].1).expect("checked function");
     let before = logic::eval_bits(&function, &spec.inputs, state);
@@ -198,11 +295,12 @@ fn arc_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize
     // Sweep the table in one process
     let (half, low, high) = (DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd);
     let _ = writeln!(deck, ".control\nset num_threads=1");
-    for (i, slew) in settings.slews.iter().enumerate() {
-        for (j, load) in settings.loads.iter().enumerate() {
-            let t = timing(*slew, *load);
+    for &(i, j) in points {
+        let (slew, load) = (&settings.slews[i], &settings.loads[j]);
+        {
+            let t = timing(*slew, *load, &settings.steps);
             let _ = writeln!(deck, "alterparam ramp={:e}\nalterparam fall={:e}\nalterparam load={:e}\nreset", t.ramp, t.fall_start, load * 1e-12);
-            let _ = writeln!(deck, "tran 1p {:e} 0 {:e}", t.stop, t.max_step);
+            let _ = writeln!(deck, "tran 1p {:e} 0 {:e}", t.stop, t.max_step * scale);
             for name in ["d1", "s1", "d2", "s2", "q1", "q2", "l1", "l2", "v1", "v2", "i1", "i2"] {
                 let _ = writeln!(deck, "let {name} = -1e30");
             }
@@ -337,7 +435,7 @@ fn parse_arc(log: &str, spec: &CellSpec, corner: &Corner, settings: &Settings, o
         }
 
         // Take leakage and the load's charge out of the supply energy
-        let t = timing(settings.slews[i], settings.loads[j]);
+        let t = timing(settings.slews[i], settings.loads[j], &settings.steps);
         let windows = [t.fall_start - t.rise_start, t.stop - t.fall_start];
         let load = settings.loads[j] * 1e-12;
         let mut energy = [0.0; 2];
@@ -451,6 +549,64 @@ pub(crate) fn run_ngspice(folder: &Path, deck: &str, pdk_root: &Path, title: &st
     Ok((text, cpu))
 }
 
+/// Every point of a table, slew by slew.
+pub(crate) fn grid_points(settings: &Settings) -> Vec<(usize, usize)> {
+    (0..settings.slews.len()).flat_map(|i| (0..settings.loads.len()).map(move |j| (i, j))).collect()
+}
+
+/// Step scales of a table sweep: the whole sweep first, then the points that ngspice gave up on.
+const SWEEP_SCALES: [f64; 3] = [1.0, 0.6, 0.35];
+
+/// Points of a sweep's "POINT i j ..." lines that hold a measurement left at its sentinel.
+pub(crate) fn unfinished_points(log: &str) -> Vec<(usize, usize)> {
+    let mut out = Vec::new();
+    for line in log.lines() {
+        let Some(rest) = line.strip_prefix("POINT ") else { continue };
+        let words: Vec<&str> = rest.split_whitespace().collect();
+        let (Some(Ok(i)), Some(Ok(j))) = (words.first().map(|w| w.parse::<usize>()), words.get(1).map(|w| w.parse::<usize>())) else { continue };
+        if words[2..].iter().any(|w| w.parse::<f64>().is_ok_and(|v| v <= -1e29)) {
+            out.push((i, j));
+        }
+    }
+    out
+}
+
+/// Runs a table sweep in one ngspice process. Where ngspice stops a transient with "timestep too
+/// small", which happens on a few breakpoints of the stimulus at one step and not at another, the
+/// points left unfinished are run again in one more process at a smaller step, at most twice, and
+/// their lines replace the unfinished ones. Returns the log, the CPU time and the transient count.
+pub(crate) fn sweep(folder: &Path, pdk_root: &Path, title: &str, all: &[(usize, usize)], deck: impl Fn(&[(usize, usize)], f64) -> String) -> Result<(String, f64, usize), String> {
+    let (mut log, mut cpu) = run_ngspice(folder, &deck(all, SWEEP_SCALES[0]), pdk_root, title)?;
+    let mut runs = all.len();
+    for scale in &SWEEP_SCALES[1..] {
+        let open = unfinished_points(&log);
+        if open.is_empty() || !log.to_ascii_lowercase().contains("timestep too small") {
+            break;
+        }
+        println!("characterise: {title}: ngspice stopped {} point(s) with timestep too small, running them again at {scale} of the step", open.len());
+        let (again, seconds) = run_ngspice(folder, &deck(&open, *scale), pdk_root, title)?;
+        cpu += seconds;
+        runs += open.len();
+
+        // Keep the first log's lines but the unfinished points, then the new run's
+        let mut merged: Vec<&str> = log
+            .lines()
+            .filter(|line| {
+                let words: Vec<&str> = line.split_whitespace().collect();
+                !(words.first() == Some(&"POINT") && words.len() > 2 && open.iter().any(|(i, j)| words[1] == i.to_string() && words[2] == j.to_string()))
+            })
+            .filter(|line| !line.to_ascii_lowercase().contains("timestep too small"))
+            .collect();
+        merged.extend(again.lines());
+        log = merged.join("\n");
+    }
+    let open = unfinished_points(&log);
+    if !open.is_empty() && log.to_ascii_lowercase().contains("timestep too small") {
+        return Err(format!("{title}: ngspice stopped with timestep too small at {} point(s), the first at [{}][{}], at every step tried", open.len(), open[0].0, open[0].1));
+    }
+    Ok((log, cpu, runs))
+}
+
 /// Characterises the cells at one corner. Every failure names the cell, the corner and the table.
 pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) -> Result<Vec<CellModel>, String> {
     // Check the cells and list the jobs
@@ -476,18 +632,17 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
                 for state in side_states(&expr, &spec.inputs, input) {
                     let side: Vec<String> = spec.inputs.iter().enumerate().filter(|(i, _)| *i != input).map(|(i, n)| format!("{n}={}", state >> i & 1)).collect();
                     let title = format!("{} {} {in_name}->{out_name} with {}", spec.name, corner.name, side.join(" "));
-                    let deck = arc_deck(spec, corner, settings, output, input, state, &title);
-                    jobs.push(Job { cell, kind: JobKind::Arc { output, input, state }, title, deck, transients: settings.slews.len() * settings.loads.len() });
+                    jobs.push(Job { cell, kind: JobKind::Arc { output, input, state }, title, deck: String::new() });
                 }
             }
         }
         let title = format!("{} {} leakage", spec.name, corner.name);
-        jobs.push(Job { cell, kind: JobKind::Leakage, deck: leakage_deck(spec, corner, &title), title, transients: 0 });
+        jobs.push(Job { cell, kind: JobKind::Leakage, deck: leakage_deck(spec, corner, &title), title });
     }
 
     // Run the jobs on the workers, each in a folder of its own
     let queue: Mutex<VecDeque<usize>> = Mutex::new((0..jobs.len()).collect());
-    let results: Mutex<Vec<Option<Result<(Outcome, f64), String>>>> = Mutex::new(vec![None; jobs.len()]);
+    let results: Mutex<Vec<Option<Result<(Outcome, f64, usize), String>>>> = Mutex::new(vec![None; jobs.len()]);
     let workers = settings.workers.max(1).min(jobs.len().max(1));
     std::thread::scope(|scope| {
         for worker in 0..workers {
@@ -498,15 +653,19 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
                     let Some(index) = queue.lock().unwrap().pop_front() else { break };
                     let job = &jobs[index];
                     let spec = &specs[job.cell];
-                    let outcome = prepare(&folder, spec, settings, &job.title).and_then(|_| run_ngspice(&folder, &job.deck, &settings.pdk_root, &job.title)).and_then(|(log, cpu)| {
-                        let outcome = match job.kind {
-                            JobKind::Arc { output, input, state } => Outcome::Arc(parse_arc(&log, spec, corner, settings, output, input, state, &job.title)?),
-                            JobKind::Leakage => Outcome::Leakage(parse_leakage(&log, spec, corner, &job.title)?),
-                        };
-                        Ok((outcome, cpu))
+                    let outcome = prepare(&folder, spec, settings, &job.title).and_then(|_| match job.kind {
+                        JobKind::Arc { output, input, state } => {
+                            let all = grid_points(settings);
+                            let (log, cpu, runs) = sweep(&folder, &settings.pdk_root, &job.title, &all, |points, scale| arc_deck(spec, corner, settings, output, input, state, &job.title, points, scale))?;
+                            Ok((Outcome::Arc(parse_arc(&log, spec, corner, settings, output, input, state, &job.title)?), cpu, runs))
+                        }
+                        JobKind::Leakage => {
+                            let (log, cpu) = run_ngspice(&folder, &job.deck, &settings.pdk_root, &job.title)?;
+                            Ok((Outcome::Leakage(parse_leakage(&log, spec, corner, &job.title)?), cpu, 0))
+                        }
                     });
                     match &outcome {
-                        Ok((_, cpu)) => println!("characterise: {}: {} transients, {cpu:.2} s CPU", job.title, job.transients),
+                        Ok((_, cpu, runs)) => println!("characterise: {}: {runs} transients, {cpu:.2} s CPU", job.title),
                         Err(error) => {
                             println!("characterise: {error}");
                             queue.lock().unwrap().clear();
@@ -521,7 +680,7 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
     if let Some(Err(error)) = results.iter().flatten().find(|r| r.is_err()) {
         return Err(error.clone());
     }
-    let results: Vec<(Outcome, f64)> = results
+    let results: Vec<(Outcome, f64, usize)> = results
         .into_iter()
         .zip(&jobs)
         .map(|(r, job)| r.ok_or_else(|| format!("{}: never ran", job.title)).and_then(|r| r))
@@ -560,11 +719,11 @@ fn pick(settings: &Settings, candidates: &[&Vec<Vec<ArcPoint>>], edges: &[usize]
     (table(settings, |i, j| choose(i, j).0), table(settings, |i, j| choose(i, j).1), table(settings, |i, j| choose(i, j).2))
 }
 
-fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, jobs: &[Job], results: &[(Outcome, f64)]) -> Result<CellModel, String> {
+fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, jobs: &[Job], results: &[(Outcome, f64, usize)]) -> Result<CellModel, String> {
     let mut stats = RunStats::default();
-    for (job, (_, cpu)) in jobs.iter().zip(results) {
+    for (job, (_, cpu, runs)) in jobs.iter().zip(results) {
         if job.cell == cell {
-            stats.transients += job.transients;
+            stats.transients += runs;
             stats.cpu_seconds += cpu;
         }
     }
@@ -580,7 +739,7 @@ fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, 
             let Some(sense) = sense(&expr, &spec.inputs, input) else { continue };
             let mut rising: (Vec<&Vec<Vec<ArcPoint>>>, Vec<usize>) = (Vec::new(), Vec::new());
             let mut falling: (Vec<&Vec<Vec<ArcPoint>>>, Vec<usize>) = (Vec::new(), Vec::new());
-            for (job, (outcome, _)) in jobs.iter().zip(results) {
+            for (job, (outcome, _, _)) in jobs.iter().zip(results) {
                 let (JobKind::Arc { output: o, input: n, state }, Outcome::Arc(points)) = (&job.kind, outcome) else { continue };
                 if job.cell != cell || *o != output || *n != input {
                     continue;
@@ -616,7 +775,7 @@ fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, 
 
     // Leakage in every input state
     let mut leakage = Vec::new();
-    for (job, (outcome, _)) in jobs.iter().zip(results) {
+    for (job, (outcome, _, _)) in jobs.iter().zip(results) {
         if let (JobKind::Leakage, Outcome::Leakage(states)) = (&job.kind, outcome) {
             if job.cell == cell {
                 for (bits, watts) in states {
@@ -657,7 +816,36 @@ mod tests {
     }
 
     fn settings() -> Settings {
-        Settings { workers: 1, run_root: PathBuf::from("run"), pdk_root: PathBuf::from("pdk"), slews: vec![0.1], loads: vec![0.01] }
+        Settings { workers: 1, run_root: PathBuf::from("run"), pdk_root: PathBuf::from("pdk"), slews: vec![0.1], loads: vec![0.01], steps: Steps::default() }
+    }
+
+    #[test]
+    fn step_overrides_parse_and_refuse() {
+        println!("steps: overrides take SPICE times, and an unknown kind, a garbled time or a zero step fails");
+        let steps = Steps::default().with_overrides("table_floor=5p,table_per_pf=200p,table_cap=50p,search=20p/100p,pins=0.05n").unwrap();
+        assert_eq!(steps.search, vec![20e-12, 100e-12]);
+        assert_eq!(Steps::default().with_overrides("pulse=1p/0.5p").unwrap().pulse, vec![1e-12, 0.5e-12]);
+        assert!((steps.pins - 50e-12).abs() < 1e-24);
+        assert!((steps.table_step(31e-12, 0.3) - 31e-12 * steps.ramp_share).abs() < 1e-24, "a fast ramp keeps its share");
+        assert_eq!(steps.table_step(4e-9, 0.3), 50e-12, "a large load is capped");
+        assert!((steps.table_step(4e-9, 0.1) - 20e-12).abs() < 1e-20, "a middle load grows the step");
+        assert_eq!(steps.table_step(4e-9, 0.001), 5e-12, "a small load stays at the floor");
+        let fixed = Steps::default().with_overrides("table=1p").unwrap();
+        assert_eq!((fixed.table_floor, fixed.table_cap), (1e-12, 1e-12));
+        assert!(Steps::default().with_overrides("table_floor=60p").unwrap_err().contains("floor above its cap"));
+        assert!(Steps::default().with_overrides("tables=5p").unwrap_err().contains("no kind of run"));
+        assert!(Steps::default().with_overrides("table=5q").unwrap_err().contains("no time"));
+        assert!(Steps::default().with_overrides("pins=0").unwrap_err().contains("not positive"));
+        assert!(Steps::default().with_overrides("table").unwrap_err().contains("NAME=VALUE"));
+    }
+
+    #[test]
+    fn unfinished_points_are_the_ones_at_their_sentinel() {
+        println!("sweep: points whose line holds a sentinel are the ones run again, and no others");
+        let log = "POINT 0 0 1e-10 3e-11\nPOINT 0 1 -1E+30 3e-11\nPOINT 1 0 1e-10 -1e+30\nPOINT 1 1 2e-10 4e-11\nPOINTS 2 2 -1e30\n";
+        assert_eq!(unfinished_points(log), vec![(0, 1), (1, 0)]);
+        assert!(unfinished_points("POINT 0 0 1e-10 3e-11\n").is_empty());
+        assert_eq!(grid_points(&settings()), vec![(0, 0)]);
     }
 
     #[test]
@@ -718,7 +906,7 @@ mod tests {
         println!("parse: energy is supply charge times VDD less leakage, less C V^2 on the output's rise");
         let points = parse_arc(&point_line("1e-10"), &spec(), &corner(), &settings(), 0, 0, 0b010, "maj").unwrap();
         let p = &points[0][0];
-        let t = timing(0.1, 0.01);
+        let t = timing(0.1, 0.01, &Steps::default());
         let expected = 2e-15 * 1.2 - 1e-10 * 1.2 * (t.fall_start - t.rise_start) - 0.01e-12 * 1.44;
         assert!((p.energy[0] - expected).abs() < 1e-20, "{} vs {expected}", p.energy[0]);
         assert!((p.input_charge[0] - 1e-15).abs() < 1e-24);

@@ -43,40 +43,39 @@ const WINDOW_END: f64 = 25e-9;
 const STOP: f64 = 25.5e-9;
 const PROBE_BEFORE: f64 = 10e-12;
 
-/// A storage net of the flip-flop, by its name in the extracted netlist.
+/// A storage net of a flip-flop, by its name in the extracted netlist, with its latch and its sense.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
-pub enum Node {
-    M1,
-    M2,
-    S1,
-    S2,
+pub struct Node {
+    name: &'static str,
+    master: bool,
+    follows_d: bool,
 }
 
 impl Node {
+    pub const M1: Node = Node { name: "m1", master: true, follows_d: true };
+    pub const M2: Node = Node { name: "m2", master: true, follows_d: false };
+    pub const S1: Node = Node { name: "s1", master: false, follows_d: false };
+    pub const S2: Node = Node { name: "s2", master: false, follows_d: true };
     pub const ALL: [Node; 4] = [Node::M1, Node::M2, Node::S1, Node::S2];
 
     pub fn name(self) -> &'static str {
-        match self {
-            Node::M1 => "m1",
-            Node::M2 => "m2",
-            Node::S1 => "s1",
-            Node::S2 => "s2",
-        }
+        self.name
     }
 
-    pub fn from_name(name: &str) -> Option<Node> {
-        Node::ALL.into_iter().find(|node| node.name() == name.trim().to_ascii_lowercase())
+    pub fn from_name(nodes: &[Node], name: &str) -> Option<Node> {
+        nodes.iter().copied().find(|node| node.name == name.trim().to_ascii_lowercase())
     }
 
     pub fn in_master(self) -> bool {
-        matches!(self, Node::M1 | Node::M2)
+        self.master
     }
 
-    /// The D value that leaves the node at `stored`: m1 and s2 follow D, m2 and s1 invert it.
+    /// The D value that leaves the node at `stored`.
     pub fn d_for(self, stored: bool) -> bool {
-        match self {
-            Node::M1 | Node::S2 => stored,
-            Node::M2 | Node::S1 => !stored,
+        if self.follows_d {
+            stored
+        } else {
+            !stored
         }
     }
 
@@ -89,6 +88,25 @@ impl Node {
         }
     }
 }
+
+/// A flip-flop the bench knows: its storage nets and the prefix of its figures.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Flop {
+    pub cell: &'static str,
+    pub prefix: &'static str,
+    pub nodes: &'static [Node],
+}
+
+// The kit's sg13g2_dfrbpq_1 stores !D on net6 and D on net4 in its master, D on net5 and !D on net2 in
+// its slave, as its CDL reads.
+const KIT_NODES: [Node; 4] = [
+    Node { name: "net6", master: true, follows_d: false },
+    Node { name: "net4", master: true, follows_d: true },
+    Node { name: "net5", master: false, follows_d: true },
+    Node { name: "net2", master: false, follows_d: false },
+];
+
+pub const FLOPS: [Flop; 2] = [Flop { cell: CELL, prefix: "dfr_x1", nodes: &Node::ALL }, Flop { cell: "sg13g2_dfrbpq_1", prefix: "dfrbpq_1", nodes: &KIT_NODES }];
 
 /// A node and the value it holds when it is hit.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -119,8 +137,8 @@ pub struct NodeResult {
 }
 
 impl NodeResult {
-    pub fn figure(&self) -> String {
-        format!("dfr_x1_qcrit_{}_{}_fc", self.target.node.name(), self.target.stored as u8)
+    pub fn figure(&self, prefix: &str) -> String {
+        format!("{prefix}_qcrit_{}_{}_fc", self.target.node.name(), self.target.stored as u8)
     }
 }
 
@@ -169,8 +187,8 @@ pub fn bisect(low_fc: f64, high_fc: f64, tolerance: f64, max_steps: usize, mut d
 }
 
 /// Runs the bisection for one target with the bench's bounds, and names the target in any failure.
-pub fn search(target: Target, disturbed: impl FnMut(f64) -> Result<bool, String>) -> Result<(f64, usize), String> {
-    bisect(LOW_FC, HIGH_FC, TOLERANCE, MAX_STEPS, disturbed).map_err(|error| format!("{CELL} {target}: {error}"))
+pub fn search(cell: &str, target: Target, disturbed: impl FnMut(f64) -> Result<bool, String>) -> Result<(f64, usize), String> {
+    bisect(LOW_FC, HIGH_FC, TOLERANCE, MAX_STEPS, disturbed).map_err(|error| format!("{cell} {target}: {error}"))
 }
 
 /// What the bench takes from signoff's environment.
@@ -184,6 +202,7 @@ pub struct Bench {
     pub pdk_root: PathBuf,
     pub max_step: f64,
     pub workers: usize,
+    pub flop: Flop,
     pub nodes: Vec<Node>,
 }
 
@@ -207,9 +226,13 @@ impl Bench {
             Ok(text) => text.trim().parse::<usize>().ok().filter(|n| *n > 0).ok_or(format!("LIVOTE_DCU_WORKERS '{text}' is no positive whole number"))?,
             Err(_) => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
         };
+        let flop = match std::env::var("LIVOTE_DCU_CELL") {
+            Ok(cell) => *FLOPS.iter().find(|f| f.cell == cell.trim()).ok_or(format!("LIVOTE_DCU_CELL: the bench knows no storage nets of {cell}"))?,
+            Err(_) => FLOPS[0],
+        };
         let nodes = match std::env::var("LIVOTE_DCU_NODES") {
-            Ok(text) => text.split(',').map(|name| Node::from_name(name).ok_or(format!("LIVOTE_DCU_NODES: {name} is no storage node"))).collect::<Result<Vec<_>, _>>()?,
-            Err(_) => Node::ALL.to_vec(),
+            Ok(text) => text.split(',').map(|name| Node::from_name(flop.nodes, name).ok_or(format!("LIVOTE_DCU_NODES: {name} is no storage node of {}", flop.cell))).collect::<Result<Vec<_>, _>>()?,
+            Err(_) => flop.nodes.to_vec(),
         };
         Ok(Bench {
             netlist: variable("SIGNOFF_NETLIST")?.into(),
@@ -220,13 +243,14 @@ impl Bench {
             pdk_root: variable("PDK_ROOT")?.into(),
             max_step: MAX_STEP,
             workers,
+            flop,
             nodes,
         })
     }
 }
 
 /// Ports of the cell's subcircuit, in order, and the netlist with the hit source inside that subcircuit.
-pub fn inject(netlist: &str, node: Node) -> Result<(Vec<String>, String), String> {
+pub fn inject(netlist: &str, cell: &str, node: Node) -> Result<(Vec<String>, String), String> {
     let mut out = String::new();
     let mut ports: Option<Vec<String>> = None;
     let mut inside = false;
@@ -235,15 +259,15 @@ pub fn inject(netlist: &str, node: Node) -> Result<(Vec<String>, String), String
     for line in netlist.lines() {
         let words: Vec<String> = line.split_whitespace().map(|w| w.to_ascii_lowercase()).collect();
         let keyword = words.first().map(String::as_str).unwrap_or("");
-        if keyword == ".subckt" && words.get(1).map(String::as_str) == Some(CELL) {
+        if keyword == ".subckt" && words.get(1).map(String::as_str) == Some(cell) {
             if ports.is_some() {
-                return Err(format!("the netlist defines {CELL} twice"));
+                return Err(format!("the netlist defines {cell} twice"));
             }
             ports = Some(words[2..].to_vec());
             inside = true;
         } else if inside && keyword == ".ends" {
             if !node_seen {
-                return Err(format!("{CELL} in the netlist has no net {}", node.name()));
+                return Err(format!("{cell} in the netlist has no net {}", node.name()));
             }
             // Draw the current from the node to ground, so a positive peak discharges it
             let _ = writeln!(out, "Idcu_hit {} 0 EXP(0 {{dcu_peak}} {{dcu_onset}} {:e} {{dcu_onset}} {:e})", node.name(), RISE_TAU, FALL_TAU);
@@ -257,8 +281,8 @@ pub fn inject(netlist: &str, node: Node) -> Result<(Vec<String>, String), String
     }
     match ports {
         Some(ports) if closed => Ok((ports, out)),
-        Some(_) => Err(format!("the subcircuit {CELL} in the netlist has no .ends")),
-        None => Err(format!("the netlist has no subcircuit {CELL}")),
+        Some(_) => Err(format!("the subcircuit {cell} in the netlist has no .ends")),
+        None => Err(format!("the netlist has no subcircuit {cell}")),
     }
 }
 
@@ -292,15 +316,15 @@ pub fn hit_deck(bench: &Bench, ports: &[String], target: Target, charge_fc: f64,
     for port in ports {
         match port.as_str() {
             "q" | "clk" | "d" | "reset_b" | "vdd" | "vss" => nets.push(port.clone()),
-            other => return Err(format!("{CELL} has an unexpected port {other}")),
+            other => return Err(format!("{} has an unexpected port {other}", bench.flop.cell)),
         }
     }
     for wanted in ["q", "clk", "d", "reset_b", "vdd", "vss"] {
         if !nets.iter().any(|n| n == wanted) {
-            return Err(format!("{CELL} has no port {wanted}"));
+            return Err(format!("{} has no port {wanted}", bench.flop.cell));
         }
     }
-    let _ = writeln!(deck, "Xdut {} {CELL}", nets.join(" "));
+    let _ = writeln!(deck, "Xdut {} {}", nets.join(" "), bench.flop.cell);
 
     // Simulate to the next rising edge and read Q before and after the hit
     let probe = hit - PROBE_BEFORE;
@@ -373,7 +397,7 @@ pub fn prepare(bench: &Bench, folder: &Path, node: Node) -> Result<Vec<String>, 
     let init = bench.pdk_root.join("ihp-sg13g2/libs.tech/ngspice/.spiceinit");
     std::fs::copy(&init, folder.join(".spiceinit")).map_err(|e| format!("{}: {e}", init.display()))?;
     let text = std::fs::read_to_string(&bench.netlist).map_err(|e| format!("netlist {}: {e}", bench.netlist.display()))?;
-    let (ports, copy) = inject(&text, node).map_err(|e| format!("{}: {e}", bench.netlist.display()))?;
+    let (ports, copy) = inject(&text, bench.flop.cell, node).map_err(|e| format!("{}: {e}", bench.netlist.display()))?;
     std::fs::write(folder.join("dut.spice"), copy).map_err(|e| format!("{}: {e}", folder.display()))?;
     Ok(ports)
 }
@@ -381,16 +405,16 @@ pub fn prepare(bench: &Bench, folder: &Path, node: Node) -> Result<Vec<String>, 
 /// Simulates one hit in a prepared folder. Returns whether Q was disturbed and the CPU time.
 pub fn hit(bench: &Bench, folder: &Path, ports: &[String], target: Target, charge_fc: f64, direction: Direction) -> Result<(bool, f64), String> {
     let title = format!("{charge_fc:.4} fC at {}", bench.corner);
-    let deck = hit_deck(bench, ports, target, charge_fc, direction, &format!("{CELL} {target}, {title}"))?;
+    let deck = hit_deck(bench, ports, target, charge_fc, direction, &format!("{} {target}, {title}", bench.flop.cell))?;
     let (log, cpu) = crate::characterise::run_ngspice(folder, &deck, &bench.pdk_root, &title)?;
     Ok((parse_hit(&log, target, bench.vdd, &title)?, cpu))
 }
 
 /// Searches one target's critical charge in a worker's folder.
 pub fn critical_charge(bench: &Bench, folder: &Path, target: Target) -> Result<NodeResult, String> {
-    let ports = prepare(bench, folder, target.node).map_err(|e| format!("{CELL} {target}: {e}"))?;
+    let ports = prepare(bench, folder, target.node).map_err(|e| format!("{} {target}: {e}", bench.flop.cell))?;
     let mut cpu_seconds = 0.0;
-    let (qcrit_fc, runs) = search(target, |charge| {
+    let (qcrit_fc, runs) = search(bench.flop.cell, target, |charge| {
         let (disturbed, cpu) = hit(bench, folder, &ports, target, charge, Direction::Flip)?;
         cpu_seconds += cpu;
         Ok(disturbed)
@@ -412,7 +436,7 @@ pub fn critical_charges(bench: &Bench, targets: &[Target]) -> Result<Vec<NodeRes
                     let Some(index) = queue.lock().unwrap().pop_front() else { break };
                     let outcome = critical_charge(bench, &folder, targets[index]);
                     match &outcome {
-                        Ok(r) => println!("dcu: {} {}: {:.3} fC after {} runs, {:.1} s CPU", CELL, r.target, r.qcrit_fc, r.runs, r.cpu_seconds),
+                        Ok(r) => println!("dcu: {} {}: {:.3} fC after {} runs, {:.1} s CPU", bench.flop.cell, r.target, r.qcrit_fc, r.runs, r.cpu_seconds),
                         Err(error) => {
                             println!("dcu: {error}");
                             queue.lock().unwrap().clear();
@@ -427,7 +451,7 @@ pub fn critical_charges(bench: &Bench, targets: &[Target]) -> Result<Vec<NodeRes
     if let Some(Err(error)) = results.iter().flatten().find(|r| r.is_err()) {
         return Err(error.clone());
     }
-    results.into_iter().zip(targets).map(|(r, target)| r.ok_or(format!("{CELL} {target}: never ran")).and_then(|r| r)).collect()
+    results.into_iter().zip(targets).map(|(r, target)| r.ok_or(format!("{} {target}: never ran", bench.flop.cell)).and_then(|r| r)).collect()
 }
 
 /// Entry point of `livote dcu`, run by signoff once for each corner.
@@ -437,25 +461,27 @@ pub fn bench_main() -> Result<(), String> {
 
     // List the targets: every node at each stored value
     let targets: Vec<Target> = bench.nodes.iter().flat_map(|&node| [true, false].map(|stored| Target { node, stored })).collect();
-    if bench.nodes.len() < Node::ALL.len() {
+    let cell = bench.flop.cell;
+    if bench.nodes.len() < bench.flop.nodes.len() {
         let names: Vec<&str> = bench.nodes.iter().map(|n| n.name()).collect();
         println!("dcu: LIVOTE_DCU_NODES limits the search to {}", names.join(", "));
     }
     let workers = bench.workers.min(targets.len());
     let plural = if workers == 1 { "" } else { "s" };
-    println!("dcu: {CELL} at {}: {} searches on {workers} worker{plural}, {:.0} ps maximum step", bench.corner, targets.len(), bench.max_step * 1e12);
+    println!("dcu: {cell} at {}: {} searches on {workers} worker{plural}, {:.0} ps maximum step", bench.corner, targets.len(), bench.max_step * 1e12);
     let results = critical_charges(&bench, &targets)?;
 
     // Print the figures
     for result in &results {
-        println!("{} = {:.3}", result.figure(), result.qcrit_fc);
+        println!("{} = {:.3}", result.figure(bench.flop.prefix), result.qcrit_fc);
     }
     let top = largest(&results).ok_or("dcu: no node was searched")?;
-    println!("dfr_x1_qcrit_max_fc = {:.3}", top.qcrit_fc);
+    println!("{}_qcrit_max_fc = {:.3}", bench.flop.prefix, top.qcrit_fc);
+    println!("{}_targets_found = {}", bench.flop.prefix, results.len());
     let runs: usize = results.iter().map(|r| r.runs).sum();
     let cpu: f64 = results.iter().map(|r| r.cpu_seconds).sum();
     println!(
-        "dcu: {CELL} at {}: largest at {}, {runs} transient runs, {cpu:.1} s CPU, {:.1} s wall",
+        "dcu: {cell} at {}: largest at {}, {runs} transient runs, {cpu:.1} s CPU, {:.1} s wall",
         bench.corner,
         top.target,
         start.elapsed().as_secs_f64()
@@ -486,11 +512,11 @@ mod tests {
     fn bisect_without_a_bracket_names_the_node() {
         println!("search: a flip at the lower bound, or none at the upper bound, fails and names the node and value");
         let target = Target { node: Node::M2, stored: false };
-        let error = search(target, |_| Ok(true)).unwrap_err();
+        let error = search(CELL, target, |_| Ok(true)).unwrap_err();
         println!("  {error}");
         assert!(error.contains("livote_dfr_x1 m2 at 0") && error.contains("lower bound"));
         let target = Target { node: Node::S1, stored: true };
-        let error = search(target, |_| Ok(false)).unwrap_err();
+        let error = search(CELL, target, |_| Ok(false)).unwrap_err();
         println!("  {error}");
         assert!(error.contains("livote_dfr_x1 s1 at 1") && error.contains("upper bound"));
     }
@@ -501,8 +527,19 @@ mod tests {
         let error = bisect(LOW_FC, HIGH_FC, TOLERANCE, 5, |q| Ok(q >= 13.7)).unwrap_err();
         println!("  {error}");
         assert!(error.contains("within 5 steps"));
-        let error = search(Target { node: Node::M1, stored: true }, |_| Err("ngspice failed".to_string())).unwrap_err();
+        let error = search(CELL, Target { node: Node::M1, stored: true }, |_| Err("ngspice failed".to_string())).unwrap_err();
         assert!(error.contains("m1 at 1: ngspice failed"));
+    }
+
+    #[test]
+    fn kit_flop_nodes_follow_its_schematic() {
+        println!("nodes: the kit flop's net6 and net2 store !D, net4 and net5 store D, and names are looked up per cell");
+        let kit = FLOPS.iter().find(|f| f.cell == "sg13g2_dfrbpq_1").unwrap();
+        let find = |name: &str| Node::from_name(kit.nodes, name).unwrap();
+        assert!(!find("net6").d_for(true) && find("net4").d_for(true) && find("net5").d_for(true) && !find("net2").d_for(true));
+        assert!(find("net6").in_master() && find("net4").in_master() && !find("net5").in_master() && !find("net2").in_master());
+        assert!(Node::from_name(kit.nodes, "m1").is_none());
+        assert!(Node::from_name(FLOPS[0].nodes, "NET6").is_none() && Node::from_name(FLOPS[0].nodes, "M1") == Some(Node::M1));
     }
 
     #[test]
@@ -554,13 +591,13 @@ mod tests {
     fn injection_goes_inside_the_subcircuit() {
         println!("inject: the hit source lands inside livote_dfr_x1 on the named net, and a missing net fails");
         let netlist = "* cell\n.subckt livote_dfr_x1 Q CLK D RESET_B VDD VSS\nX1 mx m1 m2 VSS sg13_lv_nmos w=0.6u l=0.13u\n.ends livote_dfr_x1\n";
-        let (ports, copy) = inject(netlist, Node::M1).unwrap();
+        let (ports, copy) = inject(netlist, CELL, Node::M1).unwrap();
         assert_eq!(ports, ["q", "clk", "d", "reset_b", "vdd", "vss"]);
         let lines: Vec<&str> = copy.lines().collect();
         assert!(lines[3].starts_with("Idcu_hit m1 0 EXP(0 {dcu_peak} {dcu_onset} 5e-12 {dcu_onset} 5e-11)"), "{}", lines[3]);
         assert_eq!(lines[4], ".ends livote_dfr_x1");
-        assert!(inject(netlist, Node::S1).unwrap_err().contains("no net s1"));
-        assert!(inject("* empty\n", Node::M1).unwrap_err().contains("no subcircuit"));
+        assert!(inject(netlist, CELL, Node::S1).unwrap_err().contains("no net s1"));
+        assert!(inject("* empty\n", CELL, Node::M1).unwrap_err().contains("no subcircuit"));
     }
 
     #[test]
@@ -575,6 +612,7 @@ mod tests {
             pdk_root: "/pdk".into(),
             max_step: MAX_STEP,
             workers: 1,
+            flop: FLOPS[0],
             nodes: Node::ALL.to_vec(),
         };
         let ports: Vec<String> = ["q", "clk", "d", "reset_b", "vdd", "vss"].iter().map(|s| s.to_string()).collect();

@@ -17,3 +17,5 @@ pub mod liberty;
 pub mod verilog;
 pub mod sequential;
 pub mod dcu;
+pub mod effort;
+pub mod libcompare;

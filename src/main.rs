@@ -4,20 +4,24 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use std::time::Instant;
 
-use livote::characterise::{self, Settings};
+use livote::characterise::{self, Settings, Steps};
 use livote::model::{LibraryModel, LOAD_INDEX, SLEW_INDEX};
-use livote::{cell, datasheet, gds, lef, liberty, library, sticks, tech::RowGeometry, template::Template, verilog};
+use livote::{cell, datasheet, effort, gds, lef, liberty, library, sticks, tech::RowGeometry, template::Template, verilog};
 
 const USAGE: &str = "usage:
   livote build CELL.sticks --gds OUT.gds --lef OUT.lef   route one cell and write its GDS and LEF
   livote characterise CONFIG --corner NAME --lib OUT.lib [--only CELL,...] [--cells FILE] [--run DIR] [--workers N]
+                      [--steps KIND=TIME,...] [--slews NS,...] [--loads PF,...]
                                                          characterise the extracted netlists at one corner
   livote verilog CONFIG --lib TYP.lib --out DIR          write each cell's Verilog model
   livote datasheet CONFIG --cell NAME --out FILE.md      write a cell's datasheet from lib/*/livote.lib
   livote compare CONFIG --kit DIR --out FILE.md          compare the voters with the kit-gate majorities
-  livote compare-flop --ours LIB --kit LIB --bench LOG --out FILE.md
+  livote compare-flop --ours LIB --kit LIB --bench LOG --kit-bench LOG --out FILE.md
                                                          compare livote_dfr_x1 with the kit's flip-flop
-  livote dcu                                             the double-cell-upset bench, run by signoff ([[bench]] dcu)
+  livote compare-libs REF.lib OTHER.lib [--list=KIND:TOLERANCE ...]
+                                                         the largest difference of each kind of figure, and each
+                                                         listed kind side by side, within its tolerance
+  livote dcu                                             the double-cell-upset bench, run by signoff ([[bench]] dcu_dfr)
   livote template                                        print the row template measured from the kit";
 
 const GENERATOR: &str = concat!("livote ", env!("CARGO_PKG_VERSION"));
@@ -108,7 +112,7 @@ fn options(arguments: &[String], names: &[&str]) -> Result<(Option<String>, std:
 }
 
 fn characterise_command(arguments: &[String]) -> Result<(), String> {
-    let (config_path, values) = options(arguments, &["corner", "lib", "cells", "run", "workers", "only"])?;
+    let (config_path, values) = options(arguments, &["corner", "lib", "cells", "run", "workers", "only", "steps", "slews", "loads"])?;
     let config_path = PathBuf::from(config_path.ok_or(format!("no configuration given\n{USAGE}"))?);
     let root = PathBuf::from(".");
     let config = library::read_config(&config_path, &root)?;
@@ -140,7 +144,19 @@ fn characterise_command(arguments: &[String]) -> Result<(), String> {
     };
 
     // Characterise and report the effort
-    let settings = Settings { workers, run_root: run_root.clone(), pdk_root, slews: SLEW_INDEX.to_vec(), loads: LOAD_INDEX.to_vec() };
+    let steps = match values.get("steps") {
+        Some(text) => Steps::default().with_overrides(text)?,
+        None => Steps::default(),
+    };
+    let index = |name: &str, kit: &[f64]| -> Result<Vec<f64>, String> {
+        let Some(text) = values.get(name) else { return Ok(kit.to_vec()) };
+        let picked: Vec<f64> = text.split(',').map(|w| w.trim().parse::<f64>().map_err(|_| format!("--{name}: '{w}' is no number"))).collect::<Result<_, _>>()?;
+        match picked.iter().find(|v| !kit.contains(v)) {
+            Some(stranger) => Err(format!("--{name}: {stranger} is not a point of the kit's index")),
+            None => Ok(picked),
+        }
+    };
+    let settings = Settings { workers, run_root: run_root.clone(), pdk_root, slews: index("slews", &SLEW_INDEX)?, loads: index("loads", &LOAD_INDEX)?, steps };
     let start = Instant::now();
     let (flops, gates): (Vec<_>, Vec<_>) = specs.into_iter().partition(|s| s.flipflop.is_some());
     let mut cells = characterise::characterise(&gates, &corner, &settings)?;
@@ -148,18 +164,29 @@ fn characterise_command(arguments: &[String]) -> Result<(), String> {
         let ff = spec.flipflop.as_ref().expect("partitioned");
         cells.push(livote::sequential::characterise_flop(spec, ff, &corner, &settings)?);
     }
-    let mut report = format!("# Characterisation effort at {}, {} workers\n# cell transients cpu_s\n", corner.name, workers);
-    let (mut runs, mut cpu) = (0, 0.0);
+    let mut efforts = Vec::new();
     for cell in &cells {
         println!("characterise: {} {}: {} transient runs, {:.1} s CPU", cell.name, corner.name, cell.stats.transients, cell.stats.cpu_seconds);
-        report.push_str(&format!("{} {} {:.1}\n", cell.name, cell.stats.transients, cell.stats.cpu_seconds));
-        runs += cell.stats.transients;
-        cpu += cell.stats.cpu_seconds;
+        let class = if cell.sequential.is_some() { effort::Class::FlipFlop } else { effort::Class::Voter };
+        efforts.push(effort::Effort { cell: cell.name.clone(), class, transients: cell.stats.transients, cpu_seconds: cell.stats.cpu_seconds });
     }
     let wall = start.elapsed().as_secs_f64();
-    report.push_str(&format!("total {runs} {cpu:.1}\nwall_s {wall:.1}\n"));
+    let runs: usize = efforts.iter().map(|e| e.transients).sum();
+    let cpu: f64 = efforts.iter().map(|e| e.cpu_seconds).sum();
     println!("characterise: {}: {runs} transient runs, {cpu:.1} s CPU, {wall:.1} s on {workers} workers", corner.name);
-    write_file(&run_root.join("effort.txt"), report.as_bytes())?;
+    let report_path = run_root.join("effort.txt");
+    let report = effort::write_report(&corner.name, workers, &efforts, wall);
+    write_file(&report_path, report.as_bytes())?;
+
+    // Hold each cell to its bound, from the report as written. A run with other steps is a study of
+    // the steps, and its effort is printed beside the bound without stopping it.
+    let name = report_path.display().to_string();
+    let efforts = effort::read_report(&report, &name)?;
+    match (effort::check_bounds(&efforts, &name), values.contains_key("steps")) {
+        (Ok(lines), _) => lines.iter().for_each(|line| println!("characterise: {line}")),
+        (Err(error), true) => println!("characterise: study of steps, not held to the bound: {error}"),
+        (Err(error), false) => return Err(error),
+    }
 
     // Write the whole library
     let model = LibraryModel { name: format!("livote_{}", corner.name), corner, cells };
@@ -297,10 +324,11 @@ fn bench_figures(path: &Path) -> Result<Vec<(String, f64)>, String> {
 }
 
 fn compare_flop_command(arguments: &[String]) -> Result<(), String> {
-    let (_, values) = options(arguments, &["ours", "kit", "bench", "out", "run"])?;
+    let (_, values) = options(arguments, &["ours", "kit", "bench", "kit-bench", "out", "run"])?;
     let ours = read_library(Path::new(values.get("ours").ok_or("no --ours given")?))?;
     let kit = read_library(Path::new(values.get("kit").ok_or("no --kit given")?))?;
     let bench = PathBuf::from(values.get("bench").ok_or("no --bench given")?);
+    let kit_bench = PathBuf::from(values.get("kit-bench").ok_or("no --kit-bench given")?);
     let out = PathBuf::from(values.get("out").ok_or("no --out given")?);
     let run = values.get("run").cloned().unwrap_or_else(|| "make compare-flop".to_string());
     let flop = ours.cells.iter().find(|c| c.name == "livote_dfr_x1").ok_or("livote_dfr_x1 is not in the Liberty given")?;
@@ -316,20 +344,81 @@ fn compare_flop_command(arguments: &[String]) -> Result<(), String> {
         text.push_str(&format!("| {} | {:.2} | {:.1} | {:.1} | {:.1} | {:.1} | {:.2} | {:.1} |\n", cell.name, cell.area, f[0], f[1], f[2], f[3], f[4], f[5]));
     }
     text.push_str(&format!(
-        "\nThe critical charge of each storage node of livote_dfr_x1, from the dcu bench as signoff ran it at {} (`{}`), is the least charge of a double-exponential pulse (5 ps rise, 50 ps fall) that disturbs Q with the node's latch opaque.\n\n| node | stored 1 (fC) | stored 0 (fC) |\n|---|---|---|\n",
+        "\nThe critical charge of a storage node is the least charge of a double-exponential pulse (5 ps rise, 50 ps fall) that disturbs Q with the node's latch opaque. The figures of livote_dfr_x1 come from the dcu_dfr bench as signoff ran it at {} (`{}`), and those of sg13g2_dfrbpq_1 from the same bench run outside signoff with LIVOTE_DCU_CELL=sg13g2_dfrbpq_1 (`{}`, made by `make compare-flop`). The kit cell's storage nets are named as in its schematic: net6 and net4 in the master, net5 and net2 in the slave.\n\n| cell | node | stored 1 (fC) | stored 0 (fC) |\n|---|---|---|---|\n",
         ours.corner.name,
-        bench.display()
+        bench.display(),
+        kit_bench.display()
     ));
-    let figures = bench_figures(&bench)?;
-    let find = |name: &str| figures.iter().find(|(n, _)| n == name).map(|(_, v)| *v).ok_or_else(|| format!("{}: no figure {name}", bench.display()));
-    for node in ["m1", "m2", "s1", "s2"] {
-        text.push_str(&format!("| {} | {:.2} | {:.2} |\n", node.to_uppercase(), find(&format!("dfr_x1_qcrit_{node}_1_fc"))?, find(&format!("dfr_x1_qcrit_{node}_0_fc"))?));
+    let mut largest = Vec::new();
+    for (path, flop) in [(&bench, livote::dcu::FLOPS[0]), (&kit_bench, livote::dcu::FLOPS[1])] {
+        let figures = bench_figures(path)?;
+        let find = |name: &str| figures.iter().find(|(n, _)| n == name).map(|(_, v)| *v).ok_or_else(|| format!("{}: no figure {name}", path.display()));
+        for node in flop.nodes {
+            let name = node.name();
+            text.push_str(&format!("| {} | {} | {:.2} | {:.2} |\n", flop.cell, name, find(&format!("{}_qcrit_{name}_1_fc", flop.prefix))?, find(&format!("{}_qcrit_{name}_0_fc", flop.prefix))?));
+        }
+        largest.push(format!("{:.2} fC for {}", find(&format!("{}_qcrit_max_fc", flop.prefix))?, flop.cell));
     }
-    text.push_str(&format!("\nThe largest, dfr_x1_qcrit_max_fc, is {:.2} fC. The same bench on sg13g2_dfrbpq_1 is not run yet, because the bench names the storage nets of livote_dfr_x1.\n", find("dfr_x1_qcrit_max_fc")?));
-    text.push_str("\nThe leakage of both flip-flops is read 4 ns after each change of the characteriser's static-state walk, before the currents have settled, and signoff's operating points give 2 to 20 times less in some states of livote_dfr_x1, so the leakage column reads high. That item is in `signoff/pending`.\n");
+    text.push_str(&format!("\nThe largest critical charges are {}.\n", largest.join(" and ")));
+    text.push_str("\nLeakage is the mean over the static states of each flip-flop, each held in a DC operating point after the characteriser's transient walk has reached it.\n");
     write_file(&out, text.as_bytes())?;
     println!("compare: wrote {}", out.display());
     Ok(())
+}
+
+fn compare_libs_command(arguments: &[String]) -> Result<(), String> {
+    use livote::libcompare::{self, Kind};
+    let words: Vec<String> = arguments.iter().filter(|w| !w.starts_with("--")).cloned().collect();
+    let flags: Vec<String> = arguments.iter().filter(|w| w.starts_with("--")).cloned().collect();
+    let (Some(reference), Some(other)) = (words.first(), words.get(1)) else { return Err(format!("compare-libs needs two Liberty files\n{USAGE}")) };
+    let mut listed: Vec<(Kind, f64)> = Vec::new();
+    for flag in &flags {
+        let (name, value) = flag.split_once('=').ok_or(format!("{flag}: give it as --list=KIND:TOLERANCE"))?;
+        if name != "--list" {
+            return Err(format!("unknown option {name}\n{USAGE}"));
+        }
+        let (kind, tolerance) = value.split_once(':').ok_or(format!("{flag}: give it as --list=KIND:TOLERANCE"))?;
+        let kind = [Kind::Delay, Kind::Slew, Kind::Energy, Kind::Constraint, Kind::PulseWidth, Kind::Capacitance, Kind::Leakage]
+            .into_iter()
+            .find(|k| k.name().replace(' ', "_") == kind)
+            .ok_or(format!("{flag}: no kind of figure is called {kind}"))?;
+        let tolerance: f64 = tolerance.parse().ok().filter(|t: &f64| *t >= 0.0).ok_or(format!("{flag}: '{tolerance}' is no tolerance"))?;
+        listed.push((kind, tolerance));
+    }
+    let a = read_library(Path::new(reference))?;
+    let b = read_library(Path::new(other))?;
+    let pairs = libcompare::pairs(&a, &b)?;
+
+    // Print the largest difference of each kind and cell
+    println!("| cell | figure | where | {reference} | {other} | difference | relative |\n|---|---|---|---|---|---|---|");
+    for pair in libcompare::worst(&pairs) {
+        println!("| {} | {} ({}) | {} | {:.5} | {:.5} | {:+.5} | {:+.2}% |", pair.cell, pair.kind.name(), pair.kind.unit(), pair.place, pair.reference, pair.other, pair.difference(), pair.relative() * 100.0);
+    }
+
+    // List each kind asked for side by side and hold it to its tolerance
+    let mut misses = Vec::new();
+    for (kind, tolerance) in listed {
+        println!("\n| cell | {} | {reference} ({}) | {other} ({}) | difference |\n|---|---|---|---|---|", kind.name(), kind.unit(), kind.unit());
+        let chosen: Vec<&libcompare::Pair> = pairs.iter().filter(|p| p.kind == kind).collect();
+        if chosen.is_empty() {
+            return Err(format!("no {} figures to list", kind.name()));
+        }
+        for pair in &chosen {
+            println!("| {} | {} | {:.4} | {:.4} | {:+.4} |", pair.cell, pair.place, pair.reference, pair.other, pair.difference());
+        }
+        let over = libcompare::beyond(&pairs, kind, tolerance);
+        if over.is_empty() {
+            println!("\ncompare-libs: all {} {} figures agree within {tolerance} {}", chosen.len(), kind.name(), kind.unit());
+        } else {
+            let names: Vec<String> = over.iter().map(|p| format!("{} {} ({:+.4})", p.cell, p.place, p.difference())).collect();
+            misses.push(format!("{} of {} {} figures differ by more than {tolerance} {}: {}", over.len(), chosen.len(), kind.name(), kind.unit(), names.join(", ")));
+        }
+    }
+    if misses.is_empty() {
+        Ok(())
+    } else {
+        Err(misses.join("; "))
+    }
 }
 
 fn main() -> ExitCode {
@@ -341,6 +430,7 @@ fn main() -> ExitCode {
         Some("datasheet") => datasheet_command(&arguments[1..]),
         Some("compare") => compare_command(&arguments[1..]),
         Some("compare-flop") => compare_flop_command(&arguments[1..]),
+        Some("compare-libs") => compare_libs_command(&arguments[1..]),
         Some("dcu") => livote::dcu::bench_main(),
         Some("template") => Template::kit_gds().and_then(|path| Template::from_gds(&path)).map(|t| println!("{t:#?}")),
         _ => Err(USAGE.to_string()),

@@ -4,7 +4,7 @@ use std::collections::VecDeque;
 use std::fmt::Write as _;
 use std::sync::Mutex;
 
-use crate::characterise::{check_errors, header, instance, node, prepare, run_ngspice, table, tagged_numbers, CellSpec, Settings};
+use crate::characterise::{check_errors, grid_points, header, instance, node, prepare, run_ngspice, sweep, table, tagged_numbers, CellSpec, Settings};
 use crate::model::{
     CellModel, Constraint, ConstraintKind, Corner, EdgeTables, InputPin, Leakage, OutputPin, PulseWidth, RunStats, Sequential, Table, CONSTRAINT_INDEX,
     DELAY_THRESHOLD, SLEW_DERATE, SLEW_LOWER, SLEW_UPPER,
@@ -44,20 +44,16 @@ impl Flop {
     }
 }
 
-/// Time after an input edge for the cell to settle, and the extra for each pF of load, in s.
-const SETTLE: f64 = 2e-9;
-const SETTLE_PER_PF: f64 = 50e-9;
 /// Ramp of the inputs whose transition no table is indexed by, in s.
 const QUIET_RAMP: f64 = 50e-12;
 /// Trials in one search run, and runs allowed for one search.
-const TRIALS: usize = 16;
-const ROUNDS: usize = 3;
-/// Largest steps of a search run: the first, then the ones tried where ngspice stalls.
-const MAX_STEPS: [f64; 3] = [5e-12, 20e-12, 50e-12];
+const TRIALS: usize = 10;
+const ROUNDS: usize = 4;
 /// A published constraint must fail this much short of itself.
 const SHORT: f64 = 0.3;
 /// Bracket width at which the least working offset is published. Beyond 10 ps from zero this width
 /// already makes the offset fail 30% short; nearer zero, 30% short cannot be told apart from it.
+/// Every search narrows to this width, so that the value does not hang on where the trials fell.
 const RESOLUTION: f64 = 3e-12;
 
 fn ramp(slew_ns: f64) -> f64 {
@@ -134,13 +130,12 @@ struct Stimulus {
 }
 
 /// Builds one search run: each trial tries one offset (or width) of one side, in s.
-fn search_stimulus(sides: &[(Search, Vec<f64>)], vdd: f64) -> Result<Stimulus, String> {
+fn search_stimulus(sides: &[(Search, Vec<f64>)], vdd: f64, settle: f64) -> Result<Stimulus, String> {
     let mut s = Stimulus { clock: Wave::new(0.0), data: Wave::new(0.0), clear: Wave::new(0.0), trials: Vec::new(), stop: 0.0 };
 
     // Reset first, then release
     s.clear.ramp(0.5e-9, QUIET_RAMP, vdd)?;
     let mut t = 1.5e-9;
-    let settle = SETTLE;
     let pulse_ramp = ramp(CONSTRAINT_INDEX[0]);
     let trials: Vec<(usize, &Search, f64)> = sides.iter().enumerate().flat_map(|(side, (search, offsets))| offsets.iter().map(move |o| (side, search, *o))).collect();
     for (side, search, offset) in trials {
@@ -157,10 +152,11 @@ fn search_stimulus(sides: &[(Search, Vec<f64>)], vdd: f64) -> Result<Stimulus, S
                 if (s.data.level() - prepare).abs() > 1e-9 {
                     s.data.ramp(t, QUIET_RAMP, prepare)?;
                 }
-                t += QUIET_RAMP + 0.5e-9;
-                s.clock.ramp(t, rc, vdd)?;
-                s.clock.ramp(t + rc + settle, rc, 0.0)?;
-                t += 2.0 * rc + settle + 0.3e-9;
+                // Clock it in with fast edges, because only the test edge needs the table's slew
+                t += QUIET_RAMP + 0.3e-9;
+                s.clock.ramp(t, QUIET_RAMP, vdd)?;
+                s.clock.ramp(t + QUIET_RAMP + settle, QUIET_RAMP, 0.0)?;
+                t += 2.0 * QUIET_RAMP + settle + 0.3e-9;
                 if hold {
                     s.data.ramp(t, QUIET_RAMP, old)?;
                     t += QUIET_RAMP + 0.3e-9;
@@ -175,8 +171,8 @@ fn search_stimulus(sides: &[(Search, Vec<f64>)], vdd: f64) -> Result<Stimulus, S
                 s.clock.ramp(edge, rc, vdd)?;
                 let end = edge.max(data_mid + rd / 2.0) + rc + settle;
                 s.trials.push(Trial { check_at: end, expect_high: if hold { old > vdd / 2.0 } else { new > vdd / 2.0 }, side: 0 });
-                s.clock.ramp(end + 0.05e-9, rc, 0.0)?;
-                t = end + rc + 0.5e-9;
+                s.clock.ramp(end + 0.05e-9, QUIET_RAMP, 0.0)?;
+                t = end + QUIET_RAMP + 0.3e-9;
             }
             Search::Recovery { clear_slew, clock_slew } | Search::Removal { clear_slew, clock_slew } => {
                 let (rc, rr) = (ramp(clock_slew), ramp(clear_slew));
@@ -200,8 +196,8 @@ fn search_stimulus(sides: &[(Search, Vec<f64>)], vdd: f64) -> Result<Stimulus, S
                 s.clock.ramp(edge, rc, vdd)?;
                 let end = edge.max(clear_mid + rr / 2.0) + rc + settle;
                 s.trials.push(Trial { check_at: end, expect_high: !removal, side: 0 });
-                s.clock.ramp(end + 0.05e-9, rc, 0.0)?;
-                t = end + rc + 0.5e-9;
+                s.clock.ramp(end + 0.05e-9, QUIET_RAMP, 0.0)?;
+                t = end + QUIET_RAMP + 0.3e-9;
             }
             Search::ClockHigh | Search::ClockLow => {
                 let rc = pulse_ramp;
@@ -300,8 +296,8 @@ fn parse_trials(log: &str, stimulus: &Stimulus, vdd: f64, title: &str) -> Result
 
 /// Picks the next bracket from every trial of a search so far, as (offset, worked). Offsets rise and
 /// the cell works at larger ones: returns the published value when the least working offset above
-/// every failing one fails 30% short, or lies within RESOLUTION of the greatest failing one, or None to
-/// search on, with the new range in `range`.
+/// every failing one lies within RESOLUTION of the greatest failing one, or None to search on, with
+/// the new range in `range`.
 pub fn next_bracket(history: &[(f64, bool)], range: &mut (f64, f64), floor: Option<f64>) -> Option<f64> {
     let failing = history.iter().filter(|(_, w)| !*w).map(|(o, _)| *o).fold(f64::NEG_INFINITY, f64::max);
     let working = history.iter().filter(|(o, w)| *w && *o > failing).map(|(o, _)| *o).fold(f64::INFINITY, f64::min);
@@ -318,25 +314,26 @@ pub fn next_bracket(history: &[(f64, bool)], range: &mut (f64, f64), floor: Opti
         *range = (failing, failing + 2.0 * span);
         return None;
     }
-    if short_of(working) <= failing || working - failing <= RESOLUTION {
+    if working - failing <= RESOLUTION {
         return Some(working);
     }
     *range = (failing, working);
     None
 }
 
+/// Trials spread evenly inside the range, leaving out its ends, which earlier runs have tried.
 fn offsets(range: (f64, f64)) -> Vec<f64> {
-    (0..TRIALS).map(|i| range.0 + (range.1 - range.0) * (i as f64 + 1.0) / TRIALS as f64).collect()
+    (0..TRIALS).map(|i| range.0 + (range.1 - range.0) * (i as f64 + 1.0) / (TRIALS as f64 + 1.0)).collect()
 }
 
 fn first_range(search: &Search) -> (f64, f64) {
     match *search {
         Search::Setup { data_slew, clock_slew, .. } | Search::Recovery { clear_slew: data_slew, clock_slew } => {
-            let spread = (ramp(data_slew) + ramp(clock_slew)) / 2.0;
+            let spread = (ramp(data_slew) + ramp(clock_slew)) / 4.0;
             (-0.5e-9 - spread, 1.0e-9 + spread)
         }
         Search::Hold { data_slew, clock_slew, .. } | Search::Removal { clear_slew: data_slew, clock_slew } => {
-            let spread = (ramp(data_slew) + ramp(clock_slew)) / 2.0;
+            let spread = (ramp(data_slew) + ramp(clock_slew)) / 4.0;
             (-1.0e-9 - spread, 0.5e-9 + spread)
         }
         Search::ClockHigh | Search::ClockLow | Search::ClearLow => (0.0, 1.0e-9),
@@ -354,10 +351,12 @@ fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
     for _ in 0..ROUNDS {
         let open: Vec<usize> = (0..sides.len()).filter(|&k| found[k].is_none()).collect();
         let plan: Vec<(Search, Vec<f64>)> = open.iter().map(|&k| (sides[k].clone(), offsets(ranges[k]))).collect();
-        let stimulus = search_stimulus(&plan, corner.vdd).map_err(|e| format!("{title}: {e}"))?;
+        let stimulus = search_stimulus(&plan, corner.vdd, settings.steps.trial_settle).map_err(|e| format!("{title}: {e}"))?;
         // Retry with another fixed step where ngspice stalls on a corner of the stimulus
         let mut outcome = Err(String::new());
-        for max_step in MAX_STEPS {
+        let pulses = sides.iter().all(|s| matches!(s, Search::ClockHigh | Search::ClockLow | Search::ClearLow));
+        let steps = if pulses { &settings.steps.pulse } else { &settings.steps.search };
+        for &max_step in steps {
             let deck = search_deck(spec, flop, corner, &stimulus, max_step, title);
             runs += 1;
             outcome = run_ngspice(folder, &deck, &settings.pdk_root, title);
@@ -372,7 +371,8 @@ fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
         let works = parse_trials(&log, &stimulus, corner.vdd, title)?;
         for (position, &k) in open.iter().enumerate() {
             let side_works: Vec<bool> = stimulus.trials.iter().zip(&works).filter(|(t, _)| t.side == position).map(|(_, w)| *w).collect();
-            let floor = matches!(sides[k], Search::ClockHigh | Search::ClockLow | Search::ClearLow).then_some(0.0);
+            // A pulse cannot be narrower than its own edges
+            let floor = matches!(sides[k], Search::ClockHigh | Search::ClockLow | Search::ClearLow).then_some(ramp(CONSTRAINT_INDEX[0]));
             history[k].extend(plan[position].1.iter().copied().zip(side_works));
             found[k] = next_bracket(&history[k], &mut ranges[k], floor).map(|v| v * 1e9);
         }
@@ -384,8 +384,9 @@ fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
     Err(format!("{title}: no value that works and fails 30% short of itself was bracketed in {ROUNDS} runs of {TRIALS} trials: {}", open.join(", ")))
 }
 
-/// The clock arc: Q rising, Q falling and a clock edge that leaves Q, at every slew and load, in one process.
-fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, title: &str) -> String {
+/// The clock arc: Q rising, Q falling and, at the smallest load, a clock cycle that leaves Q, at every
+/// slew and load, in one process.
+fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, title: &str, points: &[(usize, usize)], scale: f64) -> String {
     let vdd = corner.vdd;
     let (clk, d, q) = (node(&flop.clock), node(&flop.data), node(&flop.output));
     let mut deck = header(spec, corner, title);
@@ -404,14 +405,17 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
     let _ = writeln!(deck, "Cload {q} 0 {{load}}");
     let (half, low, high) = (DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd);
     let _ = writeln!(deck, ".control\nset num_threads=1");
-    for (i, slew) in settings.slews.iter().enumerate() {
-        for (j, load) in settings.loads.iter().enumerate() {
+    for &(i, j) in points {
+        let (slew, load) = (&settings.slews[i], &settings.loads[j]);
+        {
             let rc = ramp(*slew);
-            let hw = rc + SETTLE + SETTLE_PER_PF * load;
+            let hw = settings.steps.table_half(rc, *load);
             let (t2, t3) = (t1 + 2.0 * hw, t1 + 4.0 * hw);
-            let stop = t1 + 6.0 * hw;
+            // Only the smallest load needs the third cycle, whose quiet edges give the clock's own energy
+            let quiet = j == 0;
+            let stop = if quiet { t1 + 6.0 * hw } else { t1 + 4.0 * hw + 0.1e-9 };
             let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
-            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", (rc / 25.0).min(5e-12));
+            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rc, *load) * scale);
             for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3", "c3", "c4"] {
                 let _ = writeln!(deck, "let {name} = -1e30");
             }
@@ -419,17 +423,28 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
             let _ = writeln!(deck, "meas tran s1 TRIG v({q}) VAL={low} RISE=1 TARG v({q}) VAL={high} RISE=1");
             let _ = writeln!(deck, "meas tran d2 TRIG v({clk}) VAL={half} RISE=2 TARG v({q}) VAL={half} FALL=1");
             let _ = writeln!(deck, "meas tran s2 TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
-            for (name, from, to) in [("e1", t1, t1 + hw), ("e2", t2, t2 + hw), ("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + 2.0 * hw)] {
+            for (name, from, to) in [("e1", t1, t1 + hw), ("e2", t2, t2 + hw)] {
                 let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
             }
-            for (name, at) in [("l1", t1 + hw), ("l2", t2 + hw), ("l3", t3 + hw), ("l4", t3 + 2.0 * hw)] {
+            for (name, at) in [("l1", t1 + hw), ("l2", t2 + hw)] {
                 let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
             }
-            for (name, at) in [("v1", t1 + hw), ("v2", t2 + hw), ("v3", t3 + 2.0 * hw)] {
+            for (name, at) in [("v1", t1 + hw), ("v2", t2 + hw)] {
                 let _ = writeln!(deck, "meas tran {name} FIND v({q}) AT={:e}", at - 1e-11);
             }
-            let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
-            let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + 2.0 * hw);
+            if quiet {
+                for (name, from, to) in [("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + 2.0 * hw)] {
+                    let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
+                }
+                for (name, at) in [("l3", t3 + hw), ("l4", t3 + 2.0 * hw)] {
+                    let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
+                }
+                let _ = writeln!(deck, "meas tran v3 FIND v({q}) AT={:e}", t3 + 2.0 * hw - 1e-11);
+                let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
+                let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + 2.0 * hw);
+            } else {
+                let _ = writeln!(deck, "let e3 = 0\nlet e4 = 0\nlet l3 = 0\nlet l4 = 0\nlet v3 = 0\nlet c3 = 0\nlet c4 = 0");
+            }
             let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&e1 $&e2 $&e3 $&e4 $&l1 $&l2 $&l3 $&l4 $&v1 $&v2 $&v3 $&c3 $&c4\"");
         }
     }
@@ -439,7 +454,7 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
 
 /// The clear arc: the clear pulled low with the clock low, then again with the clock high, after a
 /// window in which the clock captures a 1 again.
-fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settings: &Settings, title: &str) -> String {
+fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settings: &Settings, title: &str, points: &[(usize, usize)], scale: f64) -> String {
     let vdd = corner.vdd;
     let (clk, d, q, c) = (node(&flop.clock), node(&flop.data), node(&flop.output), node(clear));
     let mut deck = header(spec, corner, title);
@@ -452,14 +467,15 @@ fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settin
     let _ = writeln!(deck, "Cload {q} 0 {{load}}");
     let (half, low, high) = (DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd);
     let _ = writeln!(deck, ".control\nset num_threads=1");
-    for (i, slew) in settings.slews.iter().enumerate() {
-        for (j, load) in settings.loads.iter().enumerate() {
+    for &(i, j) in points {
+        let (slew, load) = (&settings.slews[i], &settings.loads[j]);
+        {
             let rr = ramp(*slew);
-            let hw = rr + SETTLE + SETTLE_PER_PF * load;
+            let hw = settings.steps.table_half(rr, *load);
             let tb = ta + 2.0 * hw + 1e-9;
             let stop = tb + hw;
             let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
-            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", (rr / 25.0).min(5e-12));
+            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rr, *load) * scale);
             for name in ["da", "sa", "db", "sb", "ea", "eb", "la", "lb", "va", "vb", "vc"] {
                 let _ = writeln!(deck, "let {name} = -1e30");
             }
@@ -499,8 +515,47 @@ const LEAKAGE_WALK: [(bool, bool, bool, Option<bool>); 14] = [
     (true, false, true, None),
 ];
 
-/// Static states reached in one transient, with the supply and input currents at the end of each.
-fn leakage_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, title: &str) -> String {
+/// Nets inside a cell's subcircuit that are no port, lower-cased, in the order they first appear.
+pub fn inner_nets(netlist: &str, cell: &str) -> Result<Vec<String>, String> {
+    let mut ports: Option<Vec<String>> = None;
+    let mut nets: Vec<String> = Vec::new();
+    for line in netlist.lines() {
+        let words: Vec<String> = line.split_whitespace().map(|w| w.to_ascii_lowercase()).collect();
+        let Some(first) = words.first() else { continue };
+        if first == ".subckt" && words.get(1).map(String::as_str) == Some(&cell.to_ascii_lowercase()) {
+            ports = Some(words[2..].iter().filter(|w| !w.contains('=')).cloned().collect());
+            continue;
+        }
+        let Some(ports) = &ports else { continue };
+        if first == ".ends" {
+            return Ok(nets);
+        }
+
+        // Terminals: MOS and subcircuit devices up to their model, two-terminal elements their first two
+        let terminals: Vec<&String> = match first.chars().next() {
+            Some('x') => {
+                let plain: Vec<&String> = words[1..].iter().take_while(|w| !w.contains('=')).collect();
+                plain[..plain.len().saturating_sub(1)].to_vec()
+            }
+            Some('m') => words[1..].iter().take(4).collect(),
+            Some('c') | Some('r') | Some('d') => words[1..].iter().take(2).collect(),
+            Some('*') | Some('+') => Vec::new(),
+            _ => return Err(format!("{cell}: netlist line '{line}' is no device the characteriser knows")),
+        };
+        for net in terminals {
+            if net != "0" && !ports.contains(net) && !nets.contains(net) {
+                nets.push(net.clone());
+            }
+        }
+    }
+    Err(match ports {
+        Some(_) => format!("{cell}: the subcircuit in the netlist has no .ends"),
+        None => format!("{cell}: the netlist has no subcircuit {cell}"),
+    })
+}
+
+/// The static states, reached in one transient, with every inner net's level at the end of each.
+fn walk_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, nets: &[String], title: &str) -> String {
     let vdd = corner.vdd;
     let step = 4e-9;
     let level = |on: bool| if on { vdd } else { 0.0 };
@@ -521,25 +576,68 @@ fn leakage_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, title: &str) -> S
     }
     deck.push_str(&instance(spec));
     let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p {:e} 0 20p", LEAKAGE_WALK.len() as f64 * step);
-    for index in 0..LEAKAGE_WALK.len() {
+    let mut probes: Vec<String> = nets.iter().map(|n| format!("xdut.{n}")).collect();
+    probes.push(node(&flop.output));
+    for (index, state) in LEAKAGE_WALK.iter().enumerate() {
+        if state.3.is_none() {
+            continue;
+        }
         let at = (index as f64 + 1.0) * step - 1e-11;
         let mut line = format!("echo \"STATE {index}");
-        let _ = writeln!(deck, "let s{index}a = -1e30\nmeas tran s{index}a FIND i(vvdd) AT={at:e}");
-        let _ = write!(line, " $&s{index}a");
-        for (k, name) in names.iter().enumerate().filter(|(_, n)| !n.is_empty()) {
-            let _ = writeln!(deck, "let s{index}i{k} = -1e30\nmeas tran s{index}i{k} FIND i(v{}) AT={at:e}", node(name));
-            let _ = write!(line, " $&s{index}i{k}");
+        for (k, probe) in probes.iter().enumerate() {
+            let _ = writeln!(deck, "let s{index}n{k} = -1e30\nmeas tran s{index}n{k} FIND v({probe}) AT={at:e}");
+            let _ = write!(line, " $&s{index}n{k}");
         }
-        let _ = writeln!(deck, "let s{index}q = -1e30\nmeas tran s{index}q FIND v({}) AT={at:e}", node(&flop.output));
-        let _ = write!(line, " $&s{index}q");
         let _ = writeln!(deck, "{line}\"");
     }
     deck.push_str(".endc\n.end\n");
     deck
 }
 
+/// One instance for each static state, held there by nodesets taken from the walk, in one operating point.
+/// Each instance has its own supply and inputs, so that their currents are read apart.
+fn operating_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, nets: &[String], states: &[Vec<f64>], title: &str) -> Result<String, String> {
+    let vdd = corner.vdd;
+    let level = |on: bool| if on { vdd } else { 0.0 };
+    let mut deck = header(spec, corner, title);
+    let mut control = String::from(".control\nset num_threads=1\nop\n");
+    for row in states {
+        let index = row[0] as usize;
+        let Some(&(clear, clock, data, _)) = LEAKAGE_WALK.get(index) else { return Err(format!("{title}: the walk printed an unknown state {}", row[0])) };
+        if row.len() != nets.len() + 2 {
+            return Err(format!("{title}: state {index} has {} levels for {} nets", row.len() - 1, nets.len() + 1));
+        }
+        let _ = writeln!(deck, "Vvdd{index} vdd{index} 0 {vdd}");
+        let mut line = format!("echo \"LEAK {index} $&i(vvdd{index})");
+        for (name, on) in [(flop.clear.as_ref(), clear), (Some(&flop.clock), clock), (Some(&flop.data), data)] {
+            let Some(name) = name else { continue };
+            let _ = writeln!(deck, "V{0}{index} {0}{index} 0 {1}", node(name), level(on));
+            let _ = write!(line, " $&i(v{}{index})", node(name));
+        }
+        let mut nodes = Vec::new();
+        for port in &spec.ports {
+            let lower = node(port);
+            nodes.push(match lower.as_str() {
+                "vdd" => format!("vdd{index}"),
+                "vss" => "0".to_string(),
+                _ if [Some(&flop.clock), Some(&flop.data), flop.clear.as_ref(), Some(&flop.output)].contains(&Some(port)) => format!("{lower}{index}"),
+                _ => return Err(format!("{title}: port {port} is neither a supply nor a pin of the flip-flop")),
+            });
+        }
+        let _ = writeln!(deck, "Xs{index} {} {}", nodes.join(" "), spec.name);
+        let mut nodeset: Vec<String> = nets.iter().zip(&row[1..]).map(|(net, v)| format!("v(xs{index}.{net})={v:e}")).collect();
+        nodeset.push(format!("v({}{index})={:e}", node(&flop.output), row[row.len() - 1]));
+        let _ = writeln!(deck, ".nodeset {}", nodeset.join(" "));
+        let _ = write!(line, " $&v({}{index})", node(&flop.output));
+        let _ = writeln!(control, "{line}\"");
+    }
+    deck.push_str(&control);
+    deck.push_str(".endc\n.end\n");
+    Ok(deck)
+}
+
 /// Pin capacitances of data and clear: each toggled while the cell holds, with the clock high.
-fn pins_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, title: &str) -> String {
+fn pins_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, title: &str) -> String {
     let vdd = corner.vdd;
     let r = ramp(CONSTRAINT_INDEX[1]);
     let mut deck = header(spec, corner, title);
@@ -551,7 +649,7 @@ fn pins_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, title: &str) -> Stri
         let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} 12e-9 {vdd} {:e} 0 16e-9 0 {:e} {vdd})", 12e-9 + r, 16e-9 + r);
     }
     deck.push_str(&instance(spec));
-    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p 20e-9 0 5p");
+    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p 20e-9 0 {:e}", settings.steps.pins);
     let _ = writeln!(deck, "let p1 = -1e30\nlet p2 = -1e30\nlet p3 = -1e30\nlet p4 = -1e30");
     let _ = writeln!(deck, "meas tran p1 INTEG i(v{d}) FROM=4e-9 TO=8e-9\nmeas tran p2 INTEG i(v{d}) FROM=8e-9 TO=12e-9");
     match &flop.clear {
@@ -640,10 +738,10 @@ pub fn characterise_flop(spec: &CellSpec, ff: &FlipFlop, corner: &Corner, settin
     // Run them on the workers
     let queue: Mutex<VecDeque<usize>> = Mutex::new((0..jobs.len()).collect());
     let results: Mutex<Vec<Option<Result<(Outcome, usize, f64), String>>>> = Mutex::new(vec![None; jobs.len()]);
-    let points = settings.slews.len() * settings.loads.len();
+    let grid = grid_points(settings);
     std::thread::scope(|scope| {
         for worker in 0..settings.workers.max(1).min(jobs.len()) {
-            let (queue, results, jobs, flop) = (&queue, &results, &jobs, &flop);
+            let (queue, results, jobs, flop, grid) = (&queue, &results, &jobs, &flop, &grid);
             scope.spawn(move || {
                 let folder = settings.run_root.join(format!("worker{worker}"));
                 loop {
@@ -651,24 +749,33 @@ pub fn characterise_flop(spec: &CellSpec, ff: &FlipFlop, corner: &Corner, settin
                     let (job, title) = &jobs[index];
                     let outcome = prepare(&folder, spec, settings, title).and_then(|_| match job {
                         Job::Clock => {
-                            let (log, cpu) = run_ngspice(&folder, &clock_deck(spec, flop, corner, settings, title), &settings.pdk_root, title)?;
+                            let (log, cpu, runs) = sweep(&folder, &settings.pdk_root, title, &grid, |p, scale| clock_deck(spec, flop, corner, settings, title, p, scale))?;
                             check_errors(&log, title)?;
-                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 19, title)?), points, cpu))
+                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 19, title)?), runs, cpu))
                         }
                         Job::Clear => {
                             let clear = flop.clear.as_ref().expect("a clear job needs a clear pin");
-                            let (log, cpu) = run_ngspice(&folder, &clear_deck(spec, flop, clear, corner, settings, title), &settings.pdk_root, title)?;
+                            let (log, cpu, runs) = sweep(&folder, &settings.pdk_root, title, &grid, |p, scale| clear_deck(spec, flop, clear, corner, settings, title, p, scale))?;
                             check_errors(&log, title)?;
-                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 13, title)?), points, cpu))
+                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 13, title)?), runs, cpu))
                         }
                         Job::Leakage => {
-                            let (log, cpu) = run_ngspice(&folder, &leakage_deck(spec, flop, corner, title), &settings.pdk_root, title)?;
+                            // Reach each state in a transient, then settle it fully in an operating point
+                            let text = std::fs::read_to_string(&spec.netlist).map_err(|e| format!("{title}: netlist {}: {e}", spec.netlist.display()))?;
+                            let nets = inner_nets(&text, &spec.name).map_err(|e| format!("{title}: {e}"))?;
+                            let (log, walk_cpu) = run_ngspice(&folder, &walk_deck(spec, flop, corner, &nets, title), &settings.pdk_root, title)?;
+                            check_errors(&log, title)?;
+                            let states = tagged_numbers(&log, "STATE", nets.len() + 2, title)?;
+                            for row in &states {
+                                sentinel_free(row, title, "static walk")?;
+                            }
+                            let (log, op_cpu) = run_ngspice(&folder, &operating_deck(spec, flop, corner, &nets, &states, title)?, &settings.pdk_root, title)?;
                             check_errors(&log, title)?;
                             let inputs = 2 + usize::from(flop.clear.is_some());
-                            Ok((Outcome::Rows(tagged_numbers(&log, "STATE", 3 + inputs, title)?), 1, cpu))
+                            Ok((Outcome::Rows(tagged_numbers(&log, "LEAK", 3 + inputs, title)?), 1, walk_cpu + op_cpu))
                         }
                         Job::Pins => {
-                            let (log, cpu) = run_ngspice(&folder, &pins_deck(spec, flop, corner, title), &settings.pdk_root, title)?;
+                            let (log, cpu) = run_ngspice(&folder, &pins_deck(spec, flop, corner, settings, title), &settings.pdk_root, title)?;
                             check_errors(&log, title)?;
                             Ok((Outcome::Rows(tagged_numbers(&log, "PINS", 4, title)?), 1, cpu))
                         }
@@ -731,7 +838,10 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
     let mid_i = settings.slews.len() / 2;
     for (i, row) in clock.iter().enumerate() {
         for (j, p) in row.iter().enumerate() {
-            let checks = [(p[12], vdd, "after the rising output"), (p[13], 0.0, "after the falling output"), (p[14], 0.0, "after the quiet clock edges")];
+            let mut checks = vec![(p[12], vdd, "after the rising output"), (p[13], 0.0, "after the falling output")];
+            if j == 0 {
+                checks.push((p[14], 0.0, "after the quiet clock edges"));
+            }
             for (level, target, when) in checks {
                 if (level - target).abs() > 0.02 * vdd {
                     return Err(format!("{title}: the output stands at {level:.3} V, not {target} V, {when} at slew {} ns, load {} pF", settings.slews[i], settings.loads[j]));
@@ -740,7 +850,7 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
         }
     }
     let energy = |p: &Vec<f64>, e: usize, l: usize, i: usize, j: usize, rises: bool| {
-        let hw = ramp(settings.slews[i]) + SETTLE + SETTLE_PER_PF * settings.loads[j];
+        let hw = settings.steps.table_half(ramp(settings.slews[i]), settings.loads[j]);
         let load = settings.loads[j] * 1e-12;
         ((-p[e] * vdd) - (-p[l] * vdd * hw) - if rises { load * vdd * vdd } else { 0.0 }) * 1e12
     };
@@ -844,13 +954,15 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
     // Static states and pin capacitance
     let (title, outcome) = find(|j| matches!(j, Job::Leakage)).ok_or("no leakage job")?;
     let Outcome::Rows(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
-    if rows.len() != LEAKAGE_WALK.len() {
-        return Err(format!("{title}: ngspice printed {} of {} states", rows.len(), LEAKAGE_WALK.len()));
+    let held = LEAKAGE_WALK.iter().filter(|s| s.3.is_some()).count();
+    if rows.len() != held {
+        return Err(format!("{title}: ngspice printed {} of {held} states", rows.len()));
     }
     let mut leakage = Vec::new();
-    for (row, (clear, clock_on, data, q)) in rows.iter().zip(LEAKAGE_WALK.iter()) {
-        sentinel_free(row, title, "static state")?;
+    for (index, (clear, clock_on, data, q)) in LEAKAGE_WALK.iter().enumerate() {
         let Some(q) = q else { continue };
+        let row = rows.iter().find(|r| r[0] == index as f64).ok_or(format!("{title}: no operating point of state {index}"))?;
+        sentinel_free(row, title, "static state")?;
         let level = row[row.len() - 1];
         if (level - if *q { vdd } else { 0.0 }).abs() > 0.1 * vdd {
             return Err(format!("{title}: {} stands at {level:.3} V where it must be {}", flop.output, u8::from(*q)));
@@ -919,6 +1031,16 @@ mod tests {
     use super::*;
 
     #[test]
+    fn inner_nets_of_an_extracted_cell() {
+        println!("leakage: the nets inside a subcircuit are found in device order, ports and ground left out");
+        let netlist = "* cell\n.subckt ff Q CLK D VDD VSS\nX0 VDD s1 s2 VDD sg13_lv_pmos w=0.8u l=0.13u\nX1 mx m1 m2 VSS sg13_lv_nmos w=0.6u l=0.13u\nCw0 CLK m1 1e-16\nCw1 s2 0 1e-16\n.ends\n";
+        assert_eq!(inner_nets(netlist, "ff").unwrap(), ["s1", "s2", "mx", "m1", "m2"]);
+        assert!(inner_nets(netlist, "other").unwrap_err().contains("no subcircuit other"));
+        assert!(inner_nets(&netlist.replace(".ends\n", ""), "ff").unwrap_err().contains("no .ends"));
+        assert!(inner_nets(&netlist.replace("Cw1", "Lw1"), "ff").unwrap_err().contains("no device the characteriser knows"));
+    }
+
+    #[test]
     fn short_of_a_constraint_in_both_signs() {
         println!("search: 30% short of 100 ps is 70 ps, of -100 ps is -130 ps");
         assert!((short_of(1.0e-10) - 0.7e-10).abs() < 1e-20);
@@ -927,23 +1049,34 @@ mod tests {
 
     #[test]
     fn bracket_publishes_a_value_that_fails_30_percent_short() {
-        println!("search: works from 0.5 ns, trials every 0.1 ns, publishes 0.5 ns only once 0.35 ns is known to fail");
+        println!("search: works from 0.5 ns at 0.1 ns steps narrows to 0.4 to 0.5 ns, although 0.35 ns is 30% short");
         let history: Vec<(f64, bool)> = (1..=10).map(|i| i as f64 * 1e-10).map(|o| (o, o >= 4.95e-10)).collect();
         let mut range = (0.0, 1e-9);
-        assert_eq!(next_bracket(&history, &mut range, None), Some(5e-10));
-        println!("search: works from 0.15 ns at 0.1 ns steps cannot publish, and narrows to 0.1 to 0.2 ns");
-        let history: Vec<(f64, bool)> = (1..=10).map(|i| i as f64 * 1e-10).map(|o| (o, o >= 1.45e-10)).collect();
-        let mut range = (0.0, 1e-9);
         assert_eq!(next_bracket(&history, &mut range, None), None);
-        assert!((range.0 - 1e-10).abs() < 1e-20 && (range.1 - 2e-10).abs() < 1e-20);
-        println!("search: a later run inside the bracket that all works still publishes, from the earlier failure");
+        assert!((range.0 - 4e-10).abs() < 1e-20 && (range.1 - 5e-10).abs() < 1e-20);
+        println!("search: a bracket 3.1 ps wide searches on, 2.9 ps wide publishes its working end");
+        let mut range = (4e-10, 5e-10);
+        assert_eq!(next_bracket(&[(4.969e-10, false), (5e-10, true)], &mut range, None), None);
+        assert_eq!(next_bracket(&[(4.971e-10, false), (5e-10, true)], &mut range, None), Some(5e-10));
+        println!("search: a later run inside the bracket that all works publishes from the earlier failure");
+        let history: Vec<(f64, bool)> = (1..=10).map(|i| i as f64 * 1e-10).map(|o| (o, o >= 1.45e-10)).collect();
         let mut later = history.clone();
-        later.extend([(1.1e-10, true), (1.2e-10, true)]);
-        assert_eq!(next_bracket(&later, &mut range, None), Some(1.1e-10));
+        later.extend([(1.01e-10, true), (1.02e-10, true)]);
+        let mut range = (1e-10, 2e-10);
+        assert_eq!(next_bracket(&later, &mut range, None), Some(1.01e-10));
         println!("search: a boundary near zero publishes the least working offset once the bracket is 3 ps wide");
         let mut range = (-1e-11, 1e-11);
         assert_eq!(next_bracket(&[(3e-13, false), (2.7e-12, true)], &mut range, None), Some(2.7e-12));
         assert_eq!(next_bracket(&[(-2e-12, false), (2e-12, true)], &mut range, None), None);
+    }
+
+    #[test]
+    fn offsets_leave_out_the_ends() {
+        println!("search: the trials of a run lie strictly inside its range, evenly spread");
+        let trials = offsets((0.0, 13e-12));
+        assert_eq!(trials.len(), TRIALS);
+        assert!((trials[0] - 13e-12 / (TRIALS as f64 + 1.0)).abs() < 1e-24);
+        assert!(trials[TRIALS - 1] < 13e-12);
     }
 
     #[test]

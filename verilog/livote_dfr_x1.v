@@ -20,13 +20,13 @@ module livote_dfr_x1 (Q, CLK, D, RESET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.557, 0.470);
     (negedge RESET_B => (Q +: 1'b0)) = (0.467, 0.467);
-    $setup(D, posedge CLK, 0.057);
-    $hold(posedge CLK, D, 0.065);
+    $setup(D, posedge CLK, 0.054);
+    $hold(posedge CLK, D, 0.049);
     $recovery(posedge RESET_B, posedge CLK, 0.000);
     $removal(posedge RESET_B, posedge CLK, 0.085);
-    $width(posedge CLK, 0.129);
-    $width(negedge CLK, 0.125);
-    $width(negedge RESET_B, 0.117);
+    $width(posedge CLK, 0.125);
+    $width(negedge CLK, 0.134);
+    $width(negedge RESET_B, 0.113);
   endspecify
 endmodule
 `endcelldefine

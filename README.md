@@ -2,7 +2,7 @@
 
 livote is a library of self-voting triple-modular-redundancy flip-flops for the IHP SG13G2 kit (ihp-sg13g2 0.3.0). The cells are one-row transistor-level cells that abut the kit's `sg13g2_stdcell` cells. Each is drawn from a stick source by the project's own grid router, written in Rust, and is delivered with the views a digital flow needs.
 
-This landing holds the two majority voters and the replica core livote_dfr_x1, each with its layout, abstract, schematic, timing and power models at three corners, Verilog model and datasheet, and the first part of the double-cell-upset bench. The redundant cells and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
+The library holds the two majority voters and the replica core livote_dfr_x1, each with its layout, abstract, schematic, timing and power models at three corners, Verilog model and datasheet, and the first part of the double-cell-upset bench. The redundant cells and the FIFO follow, and everything not built yet is listed in `signoff/pending`.
 
 | cell | function | pins | size | area |
 |---|---|---|---|---|
@@ -27,9 +27,14 @@ Each cell has these views:
     make views        # copy the built LEF, Liberty and Verilog into lef/, lib/ and verilog/
     make datasheets   # write doc/datasheets/ and render the layouts into build/datasheets/
     make compare      # characterise the kit-gate majorities and write reports/voters.md
+    make compare-flop # characterise the kit's flip-flop, run the dcu bench on it, write reports/dfr.md
+    make step-study   # the table steps against a 1 ps step, written to reports/steps.md
+    make step-check   # the constraints of livote_dfr_x1 at a 5 ps search step, reports/constraint_steps.md
     make test         # cargo test, the script tests, the byte check of the views, and signoff
 
-You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs and runs `make test`.
+You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs, builds the library in stages, printing the wall time and the CPU time of each, and runs `make test`. CI needs 8 cores to finish within its hour.
+
+`make compare`, `make compare-flop`, `make step-study` and `make step-check` are measurements for the reports and are not part of `make test`. `make step-check` alone takes about 30 core-minutes.
 
 GDS files and extracted netlists stay in `build/` and are not committed. The LEF, Liberty and Verilog files are committed. `make test` fails when the Liberty or Verilog just built differs from the committed file by a single byte, and signoff's rebuilt check holds all three equal too. After a change to a cell, the generator or the characteriser, run `make views` and commit the new views.
 
@@ -71,16 +76,42 @@ Tables use the kit's 7 x 7 indices. Delays are measured between the 50% points, 
 
 Internal energy (rise_power and fall_power) is the VDD supply's energy over each half of the run, less the leakage power over that half and less C V^2 of the load on the output's rising edge. Because each table takes its own slowest side state, rise_power and fall_power of one arc can come from different side states, so their sum can exceed the energy of every real input cycle. For livote_maj3_x1 at the typical corner and the middle point the sum is 7% and 11% above the two real cycles (`tests/check_models.sh`). The leakage taken off each half is the supply current at the end of that half, which still holds some of the charging tail, and this takes about 0.5% too much off fall_power at the middle point. Pin capacitance is the charge drawn from the input's driver over the swing, at the middle index point (0.3294 ns, 0.0648 pF), and the larger of rise and fall is given as the capacitance. Leakage is the power that all sources deliver in a DC operating point, in each input state, and that operating point also checks that each output holds the level its function gives.
 
-A failed ngspice run, an unparsed output line, a measurement that never crosses its threshold or an output that has not settled within 2% of its rail at the end of a half stops the run with an error that names the cell, the corner and the table. The characteriser prints the transient count and the ngspice CPU time of each table, cell and corner, and writes them to build/char/<corner>/effort.txt.
+A failed ngspice run, an unparsed output line, a measurement that never crosses its threshold or an output that has not settled within 2% of its rail at the end of a half stops the run with an error that names the cell, the corner and the table. ngspice stops a transient with "timestep too small" on a few breakpoints of the stimulus at one step and not at another. The points of a sweep that it stopped are run again in one more process at 0.6 of the step, and then at 0.35, and each such point counts as one more transient. A point that stops at every step is an error.
+
+### Simulation steps
+
+Every kind of run has its own maximum step and length, chosen by measurement at the typical corner. A run's output edge slows with its load, so the step of a table point grows with the load.
+
+| run | maximum step | length |
+|---|---|---|
+| delay, slew and energy tables | 200 ps per pF of load, at least 5 ps and at most 50 ps, and never over a tenth of the input ramp | input ramp, then 2 ns and 50 ns per pF for each half |
+| constraint searches | 50 ps (20 ps and 10 ps where ngspice stops) | 10 trials a run, Q read 1 ns after the end of each test edge |
+| pulse-width searches | 5 ps (2 ps and 1 ps where ngspice stops) | as constraint searches |
+| flip-flop pin capacitance | 5 ps | 20 ns |
+| leakage | DC operating point | none |
+
+The table steps were first tried on three slews and three loads of livote_maj3n_x1 against a 1 ps step. A fixed 5 ps step came within 0.01% on delay, 0.9% on slew and 1.4% on energy, and a fixed 20 ps step was 14.7% off on the output slew at 1 fF, where the edge lasts 37 ps. A step of a sixth of the input ramp put the energy at the fastest ramp and 0.3 pF 6.8% off, and a tenth kept it within 1.4%. `make step-study` compares the steps chosen with a 1 ps step for every cell, on all seven slews at 0.001, 0.0648 and 0.3 pF, and writes reports/steps.md. In its run of 22 December 2026 delays came within 0.4% and slews within 0.1% in every cell, at 15% to 37% of the CPU time of the 1 ps runs. Internal energy at 0.3 pF is a small remainder of the supply's energy after the load's C V^2, and there the chosen steps put fall_power of the CLK to Q arc of livote_dfr_x1 20% (6.4 fJ) high and rise_power of one arc of livote_maj3_x1 21% (1.4 fJ) high. That miss is listed in `signoff/pending`.
+
+The length of a table half was measured too. The slowest output to settle is the falling output of livote_maj3n_x1 at the slow corner, 2.5074 ns and 0.3 pF, which takes 9.1 ns from the input's 50% point to within 2% of VSS. A half of 30 ns per pF passed the 2% check, but at 0.3 pF it still left part of the load's charge and of its charging current in the next half, and rise_power of livote_dfr_x1 at 0.3 pF came out 17% low. The half therefore stays at 50 ns per pF.
+
+A search run at a 50 ps step gives the same outcome as at 5 ps in every trial but those within a few ps of the cell's own threshold. Each search narrows its bracket to 3 ps, so the value published does not hang on where the trials fell. `make step-check` searches every constraint of livote_dfr_x1 at the typical corner again at a 5 ps step and writes both values side by side to reports/constraint_steps.md, and each pair must agree within 5 ps. That check takes about 20 core-minutes and is not part of `make test`. In its run of 22 December 2026, 48 of the 54 figures agreed within 4.6 ps. The other six are holds at the two slower data slews, which moved by 7.7 to 17.4 ps. Over 17 ps a data ramp of 4.18 ns moves only 5 mV, so those holds hang on millivolts of simulation error, and they stay on `signoff/pending` as a miss of this check. signoff's own test of them, which works at the value and fails 30% short of it, passes.
+
+signoff does not simulate the least pulse widths again, and at a 50 ps step the CLK low width came out 10.5 ps (8.5%) short of the one searched at 5 ps, so pulse widths are searched at 5 ps. They cost about 27 s of CPU per corner that way. `make step-check` searches them again at 1 ps and holds them to the same 5 ps.
+
+### Characterisation bounds
+
+Each cell has a bound on its ngspice CPU time at one corner: 4 core-minutes for a voter and 6 for a flip-flop, and the redundant cells will have 6 each. Before the steps above were chosen, livote_dfr_x1 took 1,726 s (28.8 core-minutes) at the typical corner and the voters 216 s and 293 s, and now they take about 270 s and 85 to 120 s. The characteriser writes build/char/<corner>/effort.txt, reads it back and stops with an error, writing no Liberty, when a cell is over its bound. A run with `--steps` is a study of the steps, and its effort is printed beside the bound without stopping it.
 
 `tests/check_models.sh` compares one figure of each kind in the typical Liberty of livote_maj3_x1 with a calculation or a deck of its own: pin capacitance with the gate-area estimate, leakage with a DC operating point, one delay with a separate transient deck and one energy with the integrated supply charge.
 
 ## Double-cell-upset bench
 
-`livote dcu` is a signoff `[[bench]]` (`dcu` in signoff/livote.toml) that reads the netlist signoff gives it in `$SIGNOFF_NETLIST`. It finds the critical charge of each storage node of livote_dfr_x1 (M1 and M2 in the master, S1 and S2 in the slave) at each stored value, by bisection to 1%, with a double-exponential current pulse (5 ps rise, 50 ps fall) in the direction that flips the node. The clock period is 10 ns, the node's latch is opaque (master nodes with CLK high, slave nodes with CLK low), the pulse comes at mid-phase, and Q is judged from the hit until the next rising edge. The bench prints each node's figure and the largest as `dfr_x1_qcrit_max_fc`. Its maximum step of 10 ps was chosen on M1 at the typical corner, where 2, 5, 10 and 20 ps gave 15.13, 15.13, 15.05 and 16.95 fC. `tests/test_dcu.sh` compares one node with a rectangular pulse of its own deck and shows that a pulse in the wrong direction never disturbs Q.
+`livote dcu` is a signoff `[[bench]]` (`dcu_dfr` in signoff/livote.toml) that reads the netlist signoff gives it in `$SIGNOFF_NETLIST`. It finds the critical charge of each storage node of livote_dfr_x1 (M1 and M2 in the master, S1 and S2 in the slave) at each stored value, by bisection to 1%, with a double-exponential current pulse (5 ps rise, 50 ps fall) in the direction that flips the node. The clock period is 10 ns, the node's latch is opaque (master nodes with CLK high, slave nodes with CLK low), the pulse comes at mid-phase, and Q is judged from the hit until the next rising edge. The bench prints each node's figure and the largest as `dfr_x1_qcrit_max_fc`. Its maximum step of 10 ps was chosen on M1 at the typical corner, where 2, 5, 10 and 20 ps gave 15.13, 15.13, 15.05 and 16.95 fC. `tests/test_dcu.sh` compares one node with a rectangular pulse of its own deck and shows that a pulse in the wrong direction never disturbs Q. With `LIVOTE_DCU_CELL=sg13g2_dfrbpq_1` the same bench hits the storage nets of the kit's flip-flop (net6 and net4 in the master, net5 and net2 in the slave), and `make compare-flop` runs it that way outside signoff, with the same variables that signoff sets, for reports/dfr.md.
 
 ## Flip-flop characterisation
 
 A cell whose stick source has an `ff` line goes to the sequential characteriser (src/sequential.rs): CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns on both pins, and the least pulse widths of CLK high, CLK low and RESET_B low. The arcs sweep their tables in one ngspice process each, as for the voters.
 
-Each constraint is searched at each table point with runs of 16 trials on one transient, at most 3 runs, the rising and falling data sharing the runs. The value published is the least offset that worked above every offset that failed, once the value 30% short of it has failed too (30% short of a negative value is 30% further below zero). Once the bracket is 3 ps wide the least working offset is published. Beyond 10 ps from zero that width already makes it fail 30% short, and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin. ngspice stops with "timestep too small" on some long search runs at a 5 ps step, and such a run is repeated at 20 ps and then at 50 ps, which counts as another transient. livote_dfr_x1 takes 195 to 197 transients per corner, within the 250 the characteriser is allowed, and about 1,600 s of ngspice CPU (`make views`, 22 December 2026).
+Each constraint is searched at each table point with runs of 10 trials on one transient, at most 4 runs, the rising and falling data sharing the runs. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. The value published is the least offset that worked above every offset that failed, once the two lie within 3 ps. Beyond 10 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 215 transients per corner, within the 250 that the characteriser is allowed, and 4.5 to 5.3 core-minutes of ngspice CPU, against its bound of 6 (`make all`, 22 December 2026, 8 workers). The CPU time of the very same runs has varied by up to 30% from one run to the next on this machine, so that margin is thinner than it looks.
+
+Leakage of a flip-flop is found in two runs. A transient walks the cell through its static states, and the level of every inner net at the end of each state is kept. One operating point then holds a copy of the cell for each state, with its own supply and inputs, and each copy is started from its state's levels with `.nodeset`, so that the latches stay as the walk left them. The supply and input currents of that operating point give each state's leakage.

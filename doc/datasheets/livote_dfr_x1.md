@@ -23,17 +23,17 @@ Delays and transitions are read at an input transition of 0.3294 ns and an outpu
 
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| CLK to Q | cell_rise | 556.6 | 837.6 | 383.1 |
-| CLK to Q | cell_fall | 469.9 | 701.7 | 327.8 |
-| RESET_B to Q | cell_fall | 467.1 | 688.4 | 326.3 |
+| CLK to Q | cell_rise | 556.9 | 837.7 | 383.5 |
+| CLK to Q | cell_fall | 470.1 | 701.7 | 328.0 |
+| RESET_B to Q | cell_fall | 467.2 | 688.4 | 326.5 |
 
 ### Output transition
 
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| CLK to Q | rise_transition | 276.1 | 427.9 | 179.1 |
-| CLK to Q | fall_transition | 212.9 | 349.7 | 145.3 |
-| RESET_B to Q | fall_transition | 208.8 | 344.1 | 142.9 |
+| CLK to Q | rise_transition | 276.2 | 428.0 | 179.4 |
+| CLK to Q | fall_transition | 213.0 | 349.8 | 145.5 |
+| RESET_B to Q | fall_transition | 208.9 | 344.2 | 143.3 |
 
 ### Timing checks
 
@@ -41,20 +41,20 @@ A negative setup means that the data may arrive after the clock edge, and a nega
 
 | Pin | Check | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|---|
-| D | setup_rising | rise_constraint | 7.1 | -20.2 | 18.5 |
-| D | setup_rising | fall_constraint | 57.2 | 67.3 | 36.9 |
-| D | hold_rising | rise_constraint | 64.6 | 95.0 | 44.3 |
-| D | hold_rising | fall_constraint | -9.6 | -19.8 | 6.2 |
-| RESET_B | recovery_rising | rise_constraint | -74.8 | -125.5 | -44.3 |
-| RESET_B | removal_rising | rise_constraint | 84.9 | 135.6 | 54.5 |
+| D | setup_rising | rise_constraint | 9.1 | -18.6 | 21.4 |
+| D | setup_rising | fall_constraint | 53.7 | 64.5 | 38.3 |
+| D | hold_rising | rise_constraint | 49.4 | 86.4 | 27.9 |
+| D | hold_rising | fall_constraint | -13.7 | -22.9 | -1.4 |
+| RESET_B | recovery_rising | rise_constraint | -83.3 | -118.7 | -47.9 |
+| RESET_B | removal_rising | rise_constraint | 84.8 | 129.5 | 49.4 |
 
 ### Minimum pulse width
 
 | Pin | Level | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| CLK | high | 128.9 | 250.0 | 85.9 |
-| CLK | low | 125.0 | 250.0 | 85.9 |
-| RESET_B | low | 117.2 | 183.6 | 74.2 |
+| CLK | high | 124.7 | 203.6 | 83.5 |
+| CLK | low | 133.7 | 211.1 | 85.0 |
+| RESET_B | low | 113.4 | 181.8 | 73.1 |
 
 ### Clock energy
 
@@ -72,9 +72,9 @@ The mean is taken over every input state.
 
 | Corner | Mean | Largest | Largest in state |
 |---|---|---|---|
-| typ_1p20V_25C | 4.14 nW | 8.63 nW | `CLK&D&!RESET_B&!Q` |
-| slow_1p08V_125C | 6.67 nW | 12.15 nW | `CLK&D&!RESET_B&!Q` |
-| fast_1p32V_m40C | 4.49 nW | 8.81 nW | `CLK&D&!RESET_B&!Q` |
+| typ_1p20V_25C | 433.6 pW | 515.2 pW | `CLK&!D&RESET_B&Q` |
+| slow_1p08V_125C | 2.27 nW | 2.93 nW | `CLK&!D&RESET_B&Q` |
+| fast_1p32V_m40C | 927.4 pW | 995.4 pW | `CLK&D&RESET_B&!Q` |
 
 ## Layout
 

@@ -10,8 +10,8 @@ Input capacitance is the larger of the rise and fall values. The outputs are cha
 
 | Pin | Direction | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) | fast_1p32V_m40C (pF) |
 |---|---|---|---|---|
-| A | input | 0.0066 | 0.0064 | 0.0069 |
-| B | input | 0.0061 | 0.0058 | 0.0063 |
+| A | input | 0.0067 | 0.0064 | 0.0069 |
+| B | input | 0.0061 | 0.0058 | 0.0064 |
 | C | input | 0.0054 | 0.0052 | 0.0057 |
 | Y | output | - | - | - |
 
@@ -23,37 +23,37 @@ Every delay, transition and energy below is read at an input transition of 0.329
 
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| A to Y | cell_rise | 404.8 | 589.8 | 284.7 |
-| A to Y | cell_fall | 402.4 | 593.7 | 280.6 |
-| B to Y | cell_rise | 396.8 | 579.9 | 277.3 |
-| B to Y | cell_fall | 396.3 | 587.8 | 274.6 |
-| C to Y | cell_rise | 395.4 | 585.5 | 271.1 |
-| C to Y | cell_fall | 388.7 | 589.8 | 263.5 |
+| A to Y | cell_rise | 404.9 | 589.8 | 284.8 |
+| A to Y | cell_fall | 402.5 | 593.7 | 280.7 |
+| B to Y | cell_rise | 396.9 | 580.0 | 277.4 |
+| B to Y | cell_fall | 396.4 | 587.8 | 274.7 |
+| C to Y | cell_rise | 395.5 | 585.5 | 271.2 |
+| C to Y | cell_fall | 388.8 | 589.8 | 263.6 |
 
 ### Output transition
 
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| A to Y | rise_transition | 271.2 | 420.3 | 175.2 |
-| A to Y | fall_transition | 208.1 | 343.5 | 143.8 |
-| B to Y | rise_transition | 271.4 | 419.9 | 176.2 |
-| B to Y | fall_transition | 213.0 | 348.5 | 148.6 |
-| C to Y | rise_transition | 271.2 | 420.3 | 174.8 |
-| C to Y | fall_transition | 210.1 | 345.6 | 144.8 |
+| A to Y | rise_transition | 271.3 | 420.3 | 175.2 |
+| A to Y | fall_transition | 208.2 | 343.6 | 143.9 |
+| B to Y | rise_transition | 271.4 | 420.0 | 176.4 |
+| B to Y | fall_transition | 213.2 | 348.6 | 149.0 |
+| C to Y | rise_transition | 271.3 | 420.3 | 174.9 |
+| C to Y | fall_transition | 210.2 | 345.7 | 145.1 |
 
 ### Internal energy per output edge
 
 | Arc | Table | typ_1p20V_25C (fJ) | slow_1p08V_125C (fJ) | fast_1p32V_m40C (fJ) |
 |---|---|---|---|---|
-| A to Y | rise_power | 6.07 | 5.35 | 7.83 |
-| A to Y | fall_power | 18.80 | 15.09 | 24.30 |
-| A to Y | rise + fall | 24.87 | 20.45 | 32.13 |
-| B to Y | rise_power | 5.62 | 4.88 | 7.39 |
-| B to Y | fall_power | 16.22 | 12.87 | 21.32 |
-| B to Y | rise + fall | 21.84 | 17.76 | 28.71 |
-| C to Y | rise_power | 5.67 | 5.11 | 7.04 |
-| C to Y | fall_power | 18.35 | 14.73 | 23.58 |
-| C to Y | rise + fall | 24.03 | 19.85 | 30.62 |
+| A to Y | rise_power | 6.04 | 5.40 | 7.82 |
+| A to Y | fall_power | 18.87 | 15.16 | 24.37 |
+| A to Y | rise + fall | 24.92 | 20.56 | 32.19 |
+| B to Y | rise_power | 5.61 | 4.90 | 7.40 |
+| B to Y | fall_power | 16.27 | 12.90 | 21.38 |
+| B to Y | rise + fall | 21.89 | 17.80 | 28.78 |
+| C to Y | rise_power | 5.65 | 5.15 | 7.04 |
+| C to Y | fall_power | 18.42 | 14.78 | 23.66 |
+| C to Y | rise + fall | 24.07 | 19.93 | 30.70 |
 
 ## Leakage
 

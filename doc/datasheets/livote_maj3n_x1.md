@@ -23,37 +23,37 @@ Every delay, transition and energy below is read at an input transition of 0.329
 
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| A to Y | cell_rise | 369.5 | 543.3 | 255.8 |
-| A to Y | cell_fall | 562.6 | 891.3 | 387.5 |
-| B to Y | cell_rise | 371.1 | 551.7 | 251.2 |
-| B to Y | cell_fall | 580.7 | 917.0 | 401.0 |
-| C to Y | cell_rise | 371.7 | 546.6 | 257.3 |
-| C to Y | cell_fall | 570.2 | 905.0 | 392.1 |
+| A to Y | cell_rise | 369.6 | 543.3 | 256.0 |
+| A to Y | cell_fall | 562.7 | 891.3 | 387.6 |
+| B to Y | cell_rise | 371.2 | 551.7 | 251.3 |
+| B to Y | cell_fall | 580.8 | 917.1 | 401.1 |
+| C to Y | cell_rise | 371.8 | 546.6 | 257.5 |
+| C to Y | cell_fall | 570.3 | 905.1 | 392.2 |
 
 ### Output transition
 
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| A to Y | rise_transition | 278.4 | 431.0 | 179.5 |
-| A to Y | fall_transition | 544.9 | 899.4 | 384.0 |
-| B to Y | rise_transition | 281.7 | 436.3 | 181.4 |
-| B to Y | fall_transition | 544.3 | 898.6 | 383.4 |
-| C to Y | rise_transition | 281.9 | 436.3 | 181.7 |
+| A to Y | rise_transition | 278.5 | 431.0 | 179.5 |
+| A to Y | fall_transition | 544.9 | 899.4 | 384.1 |
+| B to Y | rise_transition | 281.8 | 436.4 | 181.5 |
+| B to Y | fall_transition | 544.3 | 898.6 | 383.5 |
+| C to Y | rise_transition | 282.0 | 436.4 | 181.8 |
 | C to Y | fall_transition | 544.9 | 899.4 | 383.8 |
 
 ### Internal energy per output edge
 
 | Arc | Table | typ_1p20V_25C (fJ) | slow_1p08V_125C (fJ) | fast_1p32V_m40C (fJ) |
 |---|---|---|---|---|
-| A to Y | rise_power | 5.80 | 4.75 | 8.17 |
-| A to Y | fall_power | 15.74 | 12.54 | 20.75 |
-| A to Y | rise + fall | 21.55 | 17.29 | 28.92 |
-| B to Y | rise_power | 6.59 | 5.56 | 8.67 |
-| B to Y | fall_power | 16.86 | 13.39 | 22.27 |
-| B to Y | rise + fall | 23.45 | 18.95 | 30.94 |
-| C to Y | rise_power | 6.24 | 5.11 | 8.67 |
-| C to Y | fall_power | 15.88 | 12.57 | 21.03 |
-| C to Y | rise + fall | 22.12 | 17.69 | 29.70 |
+| A to Y | rise_power | 5.79 | 4.73 | 8.17 |
+| A to Y | fall_power | 15.79 | 12.58 | 20.82 |
+| A to Y | rise + fall | 21.59 | 17.31 | 28.98 |
+| B to Y | rise_power | 6.58 | 5.54 | 8.67 |
+| B to Y | fall_power | 16.92 | 13.43 | 22.33 |
+| B to Y | rise + fall | 23.50 | 18.97 | 31.00 |
+| C to Y | rise_power | 6.23 | 5.09 | 8.67 |
+| C to Y | fall_power | 15.92 | 12.62 | 21.09 |
+| C to Y | rise + fall | 22.15 | 17.71 | 29.76 |
 
 ## Leakage
 
