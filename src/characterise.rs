@@ -297,37 +297,35 @@ fn arc_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize
     let _ = writeln!(deck, ".control\nset num_threads=1");
     for &(i, j) in points {
         let (slew, load) = (&settings.slews[i], &settings.loads[j]);
-        {
-            let t = timing(*slew, *load, &settings.steps);
-            let _ = writeln!(deck, "alterparam ramp={:e}\nalterparam fall={:e}\nalterparam load={:e}\nreset", t.ramp, t.fall_start, load * 1e-12);
-            let _ = writeln!(deck, "tran 1p {:e} 0 {:e}", t.stop, t.max_step * scale);
-            for name in ["d1", "s1", "d2", "s2", "q1", "q2", "l1", "l2", "v1", "v2", "i1", "i2"] {
-                let _ = writeln!(deck, "let {name} = -1e30");
-            }
-            let (first, second) = if before { ("FALL", "RISE") } else { ("RISE", "FALL") };
-            let slew_probe = |edge: &str, after: f64| {
-                if edge == "RISE" {
-                    format!("TRIG v({out}) VAL={low} RISE=1 TD={after:e} TARG v({out}) VAL={high} RISE=1 TD={after:e}")
-                } else {
-                    format!("TRIG v({out}) VAL={high} FALL=1 TD={after:e} TARG v({out}) VAL={low} FALL=1 TD={after:e}")
-                }
-            };
-            let end1 = t.fall_start - 1e-11;
-            let end2 = t.stop - 1e-11;
-            let _ = writeln!(deck, "meas tran d1 TRIG v({pin}) VAL={half} RISE=1 TARG v({out}) VAL={half} {first}=1");
-            let _ = writeln!(deck, "meas tran s1 {}", slew_probe(first, 0.0));
-            let _ = writeln!(deck, "meas tran d2 TRIG v({pin}) VAL={half} FALL=1 TD={:e} TARG v({out}) VAL={half} {second}=1 TD={:e}", t.fall_start, t.fall_start);
-            let _ = writeln!(deck, "meas tran s2 {}", slew_probe(second, t.fall_start));
-            let _ = writeln!(deck, "meas tran q1 INTEG i(vvdd) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
-            let _ = writeln!(deck, "meas tran q2 INTEG i(vvdd) FROM={:e} TO={:e}", t.fall_start, t.stop);
-            let _ = writeln!(deck, "meas tran l1 FIND i(vvdd) AT={end1:e}");
-            let _ = writeln!(deck, "meas tran l2 FIND i(vvdd) AT={end2:e}");
-            let _ = writeln!(deck, "meas tran v1 FIND v({out}) AT={end1:e}");
-            let _ = writeln!(deck, "meas tran v2 FIND v({out}) AT={end2:e}");
-            let _ = writeln!(deck, "meas tran i1 INTEG i(vin) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
-            let _ = writeln!(deck, "meas tran i2 INTEG i(vin) FROM={:e} TO={:e}", t.fall_start, t.stop);
-            let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&l1 $&l2 $&v1 $&v2 $&i1 $&i2\"");
+        let t = timing(*slew, *load, &settings.steps);
+        let _ = writeln!(deck, "alterparam ramp={:e}\nalterparam fall={:e}\nalterparam load={:e}\nreset", t.ramp, t.fall_start, load * 1e-12);
+        let _ = writeln!(deck, "tran 1p {:e} 0 {:e}", t.stop, t.max_step * scale);
+        for name in ["d1", "s1", "d2", "s2", "q1", "q2", "l1", "l2", "v1", "v2", "i1", "i2"] {
+            let _ = writeln!(deck, "let {name} = -1e30");
         }
+        let (first, second) = if before { ("FALL", "RISE") } else { ("RISE", "FALL") };
+        let slew_probe = |edge: &str, after: f64| {
+            if edge == "RISE" {
+                format!("TRIG v({out}) VAL={low} RISE=1 TD={after:e} TARG v({out}) VAL={high} RISE=1 TD={after:e}")
+            } else {
+                format!("TRIG v({out}) VAL={high} FALL=1 TD={after:e} TARG v({out}) VAL={low} FALL=1 TD={after:e}")
+            }
+        };
+        let end1 = t.fall_start - 1e-11;
+        let end2 = t.stop - 1e-11;
+        let _ = writeln!(deck, "meas tran d1 TRIG v({pin}) VAL={half} RISE=1 TARG v({out}) VAL={half} {first}=1");
+        let _ = writeln!(deck, "meas tran s1 {}", slew_probe(first, 0.0));
+        let _ = writeln!(deck, "meas tran d2 TRIG v({pin}) VAL={half} FALL=1 TD={:e} TARG v({out}) VAL={half} {second}=1 TD={:e}", t.fall_start, t.fall_start);
+        let _ = writeln!(deck, "meas tran s2 {}", slew_probe(second, t.fall_start));
+        let _ = writeln!(deck, "meas tran q1 INTEG i(vvdd) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
+        let _ = writeln!(deck, "meas tran q2 INTEG i(vvdd) FROM={:e} TO={:e}", t.fall_start, t.stop);
+        let _ = writeln!(deck, "meas tran l1 FIND i(vvdd) AT={end1:e}");
+        let _ = writeln!(deck, "meas tran l2 FIND i(vvdd) AT={end2:e}");
+        let _ = writeln!(deck, "meas tran v1 FIND v({out}) AT={end1:e}");
+        let _ = writeln!(deck, "meas tran v2 FIND v({out}) AT={end2:e}");
+        let _ = writeln!(deck, "meas tran i1 INTEG i(vin) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
+        let _ = writeln!(deck, "meas tran i2 INTEG i(vin) FROM={:e} TO={:e}", t.fall_start, t.stop);
+        let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&l1 $&l2 $&v1 $&v2 $&i1 $&i2\"");
     }
     deck.push_str(".endc\n.end\n");
     deck

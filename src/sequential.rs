@@ -407,46 +407,44 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
     let _ = writeln!(deck, ".control\nset num_threads=1");
     for &(i, j) in points {
         let (slew, load) = (&settings.slews[i], &settings.loads[j]);
-        {
-            let rc = ramp(*slew);
-            let hw = settings.steps.table_half(rc, *load);
-            let (t2, t3) = (t1 + 2.0 * hw, t1 + 4.0 * hw);
-            // Only the smallest load needs the third cycle, whose quiet edges give the clock's own energy
-            let quiet = j == 0;
-            let stop = if quiet { t1 + 6.0 * hw } else { t1 + 4.0 * hw + 0.1e-9 };
-            let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
-            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rc, *load) * scale);
-            for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3", "c3", "c4"] {
-                let _ = writeln!(deck, "let {name} = -1e30");
-            }
-            let _ = writeln!(deck, "meas tran d1 TRIG v({clk}) VAL={half} RISE=1 TARG v({q}) VAL={half} RISE=1");
-            let _ = writeln!(deck, "meas tran s1 TRIG v({q}) VAL={low} RISE=1 TARG v({q}) VAL={high} RISE=1");
-            let _ = writeln!(deck, "meas tran d2 TRIG v({clk}) VAL={half} RISE=2 TARG v({q}) VAL={half} FALL=1");
-            let _ = writeln!(deck, "meas tran s2 TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
-            for (name, from, to) in [("e1", t1, t1 + hw), ("e2", t2, t2 + hw)] {
+        let rc = ramp(*slew);
+        let hw = settings.steps.table_half(rc, *load);
+        let (t2, t3) = (t1 + 2.0 * hw, t1 + 4.0 * hw);
+        // Only the smallest load needs the third cycle, whose quiet edges give the clock's own energy
+        let quiet = j == 0;
+        let stop = if quiet { t1 + 6.0 * hw } else { t1 + 4.0 * hw + 0.1e-9 };
+        let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
+        let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rc, *load) * scale);
+        for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3", "c3", "c4"] {
+            let _ = writeln!(deck, "let {name} = -1e30");
+        }
+        let _ = writeln!(deck, "meas tran d1 TRIG v({clk}) VAL={half} RISE=1 TARG v({q}) VAL={half} RISE=1");
+        let _ = writeln!(deck, "meas tran s1 TRIG v({q}) VAL={low} RISE=1 TARG v({q}) VAL={high} RISE=1");
+        let _ = writeln!(deck, "meas tran d2 TRIG v({clk}) VAL={half} RISE=2 TARG v({q}) VAL={half} FALL=1");
+        let _ = writeln!(deck, "meas tran s2 TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
+        for (name, from, to) in [("e1", t1, t1 + hw), ("e2", t2, t2 + hw)] {
+            let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
+        }
+        for (name, at) in [("l1", t1 + hw), ("l2", t2 + hw)] {
+            let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
+        }
+        for (name, at) in [("v1", t1 + hw), ("v2", t2 + hw)] {
+            let _ = writeln!(deck, "meas tran {name} FIND v({q}) AT={:e}", at - 1e-11);
+        }
+        if quiet {
+            for (name, from, to) in [("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + 2.0 * hw)] {
                 let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
             }
-            for (name, at) in [("l1", t1 + hw), ("l2", t2 + hw)] {
+            for (name, at) in [("l3", t3 + hw), ("l4", t3 + 2.0 * hw)] {
                 let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
             }
-            for (name, at) in [("v1", t1 + hw), ("v2", t2 + hw)] {
-                let _ = writeln!(deck, "meas tran {name} FIND v({q}) AT={:e}", at - 1e-11);
-            }
-            if quiet {
-                for (name, from, to) in [("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + 2.0 * hw)] {
-                    let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
-                }
-                for (name, at) in [("l3", t3 + hw), ("l4", t3 + 2.0 * hw)] {
-                    let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
-                }
-                let _ = writeln!(deck, "meas tran v3 FIND v({q}) AT={:e}", t3 + 2.0 * hw - 1e-11);
-                let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
-                let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + 2.0 * hw);
-            } else {
-                let _ = writeln!(deck, "let e3 = 0\nlet e4 = 0\nlet l3 = 0\nlet l4 = 0\nlet v3 = 0\nlet c3 = 0\nlet c4 = 0");
-            }
-            let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&e1 $&e2 $&e3 $&e4 $&l1 $&l2 $&l3 $&l4 $&v1 $&v2 $&v3 $&c3 $&c4\"");
+            let _ = writeln!(deck, "meas tran v3 FIND v({q}) AT={:e}", t3 + 2.0 * hw - 1e-11);
+            let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
+            let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + 2.0 * hw);
+        } else {
+            let _ = writeln!(deck, "let e3 = 0\nlet e4 = 0\nlet l3 = 0\nlet l4 = 0\nlet v3 = 0\nlet c3 = 0\nlet c4 = 0");
         }
+        let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&e1 $&e2 $&e3 $&e4 $&l1 $&l2 $&l3 $&l4 $&v1 $&v2 $&v3 $&c3 $&c4\"");
     }
     deck.push_str(".endc\n.end\n");
     deck
@@ -469,29 +467,27 @@ fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settin
     let _ = writeln!(deck, ".control\nset num_threads=1");
     for &(i, j) in points {
         let (slew, load) = (&settings.slews[i], &settings.loads[j]);
-        {
-            let rr = ramp(*slew);
-            let hw = settings.steps.table_half(rr, *load);
-            let tb = ta + 2.0 * hw + 1e-9;
-            let stop = tb + hw;
-            let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
-            let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rr, *load) * scale);
-            for name in ["da", "sa", "db", "sb", "ea", "eb", "la", "lb", "va", "vb", "vc"] {
-                let _ = writeln!(deck, "let {name} = -1e30");
-            }
-            let _ = writeln!(deck, "meas tran da TRIG v({c}) VAL={half} FALL=1 TARG v({q}) VAL={half} FALL=1");
-            let _ = writeln!(deck, "meas tran sa TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
-            let _ = writeln!(deck, "meas tran db TRIG v({c}) VAL={half} FALL=2 TARG v({q}) VAL={half} FALL=2");
-            let _ = writeln!(deck, "meas tran sb TRIG v({q}) VAL={high} FALL=2 TARG v({q}) VAL={low} FALL=2");
-            let _ = writeln!(deck, "meas tran ea INTEG i(vvdd) FROM={ta:e} TO={:e}", ta + hw);
-            let _ = writeln!(deck, "meas tran eb INTEG i(vvdd) FROM={tb:e} TO={stop:e}");
-            let _ = writeln!(deck, "meas tran la FIND i(vvdd) AT={:e}", ta + hw - 1e-11);
-            let _ = writeln!(deck, "meas tran lb FIND i(vvdd) AT={:e}", stop - 1e-11);
-            let _ = writeln!(deck, "meas tran va FIND v({q}) AT={:e}", ta + hw - 1e-11);
-            let _ = writeln!(deck, "meas tran vb FIND v({q}) AT={:e}", stop - 1e-11);
-            let _ = writeln!(deck, "meas tran vc FIND v({q}) AT={:e}", tb - 1e-11);
-            let _ = writeln!(deck, "echo \"POINT {i} {j} $&da $&sa $&db $&sb $&ea $&eb $&la $&lb $&va $&vb $&vc\"");
+        let rr = ramp(*slew);
+        let hw = settings.steps.table_half(rr, *load);
+        let tb = ta + 2.0 * hw + 1e-9;
+        let stop = tb + hw;
+        let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
+        let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rr, *load) * scale);
+        for name in ["da", "sa", "db", "sb", "ea", "eb", "la", "lb", "va", "vb", "vc"] {
+            let _ = writeln!(deck, "let {name} = -1e30");
         }
+        let _ = writeln!(deck, "meas tran da TRIG v({c}) VAL={half} FALL=1 TARG v({q}) VAL={half} FALL=1");
+        let _ = writeln!(deck, "meas tran sa TRIG v({q}) VAL={high} FALL=1 TARG v({q}) VAL={low} FALL=1");
+        let _ = writeln!(deck, "meas tran db TRIG v({c}) VAL={half} FALL=2 TARG v({q}) VAL={half} FALL=2");
+        let _ = writeln!(deck, "meas tran sb TRIG v({q}) VAL={high} FALL=2 TARG v({q}) VAL={low} FALL=2");
+        let _ = writeln!(deck, "meas tran ea INTEG i(vvdd) FROM={ta:e} TO={:e}", ta + hw);
+        let _ = writeln!(deck, "meas tran eb INTEG i(vvdd) FROM={tb:e} TO={stop:e}");
+        let _ = writeln!(deck, "meas tran la FIND i(vvdd) AT={:e}", ta + hw - 1e-11);
+        let _ = writeln!(deck, "meas tran lb FIND i(vvdd) AT={:e}", stop - 1e-11);
+        let _ = writeln!(deck, "meas tran va FIND v({q}) AT={:e}", ta + hw - 1e-11);
+        let _ = writeln!(deck, "meas tran vb FIND v({q}) AT={:e}", stop - 1e-11);
+        let _ = writeln!(deck, "meas tran vc FIND v({q}) AT={:e}", tb - 1e-11);
+        let _ = writeln!(deck, "echo \"POINT {i} {j} $&da $&sa $&db $&sb $&ea $&eb $&la $&lb $&va $&vb $&vc\"");
     }
     deck.push_str(".endc\n.end\n");
     deck
