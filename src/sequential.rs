@@ -384,17 +384,24 @@ fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
     Err(format!("{title}: no value that works and fails 30% short of itself was bracketed in {ROUNDS} runs of {TRIALS} trials: {}", open.join(", ")))
 }
 
+/// How long the clock arc holds the clock low: its ramp and the base settling time, whatever the load.
+fn clock_low(settings: &Settings, rc: f64) -> f64 {
+    rc + settings.steps.settle
+}
+
 /// The clock arc: Q rising, Q falling and, at the smallest load, a clock cycle that leaves Q, at every
 /// slew and load, in one process.
 fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, title: &str, points: &[(usize, usize)], scale: f64) -> String {
     let vdd = corner.vdd;
     let (clk, d, q) = (node(&flop.clock), node(&flop.data), node(&flop.output));
     let mut deck = header(spec, corner, title);
-    let _ = writeln!(deck, ".param rc=1e-10 hw=3e-9 load=1e-15");
+    // The clock is high for a whole half, in which Q switches, and low only for as long as the master
+    // needs, because Q does not move on the falling edge
+    let _ = writeln!(deck, ".param rc=1e-10 hw=3e-9 lw=2e-9 load=1e-15");
     let t1 = 3e-9;
     let _ = writeln!(
         deck,
-        "V{clk} {clk} 0 PWL(0 0 {t1:e} 0 {{{t1:e}+rc}} {vdd} {{{t1:e}+hw}} {vdd} {{{t1:e}+hw+rc}} 0 {{{t1:e}+2*hw}} 0 {{{t1:e}+2*hw+rc}} {vdd} {{{t1:e}+3*hw}} {vdd} {{{t1:e}+3*hw+rc}} 0 {{{t1:e}+4*hw}} 0 {{{t1:e}+4*hw+rc}} {vdd} {{{t1:e}+5*hw}} {vdd} {{{t1:e}+5*hw+rc}} 0)"
+        "V{clk} {clk} 0 PWL(0 0 {t1:e} 0 {{{t1:e}+rc}} {vdd} {{{t1:e}+hw}} {vdd} {{{t1:e}+hw+rc}} 0 {{{t1:e}+hw+lw}} 0 {{{t1:e}+hw+lw+rc}} {vdd} {{{t1:e}+2*hw+lw}} {vdd} {{{t1:e}+2*hw+lw+rc}} 0 {{{t1:e}+2*hw+2*lw}} 0 {{{t1:e}+2*hw+2*lw+rc}} {vdd} {{{t1:e}+3*hw+2*lw}} {vdd} {{{t1:e}+3*hw+2*lw+rc}} 0)"
     );
     let _ = writeln!(deck, "V{d} {d} 0 PWL(0 {vdd} {{{t1:e}+hw+rc+0.5e-9}} {vdd} {{{t1:e}+hw+rc+0.55e-9}} 0)");
     if let Some(clear) = &flop.clear {
@@ -409,11 +416,12 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
         let (slew, load) = (&settings.slews[i], &settings.loads[j]);
         let rc = ramp(*slew);
         let hw = settings.steps.table_half(rc, *load);
-        let (t2, t3) = (t1 + 2.0 * hw, t1 + 4.0 * hw);
+        let lw = clock_low(settings, rc);
+        let (t2, t3) = (t1 + hw + lw, t1 + 2.0 * (hw + lw));
         // Only the smallest load needs the third cycle, whose quiet edges give the clock's own energy
         let quiet = j == 0;
-        let stop = if quiet { t1 + 6.0 * hw } else { t1 + 4.0 * hw + 0.1e-9 };
-        let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
+        let stop = if quiet { t3 + hw + lw } else { t2 + hw + 0.1e-9 };
+        let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam lw={lw:e}\nalterparam load={:e}\nreset", load * 1e-12);
         let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rc, *load) * scale);
         for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3", "c3", "c4"] {
             let _ = writeln!(deck, "let {name} = -1e30");
@@ -432,15 +440,15 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
             let _ = writeln!(deck, "meas tran {name} FIND v({q}) AT={:e}", at - 1e-11);
         }
         if quiet {
-            for (name, from, to) in [("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + 2.0 * hw)] {
+            for (name, from, to) in [("e3", t3, t3 + hw), ("e4", t3 + hw, t3 + hw + lw)] {
                 let _ = writeln!(deck, "meas tran {name} INTEG i(vvdd) FROM={from:e} TO={to:e}");
             }
-            for (name, at) in [("l3", t3 + hw), ("l4", t3 + 2.0 * hw)] {
+            for (name, at) in [("l3", t3 + hw), ("l4", t3 + hw + lw)] {
                 let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
             }
-            let _ = writeln!(deck, "meas tran v3 FIND v({q}) AT={:e}", t3 + 2.0 * hw - 1e-11);
+            let _ = writeln!(deck, "meas tran v3 FIND v({q}) AT={:e}", t3 + hw + lw - 1e-11);
             let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
-            let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + 2.0 * hw);
+            let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + hw + lw);
         } else {
             let _ = writeln!(deck, "let e3 = 0\nlet e4 = 0\nlet l3 = 0\nlet l4 = 0\nlet v3 = 0\nlet c3 = 0\nlet c4 = 0");
         }
@@ -456,10 +464,11 @@ fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settin
     let vdd = corner.vdd;
     let (clk, d, q, c) = (node(&flop.clock), node(&flop.data), node(&flop.output), node(clear));
     let mut deck = header(spec, corner, title);
-    let _ = writeln!(deck, ".param rr=1e-10 hw=3e-9 load=1e-15");
+    // After the clear has gone, a fast clock edge raises Q again, which needs no time for a ramp
+    let _ = writeln!(deck, ".param rr=1e-10 hw=3e-9 rw=2e-9 load=1e-15");
     let ta = 6e-9;
     let _ = writeln!(deck, "V{d} {d} 0 {vdd}");
-    let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} {ta:e} {vdd} {{{ta:e}+rr}} 0 {{{ta:e}+hw}} 0 {{{ta:e}+hw+0.05e-9}} {vdd} {{{ta:e}+2*hw+1e-9}} {vdd} {{{ta:e}+2*hw+1e-9+rr}} 0)");
+    let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} {ta:e} {vdd} {{{ta:e}+rr}} 0 {{{ta:e}+hw}} 0 {{{ta:e}+hw+0.05e-9}} {vdd} {{{ta:e}+hw+1e-9+rw}} {vdd} {{{ta:e}+hw+1e-9+rw+rr}} 0)");
     let _ = writeln!(deck, "V{clk} {clk} 0 PWL(0 0 2e-9 0 2.05e-9 {vdd} 4e-9 {vdd} 4.05e-9 0 {{{ta:e}+hw+1e-9}} 0 {{{ta:e}+hw+1.05e-9}} {vdd})");
     deck.push_str(&instance(spec));
     let _ = writeln!(deck, "Cload {q} 0 {{load}}");
@@ -469,9 +478,10 @@ fn clear_deck(spec: &CellSpec, flop: &Flop, clear: &str, corner: &Corner, settin
         let (slew, load) = (&settings.slews[i], &settings.loads[j]);
         let rr = ramp(*slew);
         let hw = settings.steps.table_half(rr, *load);
-        let tb = ta + 2.0 * hw + 1e-9;
+        let rw = settings.steps.table_half(0.0, *load);
+        let tb = ta + hw + 1e-9 + rw;
         let stop = tb + hw;
-        let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam load={:e}\nreset", load * 1e-12);
+        let _ = writeln!(deck, "alterparam rr={rr:e}\nalterparam hw={hw:e}\nalterparam rw={rw:e}\nalterparam load={:e}\nreset", load * 1e-12);
         let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rr, *load) * scale);
         for name in ["da", "sa", "db", "sb", "ea", "eb", "la", "lb", "va", "vb", "vc"] {
             let _ = writeln!(deck, "let {name} = -1e30");
@@ -845,11 +855,11 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
             }
         }
     }
-    let energy = |p: &Vec<f64>, e: usize, l: usize, i: usize, j: usize, rises: bool| {
-        let hw = settings.steps.table_half(ramp(settings.slews[i]), settings.loads[j]);
+    let energy_over = |p: &Vec<f64>, e: usize, l: usize, j: usize, window: f64, rises: bool| {
         let load = settings.loads[j] * 1e-12;
-        ((-p[e] * vdd) - (-p[l] * vdd * hw) - if rises { load * vdd * vdd } else { 0.0 }) * 1e12
+        ((-p[e] * vdd) - (-p[l] * vdd * window) - if rises { load * vdd * vdd } else { 0.0 }) * 1e12
     };
+    let energy = |p: &Vec<f64>, e: usize, l: usize, i: usize, j: usize, rises: bool| energy_over(p, e, l, j, settings.steps.table_half(ramp(settings.slews[i]), settings.loads[j]), rises);
     let clock_rise = EdgeTables {
         cell: table(settings, |i, j| clock[i][j][0] * 1e9),
         transition: table(settings, |i, j| clock[i][j][1] * 1e9),
@@ -861,7 +871,7 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
         power: table(settings, |i, j| energy(&clock[i][j], 5, 9, i, j, false)),
     };
     let clock_rise_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy(&clock[i][0], 6, 10, i, 0, false)).collect();
-    let clock_fall_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy(&clock[i][0], 7, 11, i, 0, false)).collect();
+    let clock_fall_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy_over(&clock[i][0], 7, 11, 0, clock_low(settings, ramp(settings.slews[i])), false)).collect();
     let clock_cap = clock[mid_i][0][15].abs().max(clock[mid_i][0][16].abs()) / vdd * 1e12;
 
     // Clear arc: the slower of clock low and clock high at each point

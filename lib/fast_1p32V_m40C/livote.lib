@@ -748,9 +748,9 @@ library (livote_fast_1p32V_m40C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00258979;
-      rise_capacitance : 0.00258979;
-      fall_capacitance : 0.00258979;
+      capacitance : 0.00258846;
+      rise_capacitance : 0.00258846;
+      fall_capacitance : 0.00258846;
       max_transition : 2.5074;
       min_pulse_width_high : 0.0834823;
       min_pulse_width_low : 0.0849677;
@@ -758,13 +758,13 @@ library (livote_fast_1p32V_m40C) {
         rise_power (PASSIVE_POWER_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.018287, 0.0180748, 0.0183215, 0.0192114, 0.0215632, 0.0270652, 0.0391537" \
+            "0.0182721, 0.0180748, 0.0183215, 0.0192115, 0.0215625, 0.0270652, 0.0391539" \
           );
         }
         fall_power (PASSIVE_POWER_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0251312, 0.0249829, 0.0252775, 0.0262703, 0.0287511, 0.0343953, 0.0466284" \
+            "0.0251217, 0.0249867, 0.0252732, 0.0262691, 0.0287505, 0.0343951, 0.0466283" \
           );
         }
       }
@@ -892,26 +892,26 @@ library (livote_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.108165, 0.162993, 0.189185, 0.229265, 0.293568, 0.399193, 0.574711", \
-            "0.140136, 0.194938, 0.221173, 0.261334, 0.32545, 0.431044, 0.606544", \
-            "0.166779, 0.22146, 0.247724, 0.287996, 0.352528, 0.458468, 0.633941", \
-            "0.206521, 0.261437, 0.287735, 0.328042, 0.392752, 0.499232, 0.67553", \
-            "0.261776, 0.31772, 0.344188, 0.384621, 0.449272, 0.55573, 0.732008", \
-            "0.335327, 0.394169, 0.42118, 0.462049, 0.526909, 0.633056, 0.809397", \
-            "0.430412, 0.495204, 0.523536, 0.565565, 0.631209, 0.737552, 0.912866" \
+            "0.108166, 0.163003, 0.189202, 0.229291, 0.293608, 0.39925, 0.574788", \
+            "0.140136, 0.194944, 0.221182, 0.261349, 0.325473, 0.431078, 0.606593", \
+            "0.166779, 0.221461, 0.247726, 0.288, 0.352535, 0.458479, 0.633959", \
+            "0.206521, 0.261433, 0.287728, 0.328032, 0.392743, 0.499221, 0.67553", \
+            "0.261775, 0.317709, 0.344171, 0.384598, 0.449245, 0.555693, 0.731989", \
+            "0.335327, 0.394153, 0.421155, 0.462014, 0.526867, 0.632995, 0.809357", \
+            "0.430411, 0.495186, 0.523508, 0.565524, 0.631157, 0.737479, 0.912814" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0208195, 0.06643, 0.0954875, 0.145155, 0.230203, 0.374696, 0.617961", \
-            "0.0210461, 0.066495, 0.0956191, 0.145446, 0.230462, 0.374781, 0.617891", \
-            "0.0210198, 0.0665382, 0.0956096, 0.145432, 0.230346, 0.37513, 0.618159", \
-            "0.021764, 0.0667146, 0.0958335, 0.145511, 0.230533, 0.375459, 0.618833", \
-            "0.023451, 0.0675293, 0.0964501, 0.145967, 0.230929, 0.375092, 0.618687", \
-            "0.0270384, 0.0699357, 0.0983936, 0.147489, 0.231901, 0.375466, 0.618714", \
-            "0.0326585, 0.0755833, 0.103389, 0.151618, 0.23462, 0.376987, 0.619113" \
+            "0.0208196, 0.0664312, 0.0954886, 0.145156, 0.230203, 0.374697, 0.617961", \
+            "0.0210462, 0.0664961, 0.0956195, 0.145447, 0.230463, 0.374782, 0.61789", \
+            "0.0210198, 0.0665389, 0.0956104, 0.145433, 0.230346, 0.375131, 0.61816", \
+            "0.021764, 0.0667148, 0.0958341, 0.145512, 0.230533, 0.375459, 0.618833", \
+            "0.023451, 0.0675293, 0.0964499, 0.145966, 0.230929, 0.375094, 0.618687", \
+            "0.0270384, 0.0699371, 0.098395, 0.147489, 0.231901, 0.375463, 0.618714", \
+            "0.0326587, 0.0755849, 0.103391, 0.151621, 0.23462, 0.37699, 0.619112" \
           );
         }
       }
@@ -923,26 +923,26 @@ library (livote_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0997415, 0.156423, 0.181905, 0.220986, 0.284622, 0.390025, 0.565502", \
-            "0.130501, 0.187327, 0.212868, 0.252021, 0.31563, 0.421033, 0.5965", \
-            "0.158724, 0.215667, 0.241233, 0.280464, 0.344416, 0.44983, 0.625296", \
-            "0.201833, 0.26155, 0.287232, 0.326485, 0.39029, 0.495674, 0.673408", \
-            "0.259288, 0.323834, 0.349808, 0.389187, 0.452999, 0.558443, 0.735392", \
-            "0.332137, 0.402542, 0.428767, 0.468167, 0.531777, 0.637229, 0.813827", \
-            "0.42203, 0.498304, 0.524598, 0.563891, 0.627169, 0.731717, 0.904914" \
+            "0.099741, 0.156423, 0.181905, 0.220986, 0.284622, 0.390025, 0.565502", \
+            "0.130499, 0.187324, 0.212866, 0.252019, 0.315629, 0.421032, 0.596499", \
+            "0.158719, 0.215663, 0.24123, 0.280462, 0.344414, 0.449829, 0.625296", \
+            "0.201822, 0.26154, 0.287224, 0.326479, 0.390285, 0.495671, 0.673405", \
+            "0.259265, 0.323811, 0.349788, 0.389172, 0.452987, 0.558436, 0.735389", \
+            "0.33208, 0.402487, 0.428719, 0.468129, 0.531748, 0.637207, 0.813813", \
+            "0.421908, 0.498195, 0.5245, 0.563807, 0.627102, 0.73167, 0.904879" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0250461, 0.0662574, 0.0935926, 0.142351, 0.227748, 0.373086, 0.616889", \
-            "0.0254012, 0.0665493, 0.0939437, 0.142745, 0.227881, 0.373223, 0.616938", \
-            "0.0262982, 0.0668334, 0.0939911, 0.142643, 0.228169, 0.373362, 0.617025", \
-            "0.0312088, 0.0686172, 0.0951051, 0.143295, 0.228345, 0.373871, 0.617742", \
-            "0.0395374, 0.071897, 0.0970674, 0.144512, 0.229094, 0.373605, 0.617812", \
-            "0.0515373, 0.0761428, 0.0994419, 0.14583, 0.229586, 0.374237, 0.618039", \
-            "0.0676992, 0.0812134, 0.102167, 0.147281, 0.230299, 0.374566, 0.618036" \
+            "0.025046, 0.0662572, 0.0935925, 0.142351, 0.227748, 0.373086, 0.616889", \
+            "0.0254012, 0.0665487, 0.0939435, 0.142745, 0.227881, 0.373223, 0.616938", \
+            "0.0262981, 0.0668324, 0.0939904, 0.142643, 0.228169, 0.373362, 0.617025", \
+            "0.0312075, 0.0686155, 0.0951043, 0.143295, 0.228345, 0.373871, 0.617742", \
+            "0.0395348, 0.0718933, 0.0970654, 0.144512, 0.229094, 0.373606, 0.617812", \
+            "0.0515291, 0.0761321, 0.0994376, 0.145831, 0.229586, 0.374236, 0.61804", \
+            "0.0676913, 0.0812029, 0.102167, 0.147282, 0.230294, 0.374566, 0.618035" \
           );
         }
       }
@@ -965,13 +965,13 @@ library (livote_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0383823, 0.0390467, 0.038679, 0.0388959, 0.0390348, 0.0391993, 0.0375939", \
-            "0.0380597, 0.0382903, 0.0381062, 0.0365875, 0.0383417, 0.0394471, 0.0359948", \
-            "0.0382602, 0.0384645, 0.0388734, 0.0418421, 0.0361161, 0.036517, 0.0390664", \
-            "0.0392438, 0.0393695, 0.0394846, 0.0398466, 0.0406993, 0.040826, 0.0407929", \
-            "0.0419705, 0.0419557, 0.0420561, 0.0422466, 0.0423229, 0.0425764, 0.0420912", \
-            "0.0483993, 0.0481456, 0.0482252, 0.0482885, 0.0489929, 0.049207, 0.0470059", \
-            "0.062322, 0.0616642, 0.0616746, 0.0616862, 0.0613671, 0.0612233, 0.06429" \
+            "0.0383827, 0.0390438, 0.0387046, 0.0389185, 0.0390594, 0.0392697, 0.0374942", \
+            "0.0380515, 0.0382974, 0.038115, 0.0366004, 0.0383515, 0.0394404, 0.0361416", \
+            "0.0382631, 0.0384717, 0.0388785, 0.0418542, 0.0361324, 0.0365488, 0.0391111", \
+            "0.0392427, 0.0393767, 0.039498, 0.0398617, 0.0407115, 0.0408504, 0.0408264", \
+            "0.0419709, 0.0419629, 0.0420684, 0.0422639, 0.0418255, 0.0425921, 0.0421028", \
+            "0.0484001, 0.0481547, 0.0482358, 0.0483926, 0.0490088, 0.0492324, 0.0470293", \
+            "0.0623226, 0.0616724, 0.0616868, 0.0617022, 0.0613868, 0.0612428, 0.0643108" \
           );
         }
       }
@@ -981,13 +981,13 @@ library (livote_fast_1p32V_m40C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0400915, 0.0404586, 0.0400347, 0.0403501, 0.040578, 0.0409085, 0.0380398", \
-            "0.0402351, 0.0400079, 0.0403989, 0.0401595, 0.0401519, 0.0422668, 0.0384717", \
-            "0.0408726, 0.0405106, 0.0405959, 0.0428266, 0.041732, 0.0418494, 0.0397234", \
-            "0.0430896, 0.0423812, 0.0424005, 0.0424988, 0.0425297, 0.0424206, 0.0440072", \
-            "0.0484265, 0.0472068, 0.0471139, 0.0471753, 0.0466552, 0.0461876, 0.0459366", \
-            "0.0593177, 0.0574376, 0.0571693, 0.0569998, 0.056815, 0.0579026, 0.0560599", \
-            "0.079742, 0.0770406, 0.0765618, 0.0761248, 0.0760319, 0.0747844, 0.0763772" \
+            "0.0400912, 0.0404585, 0.0400346, 0.0403499, 0.0405568, 0.0409094, 0.0380394", \
+            "0.0402268, 0.0400136, 0.0403986, 0.0401767, 0.0401601, 0.0422452, 0.0384708", \
+            "0.0408701, 0.040506, 0.0405888, 0.042825, 0.0417429, 0.0417069, 0.0397232", \
+            "0.0430839, 0.0423816, 0.0423985, 0.0424974, 0.0425365, 0.0424375, 0.044025", \
+            "0.0484219, 0.0472068, 0.0471114, 0.0471732, 0.0466535, 0.0461863, 0.0459429", \
+            "0.0593131, 0.0574337, 0.0571656, 0.0569995, 0.0568099, 0.0578746, 0.0560597", \
+            "0.0797394, 0.0770372, 0.0765578, 0.0761233, 0.0760155, 0.0747374, 0.0763742" \
           );
         }
       }

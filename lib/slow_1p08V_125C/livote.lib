@@ -748,9 +748,9 @@ library (livote_slow_1p08V_125C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.00240328;
-      rise_capacitance : 0.00240328;
-      fall_capacitance : 0.00240328;
+      capacitance : 0.00240199;
+      rise_capacitance : 0.00240199;
+      fall_capacitance : 0.00240199;
       max_transition : 2.5074;
       min_pulse_width_high : 0.203606;
       min_pulse_width_low : 0.211119;
@@ -758,13 +758,13 @@ library (livote_slow_1p08V_125C) {
         rise_power (PASSIVE_POWER_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0122882, 0.0121355, 0.012024, 0.011945, 0.0120335, 0.0124959, 0.013765" \
+            "0.0122787, 0.0121355, 0.012024, 0.011945, 0.012033, 0.0124959, 0.0137651" \
           );
         }
         fall_power (PASSIVE_POWER_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0166642, 0.0165215, 0.0164386, 0.0163666, 0.016456, 0.0169066, 0.0181386" \
+            "0.0166633, 0.0165241, 0.0164386, 0.0163658, 0.0164557, 0.0169063, 0.0181384" \
           );
         }
       }
@@ -892,26 +892,26 @@ library (livote_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.264077, 0.398346, 0.462173, 0.561051, 0.721252, 0.985649, 1.42554", \
-            "0.300206, 0.434498, 0.498311, 0.597143, 0.7573, 1.02168, 1.46157", \
-            "0.336121, 0.470414, 0.534254, 0.633129, 0.79325, 1.05745, 1.49735", \
-            "0.404734, 0.538913, 0.602781, 0.701727, 0.862037, 1.12651, 1.56638", \
-            "0.51822, 0.652299, 0.716209, 0.815228, 0.975633, 1.24045, 1.68078", \
-            "0.683687, 0.819203, 0.883369, 0.982591, 1.14307, 1.4079, 1.84833", \
-            "0.909704, 1.05165, 1.11674, 1.21676, 1.37752, 1.64227, 2.08243" \
+            "0.264079, 0.398404, 0.462269, 0.561201, 0.72148, 0.985981, 1.426", \
+            "0.300208, 0.434556, 0.498405, 0.59729, 0.757522, 1.022, 1.46202", \
+            "0.336123, 0.470468, 0.534342, 0.633268, 0.793457, 1.05774, 1.49776", \
+            "0.404736, 0.538955, 0.602852, 0.701839, 0.862209, 1.12676, 1.56673", \
+            "0.518221, 0.652322, 0.716248, 0.815291, 0.975732, 1.24059, 1.68099", \
+            "0.683687, 0.8192, 0.883366, 0.982588, 1.14307, 1.40791, 1.84835", \
+            "0.909703, 1.05162, 1.11669, 1.21669, 1.37742, 1.64214, 2.08225" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0530699, 0.159939, 0.229316, 0.349679, 0.55669, 0.907609, 1.49711", \
-            "0.0531755, 0.159973, 0.229396, 0.349793, 0.556746, 0.90766, 1.49714", \
-            "0.0531529, 0.160012, 0.229411, 0.349802, 0.556855, 0.907687, 1.49695", \
-            "0.053066, 0.159999, 0.229408, 0.349775, 0.556855, 0.907785, 1.49735", \
-            "0.0536414, 0.160078, 0.229425, 0.349811, 0.556796, 0.907807, 1.49741", \
-            "0.0570608, 0.16109, 0.230159, 0.35031, 0.557092, 0.90772, 1.49743", \
-            "0.0661644, 0.165294, 0.233456, 0.352727, 0.558288, 0.908076, 1.49732" \
+            "0.0530705, 0.159945, 0.229322, 0.349686, 0.556694, 0.90761, 1.49711", \
+            "0.0531761, 0.159981, 0.229402, 0.349798, 0.556753, 0.907662, 1.49714", \
+            "0.0531535, 0.160018, 0.229418, 0.349808, 0.55686, 0.907684, 1.49695", \
+            "0.0530665, 0.160005, 0.229413, 0.349778, 0.556857, 0.907782, 1.49735", \
+            "0.0536418, 0.16008, 0.229429, 0.349814, 0.556797, 0.907806, 1.49741", \
+            "0.0570609, 0.161092, 0.23016, 0.350311, 0.557093, 0.90772, 1.49743", \
+            "0.0661644, 0.165295, 0.233457, 0.352729, 0.558289, 0.908077, 1.49732" \
           );
         }
       }
@@ -923,26 +923,26 @@ library (livote_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.251412, 0.389878, 0.452514, 0.549582, 0.708738, 0.972931, 1.4129", \
-            "0.286519, 0.424991, 0.487596, 0.584546, 0.743574, 1.00775, 1.44772", \
-            "0.32136, 0.45986, 0.522498, 0.619533, 0.778559, 1.04254, 1.48249", \
-            "0.389856, 0.528588, 0.591279, 0.688411, 0.847612, 1.1119, 1.55188", \
-            "0.513089, 0.653787, 0.716493, 0.813626, 0.972856, 1.237, 1.67703", \
-            "0.69193, 0.845391, 0.908801, 1.00626, 1.16559, 1.4299, 1.87008", \
-            "0.928268, 1.10141, 1.16572, 1.26352, 1.42278, 1.68705, 2.12718" \
+            "0.25141, 0.389876, 0.452512, 0.549581, 0.708738, 0.972931, 1.4129", \
+            "0.286508, 0.42498, 0.487588, 0.58454, 0.74357, 1.00775, 1.44772", \
+            "0.321341, 0.459842, 0.522484, 0.619523, 0.778552, 1.04253, 1.48249", \
+            "0.389825, 0.528558, 0.591254, 0.688393, 0.847599, 1.1119, 1.55188", \
+            "0.513026, 0.653728, 0.716444, 0.813588, 0.972829, 1.23698, 1.67702", \
+            "0.691798, 0.845251, 0.90868, 1.00617, 1.16552, 1.42985, 1.87004", \
+            "0.928002, 1.10109, 1.16544, 1.26327, 1.42259, 1.68691, 2.12709" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0623865, 0.159403, 0.225446, 0.344005, 0.551625, 0.904122, 1.49449", \
-            "0.0624651, 0.159473, 0.225576, 0.344122, 0.551686, 0.904174, 1.49451", \
-            "0.062533, 0.159578, 0.225614, 0.344153, 0.551782, 0.904284, 1.49461", \
-            "0.062967, 0.160003, 0.225773, 0.344213, 0.551769, 0.904378, 1.49476", \
-            "0.0686641, 0.16109, 0.226344, 0.344431, 0.551855, 0.904378, 1.49482", \
-            "0.0869839, 0.167954, 0.230266, 0.346421, 0.552701, 0.904605, 1.49464", \
-            "0.118758, 0.178499, 0.236175, 0.34967, 0.554208, 0.905357, 1.4954" \
+            "0.0623862, 0.159403, 0.225445, 0.344005, 0.551625, 0.904122, 1.49449", \
+            "0.0624638, 0.159471, 0.225575, 0.344122, 0.551686, 0.904174, 1.49451", \
+            "0.0625312, 0.159574, 0.225613, 0.344153, 0.551782, 0.904284, 1.49461", \
+            "0.0629632, 0.159996, 0.225771, 0.344213, 0.551769, 0.904378, 1.49476", \
+            "0.0686596, 0.161079, 0.22634, 0.344429, 0.551855, 0.904379, 1.49482", \
+            "0.0869756, 0.167927, 0.230256, 0.346417, 0.5527, 0.904606, 1.49464", \
+            "0.118721, 0.178439, 0.236158, 0.34966, 0.554209, 0.905359, 1.4954" \
           );
         }
       }
@@ -965,13 +965,13 @@ library (livote_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256942, 0.0259893, 0.0260087, 0.0260581, 0.0261006, 0.0261228, 0.0259619", \
-            "0.0255366, 0.0258082, 0.0258553, 0.0259377, 0.0259394, 0.0252829, 0.0267874", \
-            "0.0253802, 0.0256553, 0.0257055, 0.0258876, 0.0257899, 0.0256798, 0.025815", \
-            "0.0252317, 0.0254979, 0.0255648, 0.0256629, 0.0255257, 0.0261444, 0.022705", \
-            "0.0252592, 0.0255011, 0.0255685, 0.0257968, 0.0256224, 0.0258852, 0.0273713", \
-            "0.0257435, 0.02594, 0.0260026, 0.0260631, 0.0260693, 0.0260637, 0.02649", \
-            "0.0272318, 0.0273463, 0.0274052, 0.0274626, 0.0275499, 0.0275315, 0.0273445" \
+            "0.0256943, 0.0259868, 0.026029, 0.0260751, 0.0261171, 0.0261605, 0.0260144", \
+            "0.0255342, 0.0258151, 0.0258662, 0.025959, 0.0259548, 0.0253318, 0.026836", \
+            "0.0253821, 0.0256621, 0.0257141, 0.0259046, 0.0258115, 0.0257097, 0.0258573", \
+            "0.025231, 0.0255047, 0.0255773, 0.0256801, 0.025551, 0.0261889, 0.0227483", \
+            "0.0252595, 0.025508, 0.0255801, 0.0258154, 0.0256539, 0.0259286, 0.027423", \
+            "0.0257441, 0.0259467, 0.0260133, 0.0260766, 0.0260951, 0.0260996, 0.026543", \
+            "0.0272323, 0.027353, 0.0274158, 0.0274787, 0.0275744, 0.0275671, 0.0273939" \
           );
         }
       }
@@ -981,13 +981,13 @@ library (livote_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026607, 0.0267786, 0.0268243, 0.0269009, 0.0269641, 0.0270136, 0.0268901", \
-            "0.0264376, 0.0265617, 0.0266655, 0.0269976, 0.0267229, 0.0263826, 0.0272447", \
-            "0.0263684, 0.0264838, 0.0265903, 0.0268363, 0.0264402, 0.0264334, 0.0266869", \
-            "0.0263208, 0.0263994, 0.0264735, 0.0266285, 0.0266569, 0.0283759, 0.0274952", \
-            "0.0265319, 0.0265098, 0.0265772, 0.0267436, 0.0266477, 0.0279675, 0.0261081", \
-            "0.0275293, 0.027333, 0.0273554, 0.0274043, 0.0274518, 0.0274284, 0.0278603", \
-            "0.0301209, 0.0296549, 0.02962, 0.0296204, 0.0296351, 0.0295978, 0.0295064" \
+            "0.0266066, 0.0267784, 0.0268242, 0.0269008, 0.0269504, 0.0270138, 0.0268901", \
+            "0.0264313, 0.026565, 0.0266645, 0.027008, 0.0267285, 0.0263671, 0.0272446", \
+            "0.0263655, 0.0264797, 0.0265845, 0.0268339, 0.0264383, 0.0264986, 0.0266865", \
+            "0.0263148, 0.0263963, 0.0264709, 0.0266263, 0.0266602, 0.0283802, 0.0274919", \
+            "0.0265259, 0.0265049, 0.026573, 0.0267398, 0.0266446, 0.0279654, 0.0260969", \
+            "0.0275232, 0.0273269, 0.0273497, 0.0274004, 0.0274465, 0.0274274, 0.0278579", \
+            "0.0301173, 0.0296495, 0.0296142, 0.0296148, 0.02963, 0.0295931, 0.0295027" \
           );
         }
       }

@@ -748,9 +748,9 @@ library (livote_typ_1p20V_25C) {
     pin (CLK) {
       direction : "input";
       clock : true;
-      capacitance : 0.0024937;
-      rise_capacitance : 0.0024937;
-      fall_capacitance : 0.0024937;
+      capacitance : 0.00249239;
+      rise_capacitance : 0.00249239;
+      fall_capacitance : 0.00249239;
       max_transition : 2.5074;
       min_pulse_width_high : 0.124718;
       min_pulse_width_low : 0.133734;
@@ -758,13 +758,13 @@ library (livote_typ_1p20V_25C) {
         rise_power (PASSIVE_POWER_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.0151282, 0.0148626, 0.0147688, 0.0148669, 0.0153984, 0.0168884, 0.0204518" \
+            "0.0151162, 0.0148626, 0.0147688, 0.0148669, 0.0153978, 0.0168884, 0.0204519" \
           );
         }
         fall_power (PASSIVE_POWER_7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           values ( \
-            "0.020635, 0.0204193, 0.0203531, 0.0204733, 0.0210422, 0.0225754, 0.0261824" \
+            "0.0206385, 0.0204225, 0.0203528, 0.0204723, 0.0210417, 0.0225751, 0.0261822" \
           );
         }
       }
@@ -892,26 +892,26 @@ library (livote_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.16394, 0.247465, 0.286615, 0.346612, 0.442959, 0.601255, 0.864325", \
-            "0.19885, 0.282366, 0.321522, 0.38149, 0.477766, 0.636035, 0.899113", \
-            "0.231874, 0.31532, 0.354497, 0.414547, 0.510963, 0.668904, 0.931949", \
-            "0.287413, 0.370728, 0.409932, 0.470055, 0.566593, 0.72518, 0.988819", \
-            "0.369304, 0.453099, 0.492399, 0.552584, 0.64923, 0.808065, 1.072", \
-            "0.481822, 0.568121, 0.607802, 0.668333, 0.765064, 0.9238, 1.18727", \
-            "0.628933, 0.72211, 0.763019, 0.824656, 0.921886, 1.08073, 1.34384" \
+            "0.163941, 0.247482, 0.286644, 0.346657, 0.443029, 0.601359, 0.864473", \
+            "0.198851, 0.282381, 0.321548, 0.38153, 0.477826, 0.636125, 0.899241", \
+            "0.231874, 0.315331, 0.354517, 0.414578, 0.511009, 0.668969, 0.932045", \
+            "0.287413, 0.370733, 0.409941, 0.47007, 0.566616, 0.725211, 0.988862", \
+            "0.369303, 0.453095, 0.492394, 0.552576, 0.649221, 0.808062, 1.072", \
+            "0.481821, 0.568109, 0.607782, 0.668303, 0.765022, 0.923761, 1.18722", \
+            "0.628932, 0.72209, 0.762986, 0.824606, 0.921815, 1.08065, 1.34373" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0322786, 0.0985201, 0.140549, 0.21285, 0.336944, 0.547783, 0.902764", \
-            "0.032422, 0.0985893, 0.140702, 0.213006, 0.33712, 0.547829, 0.902762", \
-            "0.0323307, 0.0986021, 0.140701, 0.212936, 0.337126, 0.547944, 0.902905", \
-            "0.0325096, 0.09861, 0.140643, 0.213006, 0.337226, 0.548144, 0.903261", \
-            "0.0339483, 0.0989655, 0.14096, 0.213233, 0.337263, 0.548259, 0.903096", \
-            "0.037784, 0.10066, 0.142296, 0.214128, 0.33771, 0.54824, 0.902927", \
-            "0.0451887, 0.105867, 0.146727, 0.217712, 0.340037, 0.549072, 0.902974" \
+            "0.0322788, 0.0985226, 0.140552, 0.212852, 0.336945, 0.547784, 0.902764", \
+            "0.0324222, 0.0985907, 0.140703, 0.213008, 0.337121, 0.54783, 0.902757", \
+            "0.0323308, 0.0986037, 0.140702, 0.212937, 0.337126, 0.547943, 0.902905", \
+            "0.0325097, 0.0986109, 0.140645, 0.213007, 0.337227, 0.548145, 0.903261", \
+            "0.0339484, 0.0989661, 0.14096, 0.213233, 0.337263, 0.548259, 0.903096", \
+            "0.0377841, 0.10066, 0.142297, 0.214129, 0.337709, 0.548238, 0.902925", \
+            "0.0451887, 0.105868, 0.14673, 0.217712, 0.340037, 0.549074, 0.90297" \
           );
         }
       }
@@ -923,26 +923,26 @@ library (livote_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.157291, 0.243576, 0.281779, 0.340356, 0.435745, 0.593744, 0.856785", \
-            "0.190636, 0.276959, 0.315157, 0.37367, 0.468968, 0.626951, 0.889981", \
-            "0.22317, 0.309606, 0.347859, 0.4065, 0.501921, 0.660032, 0.923058", \
-            "0.283245, 0.370201, 0.408481, 0.467184, 0.562712, 0.720922, 0.984381", \
-            "0.372766, 0.465724, 0.504338, 0.563182, 0.658735, 0.816932, 1.07982", \
-            "0.491505, 0.594121, 0.63327, 0.692363, 0.787967, 0.946048, 1.20951", \
-            "0.640892, 0.755337, 0.794958, 0.854218, 0.949653, 1.10738, 1.3704" \
+            "0.15729, 0.243576, 0.281778, 0.340355, 0.435744, 0.593744, 0.856785", \
+            "0.190631, 0.276954, 0.315153, 0.373667, 0.468966, 0.62695, 0.88998", \
+            "0.223162, 0.309598, 0.347852, 0.406495, 0.501917, 0.660029, 0.923057", \
+            "0.283229, 0.370186, 0.408468, 0.467175, 0.562706, 0.720917, 0.984377", \
+            "0.372728, 0.465687, 0.504307, 0.563158, 0.658717, 0.81692, 1.07981", \
+            "0.491423, 0.59403, 0.63319, 0.692299, 0.787919, 0.946014, 1.20949", \
+            "0.640715, 0.755136, 0.794779, 0.854066, 0.949531, 1.10729, 1.37034" \
           );
         }
         fall_transition (TIMING_DELAY_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0388256, 0.0979921, 0.137643, 0.208635, 0.33318, 0.545232, 0.900995", \
-            "0.0389342, 0.0981443, 0.137804, 0.208894, 0.33328, 0.545275, 0.901022", \
-            "0.0391908, 0.098326, 0.137938, 0.208881, 0.333458, 0.545535, 0.901118", \
-            "0.0413695, 0.0988312, 0.138148, 0.208936, 0.333468, 0.545531, 0.901552", \
-            "0.0505324, 0.102112, 0.140098, 0.210043, 0.333924, 0.545779, 0.901479", \
-            "0.0665228, 0.107649, 0.143419, 0.211961, 0.334877, 0.546179, 0.90184", \
-            "0.0900855, 0.114801, 0.147435, 0.214185, 0.335978, 0.546783, 0.90221" \
+            "0.0388254, 0.0979919, 0.137643, 0.208634, 0.33318, 0.545232, 0.900995", \
+            "0.0389328, 0.0981432, 0.137804, 0.208894, 0.33328, 0.545275, 0.901022", \
+            "0.0391903, 0.0983243, 0.137937, 0.20888, 0.333458, 0.545535, 0.901118", \
+            "0.0413687, 0.0988274, 0.138146, 0.208936, 0.333468, 0.545531, 0.901552", \
+            "0.050526, 0.102105, 0.140097, 0.210042, 0.333924, 0.545779, 0.901479", \
+            "0.066512, 0.107632, 0.143414, 0.21196, 0.334875, 0.54618, 0.90184", \
+            "0.090059, 0.114771, 0.147427, 0.214181, 0.335976, 0.546783, 0.902211" \
           );
         }
       }
@@ -965,13 +965,13 @@ library (livote_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0315153, 0.0318646, 0.0318932, 0.0319486, 0.0319966, 0.032016, 0.0318964", \
-            "0.0311989, 0.0315204, 0.0313869, 0.0326307, 0.0317871, 0.0281559, 0.0356385", \
-            "0.0310268, 0.0313469, 0.0313348, 0.0312729, 0.0313687, 0.031792, 0.0307305", \
-            "0.0310525, 0.0313454, 0.031429, 0.0319496, 0.0319173, 0.0285851, 0.0379074", \
-            "0.0315976, 0.0318368, 0.0319194, 0.0320439, 0.0319851, 0.0326362, 0.0323604", \
-            "0.0333122, 0.0334577, 0.0335361, 0.0336224, 0.0337396, 0.0334606, 0.033047", \
-            "0.037471, 0.0374516, 0.0375143, 0.037591, 0.0376022, 0.0373083, 0.0371346" \
+            "0.0315151, 0.0318578, 0.0319126, 0.0319607, 0.0320032, 0.0320431, 0.031938", \
+            "0.0311973, 0.0315251, 0.0313939, 0.0326516, 0.0317922, 0.0282072, 0.0356377", \
+            "0.0310291, 0.0313517, 0.0313397, 0.0312752, 0.0313848, 0.031786, 0.0307444", \
+            "0.0310515, 0.0313502, 0.0314388, 0.031962, 0.0319307, 0.0286325, 0.0379351", \
+            "0.0315978, 0.0318415, 0.0319281, 0.032057, 0.0322076, 0.0326544, 0.0323804", \
+            "0.0333127, 0.0334618, 0.0335437, 0.0336528, 0.0337565, 0.0334777, 0.0330666", \
+            "0.0374714, 0.0374565, 0.0375218, 0.0376018, 0.0376173, 0.0373235, 0.03716" \
           );
         }
       }
@@ -981,13 +981,13 @@ library (livote_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0327091, 0.0329125, 0.0328992, 0.0330139, 0.0331005, 0.033186, 0.0326872", \
-            "0.0325157, 0.0325839, 0.0327937, 0.0340428, 0.032837, 0.0301547, 0.0366027", \
-            "0.0325039, 0.032541, 0.0326589, 0.0330487, 0.0318595, 0.0316055, 0.0335856", \
-            "0.032791, 0.0327092, 0.0328123, 0.0334345, 0.0334923, 0.0359654, 0.0299242", \
-            "0.034073, 0.0337608, 0.0337883, 0.0338872, 0.0337729, 0.0337601, 0.0348743", \
-            "0.0373892, 0.0367273, 0.0366844, 0.0366862, 0.0366418, 0.0363854, 0.0361127", \
-            "0.0444357, 0.0432974, 0.043149, 0.043045, 0.0430316, 0.042793, 0.0423633" \
+            "0.0327087, 0.0329125, 0.0328991, 0.0330138, 0.0330833, 0.0331865, 0.0326873", \
+            "0.0325085, 0.0325886, 0.0327927, 0.0340567, 0.0328442, 0.030132, 0.0366028", \
+            "0.032501, 0.0325363, 0.0326527, 0.0330463, 0.0318528, 0.0317308, 0.0335853", \
+            "0.032785, 0.0327062, 0.03281, 0.0334335, 0.0334924, 0.035979, 0.0299545", \
+            "0.0340672, 0.0337563, 0.0337848, 0.033884, 0.0337706, 0.0337581, 0.0348668", \
+            "0.0373832, 0.0367218, 0.0366793, 0.0366829, 0.0366372, 0.036386, 0.0361107", \
+            "0.0444314, 0.0432925, 0.0431438, 0.0430407, 0.04303, 0.0427885, 0.0423613" \
           );
         }
       }

@@ -84,7 +84,7 @@ Every kind of run has its own maximum step and length, chosen by measurement at 
 
 | run | maximum step | length |
 |---|---|---|
-| delay, slew and energy tables | 200 ps per pF of load, at least 5 ps and at most 50 ps, and never over a tenth of the input ramp | input ramp, then 2 ns and 50 ns per pF for each half |
+| delay, slew and energy tables | 200 ps per pF of load, at least 5 ps and at most 50 ps, and never over a tenth of the input ramp | input ramp, then 2 ns and 50 ns per pF for each half; the flip-flop's clock stays low only for its ramp and 2 ns, because Q does not move then, and Q rising again after a clear has no ramp in its half |
 | constraint searches | 50 ps (20 ps and 10 ps where ngspice stops) | 10 trials a run, Q read 1 ns after the end of each test edge |
 | pulse-width searches | 5 ps (2 ps and 1 ps where ngspice stops) | as constraint searches |
 | flip-flop pin capacitance | 5 ps | 20 ns |
@@ -100,7 +100,7 @@ signoff does not simulate the least pulse widths again, and at a 50 ps step the 
 
 ### Characterisation bounds
 
-Each cell has a bound on its ngspice CPU time at one corner: 4 core-minutes for a voter and 6 for a flip-flop, and the redundant cells will have 6 each. Before the steps above were chosen, livote_dfr_x1 took 1,726 s (28.8 core-minutes) at the typical corner and the voters 216 s and 293 s, and now they take about 270 s and 85 to 120 s. The characteriser writes build/char/<corner>/effort.txt, reads it back and stops with an error, writing no Liberty, when a cell is over its bound. A run with `--steps` is a study of the steps, and its effort is printed beside the bound without stopping it.
+Each cell has a bound on its ngspice CPU time at one corner: 4 core-minutes for a voter and 6 for a flip-flop, and the redundant cells will have 6 each. Before the steps above were chosen, livote_dfr_x1 took 1,726 s (28.8 core-minutes) at the typical corner and the voters 216 s and 293 s, and now they take 256 to 283 s and 85 to 116 s (`make all`, 22 December 2026). The characteriser writes build/char/<corner>/effort.txt, reads it back and stops with an error, writing no Liberty, when a cell is over its bound. A run with `--steps` is a study of the steps, and a run of kit cells from a description file (`--cells`, as `make compare` and `make compare-flop` do) only serves a comparison, so the effort of either is printed beside the bound without stopping it.
 
 `tests/check_models.sh` compares one figure of each kind in the typical Liberty of livote_maj3_x1 with a calculation or a deck of its own: pin capacitance with the gate-area estimate, leakage with a DC operating point, one delay with a separate transient deck and one energy with the integrated supply charge.
 
@@ -112,6 +112,6 @@ Each cell has a bound on its ngspice CPU time at one corner: 4 core-minutes for 
 
 A cell whose stick source has an `ff` line goes to the sequential characteriser (src/sequential.rs): CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns on both pins, and the least pulse widths of CLK high, CLK low and RESET_B low. The arcs sweep their tables in one ngspice process each, as for the voters.
 
-Each constraint is searched at each table point with runs of 10 trials on one transient, at most 4 runs, the rising and falling data sharing the runs. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. The value published is the least offset that worked above every offset that failed, once the two lie within 3 ps. Beyond 10 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 215 transients per corner, within the 250 that the characteriser is allowed, and 4.5 to 5.3 core-minutes of ngspice CPU, against its bound of 6 (`make all`, 22 December 2026, 8 workers). The CPU time of the very same runs has varied by up to 30% from one run to the next on this machine, so that margin is thinner than it looks.
+Each constraint is searched at each table point with runs of 10 trials on one transient, at most 4 runs, the rising and falling data sharing the runs. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. The value published is the least offset that worked above every offset that failed, once the two lie within 3 ps. Beyond 10 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 215 transients per corner, within the 250 that the characteriser is allowed, and 4.2 to 4.8 core-minutes of ngspice CPU against its bound of 6 (`make all`, 22 December 2026, 8 workers). The CPU time of the very same work varies widely on this machine, whose cores are shared with other machines: one and the same 20 ns deck took 1.1 s in one run and 2.4 s in another, and the flip-flop at the fast corner once took 6.04 core-minutes, over its bound, and 4.2 in the next run. A build can therefore stop at the bound in a busy hour, and the margin is thinner than the typical figures suggest.
 
 Leakage of a flip-flop is found in two runs. A transient walks the cell through its static states, and the level of every inner net at the end of each state is kept. One operating point then holds a copy of the cell for each state, with its own supply and inputs, and each copy is started from its state's levels with `.nodeset`, so that the latches stay as the walk left them. The supply and input currents of that operating point give each state's leakage.

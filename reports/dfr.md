@@ -5,7 +5,7 @@ livote_dfr_x1 is compared with the kit's sg13g2_dfrbpq_1 at typ_1p20V_25C. Both 
 | cell | area (um2) | CLK to Q rise (ps) | CLK to Q fall (ps) | setup (ps) | hold (ps) | clock energy (fJ) | leakage (pW) |
 |---|---|---|---|---|---|---|---|
 | livote_dfr_x1 | 67.13 | 556.9 | 470.1 | 53.7 | 49.4 | 35.34 | 433.6 |
-| sg13g2_dfrbpq_1 | 48.99 | 413.3 | 390.3 | 180.0 | -135.3 | 22.14 | 456.7 |
+| sg13g2_dfrbpq_1 | 48.99 | 413.3 | 390.4 | 180.0 | -135.3 | 22.14 | 456.7 |
 
 The critical charge of a storage node is the least charge of a double-exponential pulse (5 ps rise, 50 ps fall) that disturbs Q with the node's latch opaque. The figures of livote_dfr_x1 come from the dcu_dfr bench as signoff ran it at typ_1p20V_25C (`build/signoff/livote/spec/dcu_dfr/typ_1p20V_25C/command.log`), and those of sg13g2_dfrbpq_1 from the same bench run outside signoff with LIVOTE_DCU_CELL=sg13g2_dfrbpq_1 (`build/kit/dcu/bench.log`, made by `make compare-flop`). The kit cell's storage nets are named as in its schematic: net6 and net4 in the master, net5 and net2 in the slave.
 

@@ -4,8 +4,8 @@ Each cell at typ_1p20V_25C on the kit's seven slews and loads of 0.001, 0.0648 a
 
 ## livote_maj3_x1
 
-- reference: 126 transients, 300.0 s of ngspice CPU
-- chosen: 126 transients, 45.4 s of ngspice CPU
+- reference: 126 transients, 353.4 s of ngspice CPU
+- chosen: 126 transients, 62.2 s of ngspice CPU
 
 | cell | figure | where | build/study/livote_maj3_x1/reference.lib | build/study/livote_maj3_x1/chosen.lib | difference | relative |
 |---|---|---|---|---|---|---|
@@ -17,8 +17,8 @@ Each cell at typ_1p20V_25C on the kit's seven slews and loads of 0.001, 0.0648 a
 
 ## livote_maj3n_x1
 
-- reference: 126 transients, 405.3 s of ngspice CPU
-- chosen: 126 transients, 49.6 s of ngspice CPU
+- reference: 126 transients, 453.8 s of ngspice CPU
+- chosen: 126 transients, 54.6 s of ngspice CPU
 
 | cell | figure | where | build/study/livote_maj3n_x1/reference.lib | build/study/livote_maj3n_x1/chosen.lib | difference | relative |
 |---|---|---|---|---|---|---|
@@ -30,15 +30,15 @@ Each cell at typ_1p20V_25C on the kit's seven slews and loads of 0.001, 0.0648 a
 
 ## livote_dfr_x1
 
-- reference: 159 transients, 580.7 s of ngspice CPU
-- chosen: 159 transients, 214.7 s of ngspice CPU
+- reference: 159 transients, 528.5 s of ngspice CPU
+- chosen: 159 transients, 235.5 s of ngspice CPU
 
 | cell | figure | where | build/study/livote_dfr_x1/reference.lib | build/study/livote_dfr_x1/chosen.lib | difference | relative |
 |---|---|---|---|---|---|---|
 | livote_dfr_x1 | delay (ns) | CLK->Q rising_edge cell_rise [3][2] | 1.20534 | 1.21011 | +0.00477 | +0.40% |
 | livote_dfr_x1 | slew (ns) | RESET_B->Q clear fall_transition [3][2] | 0.90099 | 0.90155 | +0.00056 | +0.06% |
-| livote_dfr_x1 | energy (pJ) | CLK->Q rising_edge fall_power [3][2] | 0.03154 | 0.03791 | +0.00637 | +20.21% |
+| livote_dfr_x1 | energy (pJ) | CLK->Q rising_edge fall_power [3][2] | 0.03157 | 0.03794 | +0.00636 | +20.14% |
 | livote_dfr_x1 | constraint (ns) | D setup_rising rise [0][0] | -0.02204 | -0.02204 | +0.00000 | +0.00% |
 | livote_dfr_x1 | pulse width (ns) | CLK high | 0.12472 | 0.12472 | +0.00000 | +0.00% |
-| livote_dfr_x1 | capacitance (pF) | CLK | 0.00249 | 0.00249 | -0.00000 | -0.00% |
+| livote_dfr_x1 | capacitance (pF) | CLK | 0.00249 | 0.00249 | -0.00000 | -0.05% |
 | livote_dfr_x1 | leakage (pW) | !CLK&!D&!RESET_B&!Q | 362.36200 | 362.36200 | +0.00000 | +0.00% |

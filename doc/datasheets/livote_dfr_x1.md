@@ -24,7 +24,7 @@ Delays and transitions are read at an input transition of 0.3294 ns and an outpu
 | Arc | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
 | CLK to Q | cell_rise | 556.9 | 837.7 | 383.5 |
-| CLK to Q | cell_fall | 470.1 | 701.7 | 328.0 |
+| CLK to Q | cell_fall | 470.1 | 701.8 | 328.0 |
 | RESET_B to Q | cell_fall | 467.2 | 688.4 | 326.5 |
 
 ### Output transition
