@@ -42,7 +42,9 @@ elif change == "edges_swapped":
     swap = lambda m, name: m.group(0).replace(m.group(0).split(" ", 1)[0], name, 1)
     result = text[:rise.start()] + swap(fall, "cell_rise") + text[rise.end():fall.start()] + swap(rise, "cell_fall") + text[fall.end():]
 else:
-    result = text[:rise.start()] + rise.group(0).replace("0.556556", "0.55x6556") + text[rise.end():]
+    head, values = rise.group(0).split("values", 1)
+    garbled = re.sub(r"\b0\.([0-9]+)", r"0.x\1", values, count=1)
+    result = text[:rise.start()] + head + "values" + garbled + text[rise.end():]
 if result == text:
     raise SystemExit(f"{change}: the Liberty did not change")
 open(target, "w").write(result)
