@@ -5,7 +5,7 @@ This table carries every finding of the design review of the plan (the livote ar
 
 Rows 14 to 17 come from a second review of the plan. They were found by reading the plan. Each was then simulated once at the typical corner on a structure composed from the extracted livote_dfr_x1 and livote_maj3_x1 (``tests/review_cases.sh``, with its decks in ``tests/cases/review/``), because the self-voting cells are not drawn, and each case held there. Their fix column gives the rule that the part must follow when it is built.
 
-The status column reflects the library as it stands: the voter cells (livote_maj3_x1 and livote_maj3n_x1) and the replica core livote_dfr_x1, each drawn, characterised at three corners and signed off, the Rust crate with its generator and characteriser, the dcu_dfr bench, the signoff configuration ``signoff/livote.toml``, and CI.
+The status column reflects the library as it stands: the voter cells (livote_maj3_x1 and livote_maj3n_x1) and the replica core livote_dfr_x1, each drawn, characterised at three corners and passing signoff's drawn and model checks, the Rust crate with its generator and characteriser, the dcu_dfr bench, the signoff configuration ``signoff/livote.toml``, and CI.
 
 .. list-table::
    :header-rows: 1
