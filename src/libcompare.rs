@@ -22,6 +22,13 @@ pub enum Kind {
 }
 
 impl Kind {
+    pub const ALL: [Kind; 7] = [Kind::Delay, Kind::Slew, Kind::Energy, Kind::Constraint, Kind::PulseWidth, Kind::Capacitance, Kind::Leakage];
+
+    /// The kind named as on the command line, with an underscore for a space (pulse_width).
+    pub fn from_name(name: &str) -> Option<Kind> {
+        Kind::ALL.into_iter().find(|k| k.name().replace(' ', "_") == name)
+    }
+
     pub fn name(self) -> &'static str {
         match self {
             Kind::Delay => "delay",
@@ -265,6 +272,16 @@ mod tests {
         let found = beyond(&pairs, Kind::Constraint, 0.005);
         assert_eq!(found.len(), 2);
         assert!(beyond(&pairs, Kind::Delay, 0.005).is_empty());
+    }
+
+    #[test]
+    fn kinds_are_named_as_on_the_command_line() {
+        println!("compare: every kind reads back from its command-line name, and a stranger does not");
+        for kind in Kind::ALL {
+            assert_eq!(Kind::from_name(&kind.name().replace(' ', "_")), Some(kind));
+        }
+        assert_eq!(Kind::from_name("pulse width"), None);
+        assert_eq!(Kind::from_name("delays"), None);
     }
 
     #[test]

@@ -380,10 +380,7 @@ fn compare_libs_command(arguments: &[String]) -> Result<(), String> {
             return Err(format!("unknown option {name}\n{USAGE}"));
         }
         let (kind, tolerance) = value.split_once(':').ok_or(format!("{flag}: give it as --list=KIND:TOLERANCE"))?;
-        let kind = [Kind::Delay, Kind::Slew, Kind::Energy, Kind::Constraint, Kind::PulseWidth, Kind::Capacitance, Kind::Leakage]
-            .into_iter()
-            .find(|k| k.name().replace(' ', "_") == kind)
-            .ok_or(format!("{flag}: no kind of figure is called {kind}"))?;
+        let kind = Kind::from_name(kind).ok_or(format!("{flag}: no kind of figure is called {kind}"))?;
         let tolerance: f64 = tolerance.parse().ok().filter(|t: &f64| *t >= 0.0).ok_or(format!("{flag}: '{tolerance}' is no tolerance"))?;
         listed.push((kind, tolerance));
     }
