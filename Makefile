@@ -21,7 +21,7 @@ PICTURES := $(CELLS:%=build/datasheets/%.png)
 KIT_GATES := sg13g2_a221oi_1 sg13g2_and2_1 sg13g2_inv_1
 KIT_MAJORITY := kit_majority kit_majority_inverting
 
-.PHONY: all gds lef extract libs verilog views datasheets compare compare-flop compare-tmr upsets-report step-study step-check test cargo-test scripts-test fifo-test fifo fifo-report signoff signoff-fifo identical clean
+.PHONY: all gds lef extract libs verilog views datasheets compare compare-flop compare-tmr upsets-report step-study step-check test cargo-test scripts-test fifo-test fifo-tmr-check fifo fifo-report signoff signoff-fifo signoff-compare identical clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -171,10 +171,20 @@ fifo-test:
 	bash tests/test_fifo_map.sh
 	bash tests/test_fifo_faults.sh
 	bash tests/test_fifo_report.sh
+	bash tests/test_fifo_tmr.sh
 
-# The FIFO on the committed LEF and Liberty and the GDS built here, placed and routed with ORFS
+# The kit_tmr FIFO holds three flip-flops for each register of the regular one, in groups of three replicas,
+# after synthesis and after the flow
+FLOW_HOME ?= /opt/orfs/flow
+KIT_TYP_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+fifo-tmr-check: fifo
+	python3 flow/tmr_check.py $(KIT_TYP_LIB) --plain build/fifo/regular/synth.v --tripled build/fifo/kit_tmr/synth.v
+	python3 flow/tmr_check.py $(KIT_TYP_LIB) --plain build/fifo/regular/final/6_final.v --tripled build/fifo/kit_tmr/final/6_final.v
+
+# The three FIFO variants, the livote one on the committed LEF and Liberty and the GDS built here, placed and
+# routed with ORFS side by side
 fifo: gds
-	$(MAKE) -C flow fifo-livote
+	$(MAKE) -C flow -j3 fifo-all
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
 define run_signoff
@@ -193,18 +203,35 @@ signoff: all fifo
 signoff-fifo: fifo
 	$(call run_signoff,signoff/fifo_livote.toml,signoff_fifo)
 
-# Needs `make signoff-fifo` first, for the block's figures
-FIFO_ORFS_LOGS := build/fifo/livote/orfs/logs/ihp-sg13g2/fifo_livote/livote
+# The regular and kit_tmr variants are comparisons: their gate-level simulation, timing and layout are judged,
+# and a verdict of PARTIAL means that every failure among those is on signoff/pending
+define run_comparison
+	@mkdir -p build
+	signoff run $(1) --only gatesim,timing,layout | tee build/$(2).log; \
+	status=$${PIPESTATUS[0]}; \
+	verdict=$$(tail -n 1 build/$(2).log); \
+	case "$$verdict" in "SIGNOFF PARTIAL"*) ;; *) echo "make: signoff verdict: $$verdict"; exit 1;; esac; \
+	exit $$status
+endef
+
+signoff-compare: fifo
+	$(call run_comparison,signoff/fifo_regular.toml,signoff_fifo_regular)
+	$(call run_comparison,signoff/fifo_kit_tmr.toml,signoff_fifo_kit_tmr)
+
+# Needs `make signoff-fifo signoff-compare` first, for the figures of all three variants
+FIFO_VARIANTS := regular kit_tmr livote
 fifo-report:
-	python3 flow/fifo_report.py build/signoff/fifo_livote/report.json build/fifo/livote/final/6_final.v build/fifo/livote/flow.log \
-	  $(FIFO_ORFS_LOGS)/5_1_grt.log "make fifo and make signoff-fifo, $$(date '+%-d %B %Y')" reports/fifo.md
+	python3 flow/fifo_report.py --run "make fifo, signoff-fifo and signoff-compare, $$(date '+%-d %B %Y')" --out reports/fifo.md \
+	  --liberty $(KIT_TYP_LIB) --liberty lib/typ_1p20V_25C/livote.lib \
+	  $(foreach v,$(FIFO_VARIANTS),--variant $(v) build/signoff/fifo_$(v)/report.json build/fifo/$(v)/final/6_final.v build/fifo/$(v)/flow.log \
+	    build/fifo/$(v)/orfs/logs/ihp-sg13g2/fifo_$(v)/$(v)/5_1_grt.log)
 
 # The same characterisation run twice gives the same bytes as the committed Liberty
 identical: libs verilog
 	for corner in $(CORNERS); do cmp lib/$$corner/livote.lib build/lib/$$corner/livote.lib; done
 	for cell in $(CELLS); do cmp verilog/$$cell.v build/verilog/$$cell.v; done
 
-test: cargo-test scripts-test fifo-test identical signoff signoff-fifo
+test: cargo-test scripts-test fifo-test fifo-tmr-check identical signoff signoff-fifo signoff-compare
 
 clean:
 	rm -rf build target

@@ -3,9 +3,9 @@ Design review
 
 This table carries every finding of the design review of the plan (the livote architecture) as one row, with the fix the plan took and the result as it stands now. If you change the architecture, the change gets the same kind of review, and its findings are added here as new rows. Every row that is still open is also a row of ``signoff/pending``, the project's list of unmet items, which CI prints.
 
-Rows 14 to 17 come from a second review of the plan. They were found by reading the plan. Each was then simulated once at the typical corner on a structure composed from the extracted livote_dfr_x1 and livote_maj3_x1 (``tests/review_cases.sh``, with its decks in ``tests/cases/review/``), because the self-voting cells are not drawn, and each case held there. Their fix column gives the rule that the part must follow when it is built. Rows 18 to 22 come from a third reading of the plan, after the self-voter structure changed for row 15, by one reviewer who saw only the requirements and the plan. Rows 23 to 27 come from a fresh reviewer, who saw only the architecture and the issue, reading a change made while livote_tmrdfr_x1 was drawn, in which the nets marked ``long`` in the stick source may run on horizontal Metal3 because the 127-site cell did not route on Metal1 and Metal2 alone. Rows 28 to 31 come from a second fresh reviewer of a further change: each block is routed alone, as it routes as a cell of its own, and the cell's router keeps those routes and adds only the long nets, and a long pin's own Metal2 and Metal3 belong to its LEF pin. Rows 32 to 41 come from a third fresh reviewer, who saw only the architecture, the FIFO issue and a description of the change made when the FIFO first routed: each signal pin gets a landing of a stacked Via1 and Via2 with Metal2 and Metal3 pads, the LEF pin holds the pin's Metal1 and its landing and OBS holds all other upper metal, and the block flow puts its tracks on the cells' 0.48 um by 0.42 um grid.
+Rows 14 to 17 come from a second review of the plan. They were found by reading the plan. Each was then simulated once at the typical corner on a structure composed from the extracted livote_dfr_x1 and livote_maj3_x1 (``tests/review_cases.sh``, with its decks in ``tests/cases/review/``), because the self-voting cells are not drawn, and each case held there. Their fix column gives the rule that the part must follow when it is built. Rows 18 to 22 come from a third reading of the plan, after the self-voter structure changed for row 15, by one reviewer who saw only the requirements and the plan. Rows 23 to 27 come from a fresh reviewer, who saw only the architecture and the issue, reading a change made while livote_tmrdfr_x1 was drawn, in which the nets marked ``long`` in the stick source may run on horizontal Metal3 because the 127-site cell did not route on Metal1 and Metal2 alone. Rows 28 to 31 come from a second fresh reviewer of a further change: each block is routed alone, as it routes as a cell of its own, and the cell's router keeps those routes and adds only the long nets, and a long pin's own Metal2 and Metal3 belong to its LEF pin. Rows 32 to 41 come from a third fresh reviewer, who saw only the architecture, the FIFO issue and a description of the change made when the FIFO first routed: each signal pin gets a landing of a stacked Via1 and Via2 with Metal2 and Metal3 pads, the LEF pin holds the pin's Metal1 and its landing and OBS holds all other upper metal, and the block flow puts its tracks on the cells' 0.48 um by 0.42 um grid. Rows 42 to 49 come from a fourth fresh reviewer, who saw only the architecture, the issue of the FIFO's regular and kit_tmr variants and a description of the change: register maps with tripled registers placed after synthesis, a replica check of the kit_tmr netlist, a die for each variant, a clock-tree buffer distance of 60 um for every variant, and the comparison table. The reviewer also noted that the plan runs the comparisons with ``--only timing,layout``, while the project adds gate simulation for the issue's testbench runs on each gate-level netlist.
 
-The status column reflects the library as it stands: the voter cells (livote_maj3_x1 and livote_maj3n_x1), the replica core livote_dfr_x1 and the plain TMR flip-flop livote_tmrdfr_x1, each drawn, characterised at three corners and passing signoff's drawn and model checks, the Rust crate with its generator and characteriser, the dcu_dfr bench, the signoff configuration ``signoff/livote.toml``, and CI.
+The status column reflects the library as it stands: the voter cells (livote_maj3_x1 and livote_maj3n_x1), the replica core livote_dfr_x1 and the plain TMR flip-flop livote_tmrdfr_x1, each drawn, characterised at three corners and passing signoff's drawn and model checks, the Rust crate with its generator and characteriser, the dcu_dfr, dcu_tmrdfr and spacing_tmrdfr benches, the signoff configuration ``signoff/livote.toml``, the FIFO in its regular, kit_tmr and livote variants with their flows and sign-off configurations, and CI.
 
 .. list-table::
    :header-rows: 1
@@ -70,19 +70,19 @@ The status column reflects the library as it stands: the voter cells (livote_maj
      - costly
      - Budgets are stated in core-minutes (200 in all). The livote FIFO is signed off whole, and the regular and kit_tmr variants run with ``--only timing,layout``. The breach on 2 cores is written down.
      - CI timing line per stage
-     - Open until CI runs the full flow with characterisation, FIFO flows and block sign-off.
+     - Closed. CI runs the three FIFO flows side by side, signs the livote FIFO off whole, and runs the regular and kit_tmr variants with ``--only gatesim,timing,layout``, gate simulation added so that the testbench runs on each gate-level netlist. Each stage prints its wall time and core-minutes.
    * - 10
      - One row has too few horizontal tracks for the redundant cells. Six Metal1 tracks are usable, and seven to eight nets cross replica B in the best block order. The overflow goes to Metal2, where it can block the block router's pin access.
      - costly
      - Horizontal Metal2 runs on fixed tracks inside cells and stays clear above pins. Pin access is proven with livote_tmrdfr_x1 in the FIFO before any self-voting cell is drawn.
      - Cargo test ``router_keeps_metal2_off_pins``, and FIFO routing with livote_tmrdfr_x1 (signoff routed item)
-     - Partly addressed. Horizontal Metal2 is allowed on the six Metal1 routing tracks (0.84 to 2.94 um) and only for nets that are no pin. Metal2 over a pin's Metal1 is a conflict that the router negotiates away, and ``router_keeps_metal2_off_pins`` checks both voters. livote_maj3n_x1 needed Metal2 on more than two tracks to route at all. Pin access in a block is open until the FIFO exists.
+     - Partly addressed. Horizontal Metal2 is allowed on the six Metal1 routing tracks (0.84 to 2.94 um) and only for nets that are no pin. Metal2 over a pin's Metal1 is a conflict that the router negotiates away, and ``router_keeps_metal2_off_pins`` checks both voters. livote_maj3n_x1 needed Metal2 on more than two tracks to route at all. In the FIFO, livote_tmrdfr_x1 and livote_dfr_x1 take their pins through the landings of row 32, and signoff's ``routing`` item finds no router violation.
    * - 11
      - The kit_tmr baseline collapses. Written in RTL as three equal registers, it is merged into one register by Yosys.
      - wrong result
      - Replicas and voters are instantiated after synthesis and kept.
      - Cell count of the kit_tmr netlist, three flip-flops per register
-     - Open until the FIFO variants and their flows are built.
+     - Closed. The register map's ``triple`` entry places three sg13g2_dfrbp_1 and a kept kit_maj3 voter on each flip-flop after synthesis, and ``flow/tmr_check.py`` (``make fifo-tmr-check``) finds 504 flip-flops for the regular variant's 168, in 168 groups of three, after synthesis and after the flow.
    * - 12
      - FIFO timing could not be judged, because no clock period was stated.
      - costly
@@ -238,7 +238,7 @@ The status column reflects the library as it stands: the voter cells (livote_maj
      - low
      - Keep the tracks in the one design configuration that every variant of the FIFO uses.
      - flow/fifo/config.mk and flow/fifo/make_tracks.tcl
-     - Partly addressed. The livote variant uses them, and the other variants come with their own issue.
+     - Closed. All three variants run from flow/fifo/config.mk with the same tracks, and only the die and the livote views differ.
    * - 38
      - The landings add capacitance to every pin, so the committed Liberty, Verilog delays, datasheets and the FIFO's timing change together or signoff's ``rebuilt`` check fails.
      - medium
@@ -263,3 +263,51 @@ The status column reflects the library as it stands: the voter cells (livote_maj
      - Describe the landings and the LEF's split of PIN and OBS in the project's own documents.
      - README, section Pin landings
      - Closed for the project's documents. The plan lies outside the project and is not edited.
+   * - 42
+     - The livote variant keeps the 128 registers of the data array on single livote_dfr_x1 while kit_tmr triples them, so the area and power ratios compare unequal protection, and livote's ratio beside the paper's 3.2 invites a wrong reading.
+     - wrong result
+     - Count the registers of each variant and those held in three replicas, and say beside the table that the variants protect different registers.
+     - Rows ``registers`` and ``registers held in three replicas`` of reports/fifo.md
+     - Closed for the report: 168, 168 and 168 registers, of which 0, 168 and 40 are held in three replicas. A kit_tmr variant that triples only what livote protects is not built.
+   * - 43
+     - The replica check counted flip-flops and groups but never looked at the voters, so a voter wired to one replica twice, or logic reading a replica, would pass.
+     - wrong result
+     - Require that the three outputs of a last stage feed only a cone of gates that has a net equal to their majority by the cells' Liberty functions, and that no other cell reads a replica or a net inside that voter.
+     - ``tests/test_fifo_tmr.sh``, cases voter_twice, replica_read and logic_read
+     - Closed. Each of the three cases fails. A gate that reads only the vote is taken as logic after the voter (case vote_read passes).
+   * - 44
+     - The stage-by-stage grouping accepted cross-wired synchroniser chains, where two second stages take D from one first stage and the third first stage is unread.
+     - wrong result
+     - Each replica of a stage that another group follows must feed exactly one D pin, of a different replica of the next stage.
+     - ``tests/test_fifo_tmr.sh``, case cross
+     - Closed. The case fails on both replicas.
+   * - 45
+     - On the routed netlist the check could split true groups, where tie cells give each replica its own reset source or the resizer clones the gate that drives a group's D.
+     - costly
+     - Trace buffers, tie cells and cloned gates, and run the check on the routed netlist in CI so that a split shows.
+     - ``make fifo-tmr-check`` on build/fifo/kit_tmr/final/6_final.v, and cases ties, clones and not_clones of ``tests/test_fifo_tmr.sh``
+     - Closed. The check compares the signals on the pins, seen through buffers and tie cells and with a gate equal to another of the same cell on the same input signals, so cases ties and clones pass, and a NOR in place of one clone fails (case not_clones). The routed kit_tmr netlist passes.
+   * - 46
+     - Flip-flop area counts livote_tmrdfr_x1's voter but not kit_tmr's kit_maj3 voters, so the flip-flop ratios are not like for like.
+     - wrong result
+     - Add the area of the voters that the replica check finds outside the cells, and a register area of flip-flops and voters.
+     - Rows ``voter area outside the cells`` and ``register area`` of reports/fifo.md, and their hand check in ``tests/test_fifo_report.sh`` (29 um2 for one kit_maj3)
+     - Closed.
+   * - 47
+     - The comparisons' make target accepts only SIGNOFF PARTIAL, which would reject a clean run.
+     - costly
+     - Accept a pass too.
+     - ``make signoff-compare``
+     - Not a fault. signoff gives PARTIAL to every run with ``--only``, passed or not, and FAIL when an item fails that is not on ``signoff/pending``.
+   * - 48
+     - The regular variant's core was not a whole number of rows, so its stated utilisation would not be the real one.
+     - minor
+     - Choose each core as whole rows, or report the achieved utilisation.
+     - Row ``utilisation`` of reports/fifo.md
+     - Closed. signoff's core area counts the rows that the flow made, so the utilisation in the report is the achieved one, and the regular die was widened to 208.32 um for a utilisation near the others'.
+   * - 49
+     - Power might not come from the same workload in the variants that run with ``--only``.
+     - unclear
+     - Print the workload of each power figure.
+     - Row ``workload`` of reports/fifo.md
+     - Closed. signoff's ``power`` item is in the layout group and runs the testbench's workload on each final netlist, 37204 ns in each variant.

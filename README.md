@@ -33,8 +33,8 @@ Each cell has these views:
     make upsets-report # reports/upsets.md, after a signoff run of the library and make compare-flop
     make step-study   # the table steps against a 1 ps step, written to reports/steps.md
     make step-check   # the constraints of livote_dfr_x1 at a 5 ps search step, reports/constraint_steps.md
-    make fifo         # the FIFO with the register map, placed and routed with ORFS in build/fifo/livote/
-    make fifo-report  # reports/fifo.md, after a signoff run of the FIFO
+    make fifo         # the FIFO's regular, kit_tmr and livote variants, each with its register map, placed and routed with ORFS in build/fifo/VARIANT/
+    make fifo-report  # reports/fifo.md, after make signoff-fifo and make signoff-compare
     make test         # cargo test, the script tests, the byte check of the views, and signoff of the library and the FIFO
 
 You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs, builds the library in stages, printing the wall time and the CPU time of each, and runs `make test`. CI needs 8 cores to finish within its hour.
@@ -98,7 +98,7 @@ In the LEF a pin holds its Metal1 and its landing pads. All other Metal2 and Met
 
 ## FIFO
 
-The FIFO of doc/fifo.md is the routed block of the library. `make fifo` synthesises it with Yosys and the register map `flow/fifo/livote.map`, and places, routes and streams it with OpenROAD-flow-scripts from `$FLOW_HOME` in build/fifo/livote/. It uses the committed LEF and Liberty and the GDS built in the same run. `make test` runs `signoff run signoff/fifo_livote.toml` whole, and `signoff/livote.toml` names the same routed database and GDS for the library's `routed` check. runs/signoff.csv holds the block's main figures, which signoff's `record` check holds each run within 2% of; after a change that moves them, run `signoff run signoff/fifo_livote.toml --record` and commit the file. `make fifo-report` writes reports/fifo.md from the flow and the block's sign-off, and `tests/test_fifo_report.sh` holds its cell counts and worst slacks to a small hand-counted case and shows that a missing or garbled input fails. `tests/test_fifo_map.sh` shows that the map refuses a register, a synchroniser or a cell that does not exist, naming it, and `tests/test_fifo_faults.sh` applies the deliberate bugs of tests/faults/ (a Gray conversion that drops a bit, a full flag that compares the wrong bits) to a copy of the RTL and shows that the testbench fails on each.
+The FIFO of doc/fifo.md is the routed block of the library. `make fifo` synthesises it with Yosys in three variants, each with its register map: regular on sg13g2_dfrbp_1, kit_tmr with every register tripled in sg13g2_dfrbp_1 and voted by kit gates, and livote on livote cells (`flow/fifo/livote.map`). It places, routes and streams all three side by side with OpenROAD-flow-scripts from `$FLOW_HOME` in build/fifo/VARIANT/, the livote one with the committed LEF and Liberty and the GDS built in the same run. `make test` runs `signoff run signoff/fifo_livote.toml` whole, and `signoff/livote.toml` names the same routed database and GDS for the library's `routed` check. `make signoff-compare` runs the regular and kit_tmr variants with `--only gatesim,timing,layout`, and takes their verdict of PARTIAL only when every failure among those checks is on `signoff/pending`. `make fifo-tmr-check` holds the kit_tmr netlist, after synthesis and after the flow, to three flip-flops for each of the regular one's in groups of exactly three replicas, each chain's replica feeding only its own next replica and each last stage feeding only a voter whose net is the majority of the three by the cells' Liberty functions (`flow/tmr_check.py`). `tests/test_fifo_tmr.sh` runs it on small netlists in tests/cases/fifo_tmr/: a merged, an extra and a misplaced replica, a voter that reads one replica twice, logic on a replica, and cross-wired chains must fail, and buffers, tie cells and cloned gates in front of the replicas must pass. runs/signoff.csv holds the livote block's main figures, which signoff's `record` check holds each run within 2% of; after a change that moves them, run `signoff run signoff/fifo_livote.toml --record` and commit the file. `make fifo-report` writes reports/fifo.md, the comparison of the three variants, from the flows and their sign-off runs, and `tests/test_fifo_report.sh` holds its cell counts, flip-flop areas, ratios and worst slacks to hand-counted cases and shows that a missing or garbled input fails. `tests/test_fifo_map.sh` counts the flip-flops and voters that the regular and kit_tmr maps place, and shows that a map refuses a register, a synchroniser, a cell or a voter that does not exist, a cell that is no flip-flop, and an entry given twice, naming it. `tests/test_fifo_faults.sh` applies the deliberate bugs of tests/faults/ (a Gray conversion that drops a bit, a full flag that compares the wrong bits) to a copy of the RTL and shows that the testbench fails on each.
 
 ## Characterisation
 
