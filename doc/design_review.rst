@@ -273,8 +273,8 @@ The status column reflects the library as it stands: the voter cells (livote_maj
      - The replica check counted flip-flops and groups but never looked at the voters, so a voter wired to one replica twice, or logic reading a replica, would pass.
      - wrong result
      - Require that the three outputs of a last stage feed only a cone of gates that has a net equal to their majority by the cells' Liberty functions, and that no other cell reads a replica or a net inside that voter.
-     - ``tests/test_fifo_tmr.sh``, cases voter_twice, replica_read and logic_read
-     - Closed. Each of the three cases fails. A gate that reads only the vote is taken as logic after the voter (case vote_read passes).
+     - ``tests/test_fifo_tmr.sh``, cases voter_twice, replica_read, logic_read and inner_read
+     - Closed. Each of the four cases fails. A gate that reads only the vote is taken as logic after the voter (case vote_read passes). The check takes at most 16 cells into the cone that it searches for the vote, so 13 inverters after a kit_maj3 pass and 14 are refused.
    * - 44
      - The stage-by-stage grouping accepted cross-wired synchroniser chains, where two second stages take D from one first stage and the third first stage is unread.
      - wrong result

@@ -157,11 +157,6 @@ def voter(design, outputs):
                     waiting |= {reader for reader, _ in design.loads(pins[pin])}
             if len(cone) > CONE_LIMIT:
                 return None, f"the voter of {outputs[0]} would hold over {CONE_LIMIT} cells"
-    strays = sorted(design.instances[index][1] for index in waiting
-                    if any(design.source(design.instances[index][2].get(pin, "")) in outputs
-                           for pin in design.cells[design.instances[index][0]].inputs))
-    if strays:
-        return None, f"{strays[0]} reads a replica of {outputs[0]} beside its voter"
 
     # Evaluate every net of the cone for each of the eight replica values
     tables = defaultdict(list)
@@ -180,7 +175,7 @@ def voter(design, outputs):
     if not candidates:
         return None, f"no net after the replicas of {outputs[0]} is their majority"
 
-    # The voter is the fan-in of its majority net; a cell of the cone beside it may read only the vote
+    # The voter is the fan-in of its majority net, and only the voter reads the replicas and its own nets
     drivers = {}
     for index in cone:
         cell, name, pins = design.instances[index]
@@ -196,9 +191,7 @@ def voter(design, outputs):
                 cell, _, pins = design.instances[drivers[net]]
                 nets += [design.source(pins[pin]) for pin in design.cells[cell].inputs if pins.get(pin)]
         inside = {net for net, index in drivers.items() if index in fan_in and net != vote} | set(outputs)
-        beside = sorted(design.instances[index][1] for index in cone if index not in fan_in and any(
-            design.source(design.instances[index][2][pin]) in inside
-            for pin in design.cells[design.instances[index][0]].inputs if design.instances[index][2].get(pin)))
+        beside = sorted({design.instances[index][1] for net in inside for index, _ in design.loads(net) if index not in fan_in})
         if not beside:
             return sorted(fan_in), None
     return None, f"{beside[0]} reads a replica of {outputs[0]} or a net of its voter beside the vote"

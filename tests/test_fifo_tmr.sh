@@ -13,9 +13,9 @@ check() {
 }
 
 # The plain case is a two-stage chain. The tripled one holds three chains, one fed through buffers, and the
-# other cases add an inverter after the vote, a tie cell on each replica's reset, and a gate cloned twice in
-# front of the first stages.
-for tripled in tripled vote_read ties clones; do
+# other cases add an inverter after the vote, a tie cell on each replica's reset, a gate cloned twice in front
+# of the first stages, and 13 inverters after the vote, which fill the check's 16 cells of a voter cone.
+for tripled in tripled vote_read ties clones inverters_13; do
     if check $cases/plain.v $cases/$tripled.v; then
         echo "test_fifo_tmr: ok: $tripled: $(tail -n 1 "$out")"
     else
@@ -49,9 +49,12 @@ expect_failure "six flip-flops in groups of four and two" "a group of 2 replicas
 expect_failure "a voter that reads one replica twice" "no net after the replicas of a2 is their majority" $cases/plain.v $cases/voter_twice.v
 expect_failure "an inverter on a replica beside the voter" "spy reads a replica of a2" $cases/plain.v $cases/replica_read.v
 expect_failure "logic on a replica beside the voter" "spy reads a replica of a2" $cases/plain.v $cases/logic_read.v
+expect_failure "logic on a net inside the voter" "spy reads a replica of a2 or a net of its voter" $cases/plain.v $cases/inner_read.v
 expect_failure "two second stages fed by one first stage" "ra1 feeds ra2, rb2, not the D pin" $cases/plain.v $cases/cross.v
 expect_failure "a first stage that feeds nothing" "rb1 feeds nothing" $cases/plain.v $cases/cross.v
 expect_failure "first stages fed by a NAND, its clone and a NOR" "a group of 1 replicas: rc1" $cases/plain.v $cases/not_clones.v
+# The check takes at most 16 cells into a voter's cone, so it refuses 14 inverters after a good vote
+expect_failure "a cone of 17 cells" "would hold over 16 cells" $cases/plain.v $cases/inverters_14.v
 expect_failure "the plain netlist as the tripled one" "2 flip-flops, where three for each of 2 registers are 6" $cases/plain.v $cases/plain.v
 expect_failure "a garbled netlist" "unparsed connection of ra2" $cases/plain.v $cases/garbled.v
 expect_failure "a cell of no Liberty file" "cell nokit_dff_1 of rc2 is in no Liberty file given" $cases/plain.v $cases/unknown_cell.v

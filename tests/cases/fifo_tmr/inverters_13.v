@@ -1,0 +1,32 @@
+// Case of the replica check: the tripled case with 13 inverters after the vote, a cone of 16 cells
+module chain (clk, rst_n, d, q);
+  input clk;
+  input rst_n;
+  input d;
+  output q;
+  wire v0, v1, v2, v3, v4, v5, v6, v7, v8, v9, v10, v11, v12, a1, b1, c1, a2, b2, c2, ab, y_n, d_b, rst_b;
+  sg13g2_buf_1 buf_d (.A(d), .X(d_b));
+  sg13g2_buf_1 buf_r (.A(rst_n), .X(rst_b));
+  sg13g2_dfrbp_1 ra1 (.CLK(clk), .D(d), .Q(a1), .RESET_B(rst_n));
+  sg13g2_dfrbp_1 rb1 (.CLK(clk), .D(d_b), .Q(b1), .RESET_B(rst_b));
+  sg13g2_dfrbp_1 rc1 (.CLK(clk), .D(d), .Q(c1), .RESET_B(rst_n));
+  sg13g2_dfrbp_1 ra2 (.CLK(clk), .D(a1), .Q(a2), .RESET_B(rst_n));
+  sg13g2_dfrbp_1 rb2 (.CLK(clk), .D(b1), .Q(b2), .RESET_B(rst_n));
+  sg13g2_dfrbp_1 rc2 (.CLK(clk), .D(c1), .Q(c2), .RESET_B(rst_n));
+  sg13g2_and2_1 and_ab (.A(a2), .B(b2), .X(ab));
+  sg13g2_a221oi_1 aoi (.A1(b2), .A2(c2), .B1(a2), .B2(c2), .C1(ab), .Y(y_n));
+  sg13g2_inv_1 out (.A(y_n), .Y(v0));
+  sg13g2_inv_1 after0 (.A(v0), .Y(v1));
+  sg13g2_inv_1 after1 (.A(v1), .Y(v2));
+  sg13g2_inv_1 after2 (.A(v2), .Y(v3));
+  sg13g2_inv_1 after3 (.A(v3), .Y(v4));
+  sg13g2_inv_1 after4 (.A(v4), .Y(v5));
+  sg13g2_inv_1 after5 (.A(v5), .Y(v6));
+  sg13g2_inv_1 after6 (.A(v6), .Y(v7));
+  sg13g2_inv_1 after7 (.A(v7), .Y(v8));
+  sg13g2_inv_1 after8 (.A(v8), .Y(v9));
+  sg13g2_inv_1 after9 (.A(v9), .Y(v10));
+  sg13g2_inv_1 after10 (.A(v10), .Y(v11));
+  sg13g2_inv_1 after11 (.A(v11), .Y(v12));
+  sg13g2_inv_1 after12 (.A(v12), .Y(q));
+endmodule
