@@ -187,15 +187,15 @@ fifo: gds
 	$(MAKE) -C flow -j3 fifo-all
 
 # Only a last line of SIGNOFF PASS is signed off; OPEN means every failure is on signoff/pending
+# run_signoff CONFIG LOG [OPTIONS] [VERDICTS]: takes only the verdicts given, by default PASS and OPEN
 define run_signoff
 	@mkdir -p build
-	signoff run $(1) | tee build/$(2).log; \
+	signoff run $(1) $(3) | tee build/$(2).log; \
 	status=$${PIPESTATUS[0]}; \
 	verdict=$$(tail -n 1 build/$(2).log); \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "make: signoff verdict: $$verdict"; exit 1;; esac; \
+	case "$$verdict" in $(if $(4),$(4),"SIGNOFF PASS"*|"SIGNOFF OPEN"*)) ;; *) echo "make: signoff verdict: $$verdict"; exit 1;; esac; \
 	exit $$status
 endef
-
 # The library's routed check reads the routed FIFO
 signoff: all fifo
 	$(call run_signoff,$(CONFIG),signoff)
@@ -205,18 +205,11 @@ signoff-fifo: fifo
 
 # The regular and kit_tmr variants are comparisons: their gate-level simulation, timing and layout are judged,
 # and a verdict of PARTIAL means that every failure among those is on signoff/pending
-define run_comparison
-	@mkdir -p build
-	signoff run $(1) --only gatesim,timing,layout | tee build/$(2).log; \
-	status=$${PIPESTATUS[0]}; \
-	verdict=$$(tail -n 1 build/$(2).log); \
-	case "$$verdict" in "SIGNOFF PARTIAL"*) ;; *) echo "make: signoff verdict: $$verdict"; exit 1;; esac; \
-	exit $$status
-endef
+COMPARE_ONLY := --only gatesim,timing,layout
 
 signoff-compare: fifo
-	$(call run_comparison,signoff/fifo_regular.toml,signoff_fifo_regular)
-	$(call run_comparison,signoff/fifo_kit_tmr.toml,signoff_fifo_kit_tmr)
+	$(call run_signoff,signoff/fifo_regular.toml,signoff_fifo_regular,$(COMPARE_ONLY),"SIGNOFF PARTIAL"*)
+	$(call run_signoff,signoff/fifo_kit_tmr.toml,signoff_fifo_kit_tmr,$(COMPARE_ONLY),"SIGNOFF PARTIAL"*)
 
 # Needs `make signoff-fifo signoff-compare` first, for the figures of all three variants
 FIFO_VARIANTS := regular kit_tmr livote

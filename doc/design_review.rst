@@ -291,7 +291,7 @@ The status column reflects the library as it stands: the voter cells (livote_maj
      - Flip-flop area counts livote_tmrdfr_x1's voter but not kit_tmr's kit_maj3 voters, so the flip-flop ratios are not like for like.
      - wrong result
      - Add the area of the voters that the replica check finds outside the cells, and a register area of flip-flops and voters.
-     - Rows ``voter area outside the cells`` and ``register area`` of reports/fifo.md, and their hand check in ``tests/test_fifo_report.sh`` (29 um2 for one kit_maj3)
+     - Rows ``voter area outside the cells`` and ``register area`` of reports/fifo.md, and the figures worked out from the Liberty areas that ``tests/test_fifo_report.sh`` expects (29 um2 for one kit_maj3)
      - Closed.
    * - 47
      - The comparisons' make target accepts only SIGNOFF PARTIAL, which would reject a clean run.

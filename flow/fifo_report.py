@@ -85,6 +85,7 @@ class Variant:
             fail(f"{flow_log}: no 'flow: fifo_{name}:' timing line")
         self.wall = float(timing.group(1))
         self.cpu = float(timing.group(2)) + float(timing.group(3))
+
         try:
             found = netlist.instances(netlist_path)
         except netlist.NetlistError as error:
@@ -93,18 +94,18 @@ class Variant:
         unknown = sorted(cell for cell in self.counts if cell not in cells)
         if unknown:
             fail(f"{netlist_path}: cell {unknown[0]} is in no Liberty file given")
-        self.flip_flops = sum(count for cell, count in self.counts.items() if cells[cell].flip_flop)
-        self.flip_flop_area = sum(count * cells[cell].area for cell, count in self.counts.items() if cells[cell].flip_flop)
 
         # Registers as groups of replicas, and the voters of the groups of three
         try:
-            design = tmr_check.Design(netlist_path, cells)
+            design = tmr_check.Design(netlist_path, cells, found)
             replica_groups = tmr_check.groups(design)
             cones, problems = tmr_check.check_voting(design, replica_groups)
         except netlist.NetlistError as error:
             fail(str(error))
         if problems:
             fail(f"{netlist_path}: {problems[0]}")
+        self.flip_flops = sum(count for cell, count in self.counts.items() if cells[cell].flip_flop)
+        self.flip_flop_area = sum(count * cells[cell].area for cell, count in self.counts.items() if cells[cell].flip_flop)
         self.registers = len(replica_groups)
         self.tripled = sum(1 for names in replica_groups.values() if len(names) == 3) + sum(
             count for cell, count in self.counts.items() if cell in REDUNDANT_CELLS)

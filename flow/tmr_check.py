@@ -28,9 +28,9 @@ def fail(message):
 
 
 class Design:
-    def __init__(self, path, cells):
+    def __init__(self, path, cells, instances=None):
         self.path = path
-        self.instances = netlist.instances(path)
+        self.instances = netlist.instances(path) if instances is None else instances
         self.driver = {}
         for cell, name, pins in self.instances:
             if cell not in cells:

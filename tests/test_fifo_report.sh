@@ -9,7 +9,7 @@ out=$(mktemp -d)
 trap 'rm -rf "$out"' EXIT
 failures=0
 
-# The three hand-made variants; a test replaces one of these arguments through the variables below
+# The three variants of the cases; a test replaces one of these arguments through the variables below
 regular_report=$cases/report_regular.json
 regular_netlist=$tmr/plain.v
 kit_tmr_report=$cases/report_kit_tmr.json
@@ -26,14 +26,14 @@ report() {
       --variant livote "$livote_report" "$livote_netlist" "$livote_flow" "$livote_grt" "$@" > "$out/log.txt" 2>&1
 }
 
-# Figures by hand: sg13g2_dfrbp_1 is 52.6176 um2, livote_dfr_x1 67.1328 um2 and livote_tmrdfr_x1 230.429 um2, so
-# the flip-flop areas are 2 x 52.6176 = 105 um2, 6 x 52.6176 = 316 um2 and 67.1328 + 230.429 = 298 um2, and their
+# Expected figures, worked out from the Liberty areas: sg13g2_dfrbp_1 is 52.6176 um2, livote_dfr_x1 67.1328 um2
+# and livote_tmrdfr_x1 230.429 um2, so the flip-flop areas are 2 x 52.6176 = 105 um2, 6 x 52.6176 = 316 um2 and 67.1328 + 230.429 = 298 um2, and their
 # ratios 1.00, 3.00 and 2.83. The kit_tmr case's voter is sg13g2_and2_1, sg13g2_a221oi_1 and sg13g2_inv_1,
 # 9.072 + 14.5152 + 5.4432 = 29 um2, so its register area is 345 um2 and 3.28 times regular's. Its two stages
 # are two registers in three replicas, and the livote case's livote_tmrdfr_x1 is one. The cell areas 10000,
 # 24000 and 24585 um2 give 1.00, 2.40 and 2.46, and the powers 1, 2.5 and 1.9227 mW give 1.00, 2.50 and 1.92.
 # The livote case's slacks are the worse of two modes, taken once from each mode.
-echo "test_fifo_report: counts, areas, ratios and worst slacks of hand-made cases"
+echo "test_fifo_report: counts, areas, ratios and worst slacks of the cases in $cases"
 if report; then
     for line in "| sg13g2_inv_1 | 2 |" "| livote_dfr_x1 | 1 |" "| livote_tmrdfr_x1 | 1 |" "| all | 4 |" \
                 "| flip-flops | 2 | 6 | 2 |" "| flip-flop area | 105 um2 | 316 um2 | 298 um2 |" \

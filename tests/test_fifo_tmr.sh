@@ -8,6 +8,18 @@ out=$(mktemp)
 trap 'rm -f "$out"' EXIT
 failures=0
 
+# The committed cases are those that make_cases.py writes
+echo "test_fifo_tmr: the cases are make_cases.py's"
+fresh=$(mktemp -d)
+python3 $cases/make_cases.py "$fresh" > /dev/null || { echo "test_fifo_tmr: FAIL: make_cases.py failed"; failures=$((failures + 1)); }
+for made in "$fresh"/*.v; do
+    if ! cmp -s "$made" "$cases/$(basename "$made")"; then
+        echo "test_fifo_tmr: FAIL: $cases/$(basename "$made") is not what make_cases.py writes"
+        failures=$((failures + 1))
+    fi
+done
+rm -rf "$fresh"
+
 check() {
     python3 flow/tmr_check.py "$kit_lib" --plain "$1" --tripled "$2" > "$out" 2>&1
 }

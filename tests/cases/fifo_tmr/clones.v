@@ -1,4 +1,4 @@
-// Case of the replica check: three chains whose first stages take D from a gate and its two clones
+// Case of the replica check, written by make_cases.py: three chains whose first stages take D from a gate and its two clones
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

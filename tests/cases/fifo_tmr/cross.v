@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with second stages ra2 and rb2 both fed by ra1, and rb1 unread
+// Case of the replica check, written by make_cases.py: the tripled case with second stages ra2 and rb2 both fed by ra1, and rb1 unread
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with a NAND reading the voter's inner net ab and the input d
+// Case of the replica check, written by make_cases.py: the tripled case with a NAND reading the voter's inner net ab and the input d
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with 14 inverters after the vote, a cone of 17 cells
+// Case of the replica check, written by make_cases.py: the tripled case with 14 inverters after the vote, a cone of 17 cells
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

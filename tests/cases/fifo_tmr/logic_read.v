@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with a NAND reading replica rb2 and the input d beside the voter
+// Case of the replica check, written by make_cases.py: the tripled case with a NAND reading replica rb2 and the input d beside the voter
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

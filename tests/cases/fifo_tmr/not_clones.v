@@ -1,4 +1,4 @@
-// Case of the replica check: three chains whose first stages take D from a NAND, its clone and a NOR of the same inputs
+// Case of the replica check, written by make_cases.py: three chains whose first stages take D from a NAND, its clone and a NOR of the same inputs
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

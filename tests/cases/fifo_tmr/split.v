@@ -1,4 +1,4 @@
-// Case of the replica check: six flip-flops, but rc2 takes the input beside the first stage, in groups of four and two
+// Case of the replica check, written by make_cases.py: six flip-flops, but rc2 takes the input beside the first stage, in groups of four and two
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -1,4 +1,4 @@
-// Case of the replica check: three chains held out of reset by a tie cell each
+// Case of the replica check, written by make_cases.py: three chains held out of reset by a tie cell each
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -1,4 +1,4 @@
-// Case of the replica check: three chains, one replica fed through buffers, voted after the last stage
+// Case of the replica check, written by make_cases.py: three chains, one replica fed through buffers, voted after the last stage
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with a cell that no Liberty file holds
+// Case of the replica check, written by make_cases.py: the tripled case with a cell that no Liberty file holds
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

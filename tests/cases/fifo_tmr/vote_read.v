@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with an inverter after the vote, which belongs to the logic
+// Case of the replica check, written by make_cases.py: the tripled case with an inverter after the vote, which belongs to the logic
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -1,4 +1,4 @@
-// Case of the replica check: the tripled case with the voter reading replica ra2 in place of rb2
+// Case of the replica check, written by make_cases.py: the tripled case with the voter reading replica ra2 in place of rb2
 module chain (clk, rst_n, d, q);
   input clk;
   input rst_n;

@@ -98,7 +98,7 @@ In the LEF a pin holds its Metal1 and its landing pads. All other Metal2 and Met
 
 ## FIFO
 
-The FIFO of doc/fifo.md is the routed block of the library. `make fifo` synthesises it with Yosys in three variants, each with its register map: regular on sg13g2_dfrbp_1, kit_tmr with every register tripled in sg13g2_dfrbp_1 and voted by kit gates, and livote on livote cells (`flow/fifo/livote.map`). It places, routes and streams all three side by side with OpenROAD-flow-scripts from `$FLOW_HOME` in build/fifo/VARIANT/, the livote one with the committed LEF and Liberty and the GDS built in the same run. `make test` runs `signoff run signoff/fifo_livote.toml` whole, and `signoff/livote.toml` names the same routed database and GDS for the library's `routed` check. `make signoff-compare` runs the regular and kit_tmr variants with `--only gatesim,timing,layout`, and takes their verdict of PARTIAL only when every failure among those checks is on `signoff/pending`. `make fifo-tmr-check` holds the kit_tmr netlist, after synthesis and after the flow, to three flip-flops for each of the regular one's in groups of exactly three replicas, each chain's replica feeding only its own next replica and each last stage feeding only a voter whose net is the majority of the three by the cells' Liberty functions (`flow/tmr_check.py`). `tests/test_fifo_tmr.sh` runs it on small netlists in tests/cases/fifo_tmr/: a merged, an extra and a misplaced replica, a voter that reads one replica twice, logic on a replica or inside a voter, and cross-wired chains must fail, and buffers, tie cells and cloned gates in front of the replicas must pass. The check searches at most 16 cells for a voter, so a vote followed by 14 inverters is refused. runs/signoff.csv holds the livote block's main figures, which signoff's `record` check holds each run within 2% of; after a change that moves them, run `signoff run signoff/fifo_livote.toml --record` and commit the file. `make fifo-report` writes reports/fifo.md, the comparison of the three variants, from the flows and their sign-off runs, and `tests/test_fifo_report.sh` holds its cell counts, flip-flop areas, ratios and worst slacks to hand-counted cases and shows that a missing or garbled input fails. `tests/test_fifo_map.sh` counts the flip-flops and voters that the regular and kit_tmr maps place, and shows that a map refuses a register, a synchroniser, a cell or a voter that does not exist, a cell that is no flip-flop, and an entry given twice, naming it. `tests/test_fifo_faults.sh` applies the deliberate bugs of tests/faults/ (a Gray conversion that drops a bit, a full flag that compares the wrong bits) to a copy of the RTL and shows that the testbench fails on each.
+The FIFO of doc/fifo.md is the routed block of the library. `make fifo` synthesises it with Yosys in three variants, each with its register map: regular on sg13g2_dfrbp_1, kit_tmr with every register tripled in sg13g2_dfrbp_1 and voted by kit gates, and livote on livote cells (`flow/fifo/livote.map`). It places, routes and streams all three side by side with OpenROAD-flow-scripts from `$FLOW_HOME` in build/fifo/VARIANT/, the livote one with the committed LEF and Liberty and the GDS built in the same run. `make test` runs `signoff run signoff/fifo_livote.toml` whole, and `signoff/livote.toml` names the same routed database and GDS for the library's `routed` check. `make signoff-compare` runs the regular and kit_tmr variants with `--only gatesim,timing,layout`, and takes their verdict of PARTIAL only when every failure among those checks is on `signoff/pending`. `make fifo-tmr-check` holds the kit_tmr netlist, after synthesis and after the flow, to three flip-flops for each of the regular one's in groups of exactly three replicas, each chain's replica feeding only its own next replica and each last stage feeding only a voter whose net is the majority of the three by the cells' Liberty functions (`flow/tmr_check.py`). `tests/test_fifo_tmr.sh` runs it on small netlists in tests/cases/fifo_tmr/, most of them edits of one tripled netlist that `make_cases.py` there writes: a merged, an extra and a misplaced replica, a voter that reads one replica twice, logic on a replica or inside a voter, and cross-wired chains must fail, and buffers, tie cells and cloned gates in front of the replicas must pass. The check searches at most 16 cells for a voter, so a vote followed by 14 inverters is refused. runs/signoff.csv holds the livote block's main figures, which signoff's `record` check holds each run within 2% of; after a change that moves them, run `signoff run signoff/fifo_livote.toml --record` and commit the file. `make fifo-report` writes reports/fifo.md, the comparison of the three variants, from the flows and their sign-off runs, and `tests/test_fifo_report.sh` holds its cell counts, flip-flop areas, ratios and worst slacks to figures worked out for the cases in tests/cases/fifo_report/ and shows that a missing or garbled input fails. `tests/test_fifo_map.sh` counts the flip-flops and voters that the regular and kit_tmr maps place, and shows that a map refuses a register, a synchroniser, a cell or a voter that does not exist, a cell that is no flip-flop, and an entry given twice, naming it. `tests/test_fifo_faults.sh` applies the deliberate bugs of tests/faults/ (a Gray conversion that drops a bit, a full flag that compares the wrong bits) to a copy of the RTL and shows that the testbench fails on each.
 
 ## Characterisation
 
