@@ -163,7 +163,7 @@ fn check_point(pin: f64, clock: f64) -> String {
     }
 }
 
-/// A reset flip-flop as an always block on the clock and clear edges.
+/// A reset flip-flop as an always block on the clock and clear edges, with the clear level also read at time zero.
 fn flop_model(cell: &CellModel, flop: &Sequential, inputs: &[String]) -> Result<Model, String> {
     let name = &cell.name;
     check_name("state", &flop.state)?;
@@ -207,6 +207,9 @@ fn flop_model(cell: &CellModel, flop: &Sequential, inputs: &[String]) -> Result<
             body.push(format!("  always @(posedge {} or {} {})", flop.clock, edge(*active_low, true), pin));
             body.push(format!("    if ({}) {} <= 1'b0;", level, flop.state));
             body.push(format!("    else {} <= {};", flop.state, next.verilog()));
+            body.push(String::new());
+            body.push("  // Clear at time zero too, because a reset held from the start makes no edge".to_string());
+            body.push(format!("  initial if ({}) {} = 1'b0;", level, flop.state));
         }
         None => body.push(format!("  always @(posedge {}) {} <= {};", flop.clock, flop.state, next.verilog())),
     }
@@ -660,13 +663,14 @@ endmodule
         std::fs::write(folder.join("cell.v"), &text).unwrap();
         std::fs::write(folder.join("testbench.v"), FLOP_TESTBENCH).unwrap();
 
-        println!("module: a register IQ on the rising clock and falling clear");
+        println!("module: a register IQ on the rising clock and falling clear, also cleared at time zero");
         for line in [
             "module livote_dfr_x1 (Q, CLK, D, RESET_B);",
             "  reg IQ;",
             "  always @(posedge CLK or negedge RESET_B)",
             "    if (!RESET_B) IQ <= 1'b0;",
             "    else IQ <= D;",
+            "  initial if (!RESET_B) IQ = 1'b0;",
             "  assign Q = IQ;",
         ] {
             println!("  expect {:?}", line);
@@ -744,7 +748,7 @@ endmodule
         sequential.constraints.truncate(2);
         sequential.pulse_widths.truncate(1);
         let text = write_verilog(&plain, &ports(&["Q", "CLK", "D", "RESET_B"]), GENERATOR).unwrap();
-        assert!(text.contains("  always @(posedge CLK) IQ <= D;"));
+        assert!(text.contains("  always @(posedge CLK) IQ <= D;") && !text.contains("initial"));
         assert!(!text.contains("RESET_B =>") && !text.contains("$recovery") && !text.contains("$removal"));
     }
 
