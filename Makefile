@@ -131,20 +131,22 @@ step-study: $(CELLS:%=build/study/%/reference.lib) $(CELLS:%=build/study/%/chose
 	    $(LIVOTE) compare-libs build/study/$$cell/reference.lib build/study/$$cell/chosen.lib || exit 1; done; } > reports/steps.md.partial
 	mv reports/steps.md.partial reports/steps.md
 
-# Every constraint of livote_dfr_x1 searched again at a 5 ps step, beside the built ones
-build/steps/$(TYPICAL)/livote.lib: $(NETLISTS) $(LIVOTE) cells/livote_dfr_x1.sticks
-	$(LIVOTE) characterise $(CONFIG) --corner $(TYPICAL) --only livote_dfr_x1 --steps search=5p/2p/1p,pulse=1p/0.5p --lib $@ --run build/char/steps
+# Both flip-flops' constraints searched again at a 5 ps step and their pulse widths at 1 ps, beside the built ones
+build/steps/%/livote.lib: $(NETLISTS) $(LIVOTE) cells/livote_dfr_x1.sticks cells/livote_tmrdfr_x1.sticks
+	$(LIVOTE) characterise $(CONFIG) --corner $* --only livote_dfr_x1,livote_tmrdfr_x1 --steps locate=5p/4p/3p,search=5p/4p/3p,pulse=1p/0.5p --lib $@ --run build/char/steps_$*
 
 # One corner again behind an ngspice that starts about 2 s of CPU late; its Liberty must not change
 CORNER ?= fast_1p32V_m40C
 slow-ngspice: $(NETLISTS) $(LIVOTE)
 	tests/slow_ngspice.sh $(CORNER)
 
-step-check: build/steps/$(TYPICAL)/livote.lib build/lib/$(TYPICAL)/livote.lib $(LIVOTE)
-	{ echo "# Constraints of livote_dfr_x1 at two search steps"; echo; \
-	  echo "Each constraint of livote_dfr_x1 at $(TYPICAL), searched with the library's steps (build/lib) and again with a 5 ps maximum step (build/steps), side by side, and each least pulse width, searched at a 5 ps step and again at 1 ps. Each pair must agree within 5 ps. Made by \`make step-check\`."; echo; \
-	  $(LIVOTE) compare-libs build/lib/$(TYPICAL)/livote.lib $< --list=constraint:0.005 --list=pulse_width:0.005 2>&1; echo "exit status $$?"; } > reports/constraint_steps.md
-	tail -n 2 reports/constraint_steps.md
+step-check: $(CORNERS:%=build/steps/%/livote.lib) $(LIBS) $(LIVOTE)
+	{ echo "# Constraints of the flip-flops at two search steps"; echo; \
+	  echo "Each constraint of livote_dfr_x1 and livote_tmrdfr_x1, searched with the library's steps (build/lib) and again with every search run at a 5 ps maximum step (build/steps), side by side at every corner, and each least pulse width, searched at a 5 ps step and again at 1 ps. Each constraint pair must agree within 2 ps or 5% of the smaller value, whichever is greater, and within 5 ps, and each pulse-width pair within 5 ps. Made by \`make step-check\`."; \
+	  status=0; for corner in $(CORNERS); do echo; echo "## $$corner"; echo; \
+	    $(LIVOTE) compare-libs build/lib/$$corner/livote.lib build/steps/$$corner/livote.lib --list=constraint:0.002/5% --list=constraint:0.005 --list=pulse_width:0.005 2>&1 || status=1; done; \
+	  echo; echo "exit status $$status"; } > reports/constraint_steps.md
+	tail -n 1 reports/constraint_steps.md
 	tail -n 1 reports/constraint_steps.md | grep -q "exit status 0"
 
 # Datasheets from the committed Liberty, with the layout rendered into build/
@@ -166,8 +168,13 @@ scripts-test: libs
 	bash tests/test_check_models.sh
 	bash tests/check_flop.sh
 	bash tests/test_check_flop.sh
+	bash tests/test_verilog_reset.sh
 	bash tests/check_tmr_constraint.sh
 	bash tests/test_check_tmr_constraint.sh
+	bash tests/check_pin_charge.sh
+	bash tests/test_check_pin_charge.sh
+	bash tests/check_hold.sh
+	bash tests/test_check_hold.sh
 	bash tests/test_dcu.sh
 	bash tests/test_spacing.sh
 	bash tests/test_dcu_tmr.sh

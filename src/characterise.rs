@@ -55,7 +55,9 @@ pub struct Steps {
     /// Time for a table run's output to settle after the input ramp, and the extra for each pF of load.
     pub settle: f64,
     pub settle_per_pf: f64,
-    /// Constraint searches: the first step, then the ones tried where ngspice stalls.
+    /// Constraint searches: the step that locates a boundary and the step that decides it, each
+    /// followed by the ones tried where ngspice stalls.
+    pub locate: Vec<f64>,
     pub search: Vec<f64>,
     /// Pulse-width searches, which signoff does not simulate again, at a finer step.
     pub pulse: Vec<f64>,
@@ -75,7 +77,8 @@ impl Default for Steps {
             table_cap: 50e-12,
             settle: 2e-9,
             settle_per_pf: 50e-9,
-            search: vec![50e-12, 20e-12, 10e-12],
+            locate: vec![50e-12, 20e-12, 10e-12],
+            search: vec![10e-12, 5e-12, 2e-12],
             pulse: vec![5e-12, 2e-12, 1e-12],
             trial_settle: 1.0e-9,
             pins: 5e-12,
@@ -118,6 +121,7 @@ impl Steps {
                 "table_cap" => self.table_cap = single()?,
                 "settle" => self.settle = single()?,
                 "settle_per_pf" => self.settle_per_pf = single()?,
+                "locate" => self.locate = values.clone(),
                 "search" => self.search = values.clone(),
                 "pulse" => self.pulse = values.clone(),
                 "trial_settle" => self.trial_settle = single()?,
@@ -128,7 +132,7 @@ impl Steps {
             }
         }
         let positive = [self.table_floor, self.table_cap, self.settle, self.trial_settle, self.pins, self.ramp_share, self.load_share];
-        if self.search.is_empty() || self.pulse.is_empty() || positive.iter().chain(&self.search).chain(&self.pulse).any(|v| !(*v > 0.0)) || !(self.table_per_pf >= 0.0 && self.settle_per_pf >= 0.0) {
+        if self.locate.is_empty() || self.search.is_empty() || self.pulse.is_empty() || positive.iter().chain(&self.locate).chain(&self.search).chain(&self.pulse).any(|v| !(*v > 0.0)) || !(self.table_per_pf >= 0.0 && self.settle_per_pf >= 0.0) {
             return Err(format!("step overrides '{text}' leave a step or time that is not positive"));
         }
         if self.table_floor > self.table_cap {
@@ -209,6 +213,15 @@ pub fn side_states(function: &Expr, inputs: &[String], input: usize) -> Vec<usiz
         .collect()
 }
 
+/// The other side states of an input: each setting of the other inputs under which no output
+/// follows it, so that no arc measures its charge.
+pub fn holding_states(functions: &[Expr], inputs: &[String], input: usize) -> Vec<usize> {
+    (0..1usize << inputs.len())
+        .filter(|bits| bits >> input & 1 == 0)
+        .filter(|&bits| functions.iter().all(|f| logic::eval_bits(f, inputs, bits) == logic::eval_bits(f, inputs, bits | 1 << input)))
+        .collect()
+}
+
 pub fn sense(function: &Expr, inputs: &[String], input: usize) -> Option<Sense> {
     let states = side_states(function, inputs, input);
     if states.is_empty() {
@@ -238,6 +251,8 @@ pub fn slowest(values: &[f64]) -> Option<usize> {
 #[derive(Clone, Debug)]
 enum JobKind {
     Arc { output: usize, input: usize, state: usize },
+    /// Input charge in the side states that no arc runs, as (input, state).
+    Charge(Vec<(usize, usize)>),
     Leakage,
 }
 
@@ -265,6 +280,8 @@ struct ArcPoint {
 #[derive(Clone, Debug)]
 enum Outcome {
     Arc(Vec<Vec<ArcPoint>>),
+    /// Charge of each case's input over its rising and falling ramp, in C.
+    Charge(Vec<[f64; 2]>),
     Leakage(Vec<(usize, f64)>),
 }
 
@@ -346,6 +363,83 @@ fn arc_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, output: usize
     }
     deck.push_str(".endc\n.end\n");
     deck
+}
+
+/// One copy of the cell for each case, its input ramped up and down at the middle slew into the
+/// middle load while the outputs hold, all in one transient.
+fn charge_deck(spec: &CellSpec, corner: &Corner, settings: &Settings, cases: &[(usize, usize)], title: &str) -> String {
+    let vdd = corner.vdd;
+    let t = timing(settings.slews[settings.slews.len() / 2], settings.loads[settings.loads.len() / 2], &settings.steps);
+    let load = settings.loads[settings.loads.len() / 2] * 1e-12;
+    let mut deck = header(spec, corner, title);
+    for (case, &(input, state)) in cases.iter().enumerate() {
+        for (index, name) in spec.inputs.iter().enumerate() {
+            let pin = format!("{}c{case}", node(name));
+            if index == input {
+                let _ = writeln!(deck, "V{pin} {pin} 0 PWL(0 0 {:e} 0 {:e} {vdd} {:e} {vdd} {:e} 0)", t.rise_start, t.rise_start + t.ramp, t.fall_start, t.fall_start + t.ramp);
+            } else {
+                let _ = writeln!(deck, "V{pin} {pin} 0 {}", if state >> index & 1 == 1 { vdd } else { 0.0 });
+            }
+        }
+        let nodes: Vec<String> = spec
+            .ports
+            .iter()
+            .map(|p| match p.as_str() {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "vss".to_string(),
+                _ => format!("{}c{case}", node(p)),
+            })
+            .collect();
+        let _ = writeln!(deck, "Xc{case} {} {}", nodes.join(" "), spec.name);
+        for (output, _) in &spec.outputs {
+            let _ = writeln!(deck, "Cload{case}{0} {0}c{case} 0 {load:e}", node(output));
+        }
+    }
+    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p {:e} 0 {:e}", t.stop, t.max_step);
+    for (case, &(input, _)) in cases.iter().enumerate() {
+        let pin = format!("{}c{case}", node(&spec.inputs[input]));
+        let _ = writeln!(deck, "let i1 = -1e30\nlet i2 = -1e30");
+        let _ = writeln!(deck, "meas tran i1 INTEG i(v{pin}) FROM={:e} TO={:e}", t.rise_start, t.fall_start);
+        let _ = writeln!(deck, "meas tran i2 INTEG i(v{pin}) FROM={:e} TO={:e}", t.fall_start, t.stop);
+        let mut line = format!("echo \"CHARGE {case} $&i1 $&i2");
+        for (index, (output, _)) in spec.outputs.iter().enumerate() {
+            for (half, at) in [t.fall_start - 1e-11, t.stop - 1e-11].iter().enumerate() {
+                let _ = writeln!(deck, "let o{index}h{half} = -1e30\nmeas tran o{index}h{half} FIND v({}c{case}) AT={at:e}", node(output));
+                let _ = write!(line, " $&o{index}h{half}");
+            }
+        }
+        let _ = writeln!(deck, "{line}\"");
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// Each case's input charge (C) over its rising and its falling ramp. Every output must hold its
+/// function's level at the end of both halves.
+fn parse_charge(log: &str, spec: &CellSpec, corner: &Corner, cases: &[(usize, usize)], title: &str) -> Result<Vec<[f64; 2]>, String> {
+    check_errors(log, title)?;
+    let rows = tagged_numbers(log, "CHARGE", 3 + 2 * spec.outputs.len(), title)?;
+    if rows.len() != cases.len() {
+        return Err(format!("{title}: ngspice printed {} of {} cases", rows.len(), cases.len()));
+    }
+    let functions: Vec<Expr> = spec.outputs.iter().map(|(_, f)| logic::parse(f)).collect::<Result<_, _>>().map_err(|e| format!("{title}: {e}"))?;
+    let mut out = Vec::new();
+    for (case, (row, &(input, state))) in rows.iter().zip(cases).enumerate() {
+        if row[0] != case as f64 || row[1..].iter().any(|v| *v <= -1e29) {
+            return Err(format!("{title}: case {case} has no result"));
+        }
+        for (index, function) in functions.iter().enumerate() {
+            let target = if logic::eval_bits(function, &spec.inputs, state) { corner.vdd } else { 0.0 };
+            for half in 0..2 {
+                let level = row[3 + 2 * index + half];
+                if (level - target).abs() > SETTLED * corner.vdd {
+                    return Err(format!("{title}: output {} stands at {level:.3} V, not {target} V, as {} moves with {}", spec.outputs[index].0, spec.inputs[input], when(&spec.inputs, state)));
+                }
+            }
+        }
+        out.push([row[1].abs(), row[2].abs()]);
+    }
+    Ok(out)
 }
 
 fn leakage_deck(spec: &CellSpec, corner: &Corner, title: &str) -> String {
@@ -651,6 +745,12 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
                 }
             }
         }
+        let functions: Vec<Expr> = spec.outputs.iter().map(|(_, f)| logic::parse(f)).collect::<Result<_, _>>().map_err(|e| format!("{}: {e}", spec.name))?;
+        let cases: Vec<(usize, usize)> = (0..spec.inputs.len()).flat_map(|input| holding_states(&functions, &spec.inputs, input).into_iter().map(move |state| (input, state))).collect();
+        if !cases.is_empty() {
+            let title = format!("{} {} input charge where the outputs hold", spec.name, corner.name);
+            jobs.push(Job { cell, kind: JobKind::Charge(cases), title, deck: String::new() });
+        }
         let title = format!("{} {} leakage", spec.name, corner.name);
         jobs.push(Job { cell, kind: JobKind::Leakage, deck: leakage_deck(spec, corner, &title), title });
     }
@@ -673,6 +773,10 @@ pub fn characterise(specs: &[CellSpec], corner: &Corner, settings: &Settings) ->
                             let all = grid_points(settings);
                             let (log, cpu, runs) = sweep(&folder, &settings.pdk_root, &job.title, &all, |points, scale| arc_deck(spec, corner, settings, output, input, state, &job.title, points, scale))?;
                             Ok((Outcome::Arc(parse_arc(&log, spec, corner, settings, output, input, state, &job.title)?), cpu, runs))
+                        }
+                        JobKind::Charge(ref cases) => {
+                            let (log, cpu) = run_ngspice(&folder, &charge_deck(spec, corner, settings, cases, &job.title), &settings.pdk_root, &job.title)?;
+                            Ok((Outcome::Charge(parse_charge(&log, spec, corner, cases, &job.title)?), cpu, 1))
                         }
                         JobKind::Leakage => {
                             let (log, cpu) = run_ngspice(&folder, &job.deck, &settings.pdk_root, &job.title)?;
@@ -776,7 +880,19 @@ fn assemble(cell: usize, spec: &CellSpec, corner: &Corner, settings: &Settings, 
         outputs.push(OutputPin { name: out_name.clone(), function: function.clone(), max_capacitance: *settings.loads.last().unwrap_or(&0.0), arcs });
     }
 
-    // Input capacitance is the driver's charge over the swing at the middle point
+    // Input capacitance is the driver's largest charge over the swing at the middle point, in every
+    // side state
+    for (job, (outcome, _, _)) in jobs.iter().zip(results) {
+        if let (JobKind::Charge(cases), Outcome::Charge(measured)) = (&job.kind, outcome) {
+            if job.cell == cell {
+                for (&(input, _), charge) in cases.iter().zip(measured) {
+                    for edge in 0..2 {
+                        charges[input][edge] = charges[input][edge].max(charge[edge]);
+                    }
+                }
+            }
+        }
+    }
     let inputs = spec
         .inputs
         .iter()
@@ -869,6 +985,31 @@ mod tests {
         assert_eq!(unfinished_points(log), vec![(0, 1), (1, 0)]);
         assert!(unfinished_points("POINT 0 0 1e-10 3e-11\n").is_empty());
         assert_eq!(grid_points(&settings()), vec![(0, 0)]);
+    }
+
+    #[test]
+    fn holding_states_are_the_side_states_no_arc_runs() {
+        println!("charge: each majority input holds the output with the other two equal");
+        let expr = logic::parse("(A&B)|(B&C)|(A&C)").unwrap();
+        let inputs = names(&["A", "B", "C"]);
+        assert_eq!(holding_states(std::slice::from_ref(&expr), &inputs, 0), vec![0b000, 0b110]);
+        assert_eq!(holding_states(std::slice::from_ref(&expr), &inputs, 2), vec![0b000, 0b011]);
+        println!("charge: a state in which one of two outputs follows the input is left to its arc");
+        let both = [logic::parse("A&B").unwrap(), logic::parse("A|B").unwrap()];
+        assert_eq!(holding_states(&both, &inputs[..2], 0), Vec::<usize>::new());
+    }
+
+    #[test]
+    fn charge_log_is_read_and_checked() {
+        let cases = [(0, 0b000), (0, 0b110)];
+        let log = "CHARGE 0 -7e-15 6e-15 0 0\nCHARGE 1 -8e-15 5e-15 1.2 1.2\n";
+        println!("charge: each case's charge is read as a magnitude, in both orders of size");
+        assert_eq!(parse_charge(log, &spec(), &corner(), &cases, "t").unwrap(), vec![[7e-15, 6e-15], [8e-15, 5e-15]]);
+        println!("charge: an output that moves, a missing case and a garbled number fail");
+        assert!(parse_charge(&log.replace("1.2 1.2", "1.2 0.3"), &spec(), &corner(), &cases, "t").unwrap_err().contains("stands at"));
+        assert!(parse_charge("CHARGE 0 -7e-15 6e-15 0 0\n", &spec(), &corner(), &cases, "t").unwrap_err().contains("1 of 2"));
+        assert!(parse_charge(&log.replace("6e-15", "6x-15"), &spec(), &corner(), &cases, "t").unwrap_err().contains("unparsed"));
+        assert!(parse_charge(&log.replace("-8e-15", "-1e30"), &spec(), &corner(), &cases, "t").unwrap_err().contains("no result"));
     }
 
     #[test]

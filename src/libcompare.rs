@@ -209,9 +209,21 @@ pub fn worst(pairs: &[Pair]) -> Vec<&Pair> {
     out
 }
 
-/// The pairs of one kind that differ by more than `tolerance` in the kind's unit.
-pub fn beyond<'a>(pairs: &'a [Pair], kind: Kind, tolerance: f64) -> Vec<&'a Pair> {
-    pairs.iter().filter(|p| p.kind == kind && p.difference().abs() > tolerance).collect()
+/// The pairs of one kind that differ by more than `tolerance` in the kind's unit and by more than
+/// `share` of the smaller of the two figures.
+pub fn beyond<'a>(pairs: &'a [Pair], kind: Kind, tolerance: f64, share: f64) -> Vec<&'a Pair> {
+    pairs.iter().filter(|p| p.kind == kind && p.difference().abs() > tolerance.max(share * p.reference.abs().min(p.other.abs()))).collect()
+}
+
+/// A tolerance as given on the command line: an amount in the kind's unit, optionally with a share of
+/// the smaller figure after a slash ("0.002/5%"), whichever is greater.
+pub fn parse_tolerance(text: &str) -> Option<(f64, f64)> {
+    let (amount, share) = match text.split_once('/') {
+        Some((amount, share)) => (amount, share.strip_suffix('%')?.parse::<f64>().ok()? / 100.0),
+        None => (text, 0.0),
+    };
+    let amount: f64 = amount.parse().ok()?;
+    (amount.is_finite() && amount >= 0.0 && share.is_finite() && share >= 0.0).then_some((amount, share))
 }
 
 #[cfg(test)]
@@ -269,9 +281,30 @@ mod tests {
         println!("compare: a constraint 5.1 ps apart is beyond 5 ps, one 4.9 ps apart is not");
         let pair = |other: f64| Pair { cell: "ff".into(), kind: Kind::Constraint, place: "D setup_rising rise [0][0]".into(), reference: 0.100, other };
         let pairs = vec![pair(0.1051), pair(0.0949), pair(0.1049), pair(0.0951)];
-        let found = beyond(&pairs, Kind::Constraint, 0.005);
+        let found = beyond(&pairs, Kind::Constraint, 0.005, 0.0);
         assert_eq!(found.len(), 2);
-        assert!(beyond(&pairs, Kind::Delay, 0.005).is_empty());
+        assert!(beyond(&pairs, Kind::Delay, 0.005, 0.0).is_empty());
+        println!("compare: with 2 ps or 5%, 100 ps against 105.1 ps is beyond and against 104.9 ps is not, in both orders");
+        let swapped = |p: &Pair| Pair { reference: p.other, other: p.reference, ..p.clone() };
+        let pairs = vec![pair(0.1051), pair(0.1049)];
+        for set in [pairs.clone(), pairs.iter().map(swapped).collect()] {
+            let found = beyond(&set, Kind::Constraint, 0.002, 0.05);
+            assert_eq!(found.len(), 1);
+            assert!((found[0].difference().abs() - 0.0051).abs() < 1e-12);
+        }
+        println!("compare: near zero the 2 ps floor holds, 2.1 ps apart is beyond and 1.9 ps is not");
+        let near = |reference: f64, other: f64| Pair { cell: "ff".into(), kind: Kind::Constraint, place: "x".into(), reference, other };
+        assert_eq!(beyond(&[near(0.001, 0.0031), near(0.001, 0.0029)], Kind::Constraint, 0.002, 0.05).len(), 1);
+    }
+
+    #[test]
+    fn tolerances_parse_and_refuse() {
+        println!("compare: a tolerance is an amount, optionally with a share after a slash; garbled ones fail");
+        assert_eq!(parse_tolerance("0.005"), Some((0.005, 0.0)));
+        assert_eq!(parse_tolerance("0.002/5%"), Some((0.002, 0.05)));
+        for bad in ["", "x", "-0.001", "0.002/5", "0.002/x%", "0.002/-5%", "inf"] {
+            assert_eq!(parse_tolerance(bad), None, "{bad}");
+        }
     }
 
     #[test]

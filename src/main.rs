@@ -20,7 +20,7 @@ const USAGE: &str = "usage:
   livote compare-tmr --ours LIB --kit LIB --out FILE.md [--run TEXT]
   livote upsets --dfr DIR --tmr DIR --spacing LOG --kit-bench LOG --out FILE.md [--run TEXT]
                                                          compare livote_dfr_x1 with the kit's flip-flop
-  livote compare-libs REF.lib OTHER.lib [--list=KIND:TOLERANCE ...]
+  livote compare-libs REF.lib OTHER.lib [--list=KIND:TOLERANCE[/SHARE%] ...]
                                                          the largest difference of each kind of figure, and each
                                                          listed kind side by side, within its tolerance
   livote dcu                                             the double-cell-upset bench, run by signoff ([[bench]] dcu_dfr)
@@ -541,7 +541,7 @@ fn compare_libs_command(arguments: &[String]) -> Result<(), String> {
     let words: Vec<String> = arguments.iter().filter(|w| !w.starts_with("--")).cloned().collect();
     let flags: Vec<String> = arguments.iter().filter(|w| w.starts_with("--")).cloned().collect();
     let (Some(reference), Some(other)) = (words.first(), words.get(1)) else { return Err(format!("compare-libs needs two Liberty files\n{USAGE}")) };
-    let mut listed: Vec<(Kind, f64)> = Vec::new();
+    let mut listed: Vec<(Kind, f64, f64)> = Vec::new();
     for flag in &flags {
         let (name, value) = flag.split_once('=').ok_or(format!("{flag}: give it as --list=KIND:TOLERANCE"))?;
         if name != "--list" {
@@ -549,8 +549,8 @@ fn compare_libs_command(arguments: &[String]) -> Result<(), String> {
         }
         let (kind, tolerance) = value.split_once(':').ok_or(format!("{flag}: give it as --list=KIND:TOLERANCE"))?;
         let kind = Kind::from_name(kind).ok_or(format!("{flag}: no kind of figure is called {kind}"))?;
-        let tolerance: f64 = tolerance.parse().ok().filter(|t: &f64| *t >= 0.0).ok_or(format!("{flag}: '{tolerance}' is no tolerance"))?;
-        listed.push((kind, tolerance));
+        let (amount, share) = libcompare::parse_tolerance(tolerance).ok_or(format!("{flag}: '{tolerance}' is no tolerance, such as 0.005 or 0.002/5%"))?;
+        listed.push((kind, amount, share));
     }
     let a = read_library(Path::new(reference))?;
     let b = read_library(Path::new(other))?;
@@ -564,7 +564,8 @@ fn compare_libs_command(arguments: &[String]) -> Result<(), String> {
 
     // List each kind asked for side by side and hold it to its tolerance
     let mut misses = Vec::new();
-    for (kind, tolerance) in listed {
+    for (kind, amount, share) in listed {
+        let tolerance = if share > 0.0 { format!("{amount} {} or {}% of the smaller figure", kind.unit(), share * 100.0) } else { format!("{amount} {}", kind.unit()) };
         println!("\n| cell | {} | {reference} ({}) | {other} ({}) | difference |\n|---|---|---|---|---|", kind.name(), kind.unit(), kind.unit());
         let chosen: Vec<&libcompare::Pair> = pairs.iter().filter(|p| p.kind == kind).collect();
         if chosen.is_empty() {
@@ -573,12 +574,12 @@ fn compare_libs_command(arguments: &[String]) -> Result<(), String> {
         for pair in &chosen {
             println!("| {} | {} | {:.4} | {:.4} | {:+.4} |", pair.cell, pair.place, pair.reference, pair.other, pair.difference());
         }
-        let over = libcompare::beyond(&pairs, kind, tolerance);
+        let over = libcompare::beyond(&pairs, kind, amount, share);
         if over.is_empty() {
-            println!("\ncompare-libs: all {} {} figures agree within {tolerance} {}", chosen.len(), kind.name(), kind.unit());
+            println!("\ncompare-libs: all {} {} figures agree within {tolerance}", chosen.len(), kind.name());
         } else {
             let names: Vec<String> = over.iter().map(|p| format!("{} {} ({:+.4})", p.cell, p.place, p.difference())).collect();
-            misses.push(format!("{} of {} {} figures differ by more than {tolerance} {}: {}", over.len(), chosen.len(), kind.name(), kind.unit(), names.join(", ")));
+            misses.push(format!("{} of {} {} figures differ by more than {tolerance}: {}", over.len(), chosen.len(), kind.name(), names.join(", ")));
         }
     }
     if misses.is_empty() {

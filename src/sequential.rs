@@ -55,17 +55,22 @@ impl Flop {
 
 /// Ramp of the inputs whose transition no table is indexed by, in s.
 const QUIET_RAMP: f64 = 50e-12;
-/// Trials in one search run, and runs allowed for one search.
+/// Trials in one search run, and runs allowed for one search: to locate the boundary at the locating
+/// step, then to decide it at the search step.
 const TRIALS: usize = 10;
-/// Trials in one run of a search that starts round the replica core's value.
-const NEAR_TRIALS: usize = 5;
-const ROUNDS: usize = 4;
+const LOCATE_ROUNDS: usize = 3;
+const ROUNDS: usize = 5;
+/// A located bracket this narrow is searched on at the search step.
+const LOCATED: f64 = 50e-12;
+/// Margin on each side of a located bracket, because the locating step moves the boundary by up to
+/// about 20 ps.
+const LOCATE_MARGIN: f64 = 25e-12;
 /// A published constraint must fail this much short of itself.
 const SHORT: f64 = 0.3;
-/// Bracket width at which the least working offset is published. Beyond 10 ps from zero this width
-/// already makes the offset fail 30% short; nearer zero, 30% short cannot be told apart from it.
-/// Every search narrows to this width, so that the value does not hang on where the trials fell.
-const RESOLUTION: f64 = 3e-12;
+/// Bracket width at which the least working offset is published, so that two searches at the same
+/// step agree within it. Every search narrows to this width, so that the value does not hang on where
+/// the trials fell.
+const RESOLUTION: f64 = 1e-12;
 
 fn ramp(slew_ns: f64) -> f64 {
     slew_ns * 1e-9 / (SLEW_UPPER - SLEW_LOWER) * SLEW_DERATE
@@ -369,12 +374,19 @@ fn first_range(search: &Search) -> (f64, f64) {
     }
 }
 
-/// Runs one transient of trials, again at the next fixed step where ngspice stalls on a corner of the
-/// stimulus. Returns each trial's verdict, the runs and the CPU time.
-fn run_trials(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, plan: &[(Search, Vec<f64>)], title: &str) -> Result<(Vec<Verdict>, Stimulus, usize, f64), String> {
+/// The steps of a run that decides values: pulse widths at the pulse step, constraints at the search step.
+fn deciding_steps<'a>(settings: &'a Settings, sides: &[Search]) -> &'a [f64] {
+    if sides.iter().all(|s| matches!(s, Search::ClockHigh | Search::ClockLow | Search::ClearLow)) {
+        &settings.steps.pulse
+    } else {
+        &settings.steps.search
+    }
+}
+
+/// Runs one transient of trials at the first of `steps`, again at the next where ngspice stalls on a
+/// corner of the stimulus. Returns each trial's verdict, the runs and the CPU time.
+fn run_trials(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, plan: &[(Search, Vec<f64>)], steps: &[f64], title: &str) -> Result<(Vec<Verdict>, Stimulus, usize, f64), String> {
     let stimulus = search_stimulus(plan, corner.vdd, settings.steps.trial_settle).map_err(|e| format!("{title}: {e}"))?;
-    let pulses = plan.iter().all(|(s, _)| matches!(s, Search::ClockHigh | Search::ClockLow | Search::ClearLow));
-    let steps = if pulses { &settings.steps.pulse } else { &settings.steps.search };
     let mut outcome = Err(format!("{title}: no step to run at"));
     let mut runs = 0;
     for &max_step in steps {
@@ -392,29 +404,71 @@ fn run_trials(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
     Ok((verdicts, stimulus, runs, seconds))
 }
 
-/// Runs the sides of one search together, one run per round, to the published values (ns), with at
-/// most ROUNDS runs. A trial works only when Q and every replica output end right. The first ranges
-/// are the sides' own unless `start` gives them, in s.
+/// Trials that narrow a range to within RESOLUTION in one run, at most TRIALS.
+fn trials_for(range: (f64, f64)) -> usize {
+    (((range.1 - range.0) / (0.95 * RESOLUTION)).ceil() as usize).saturating_sub(1).clamp(1, TRIALS)
+}
+
+/// Runs the sides of one search together, one run per round, to the published values (ns). A trial
+/// works only when Q and every replica output end right. A constraint search first locates each
+/// boundary at the locating step, which is cheap but moves it, and then decides it afresh at the
+/// search step round the located bracket; a pulse width, and a search that `start` gives ranges for
+/// (in s), are decided at their own step from the first run.
 fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, sides: &[Search], start: Option<&[(f64, f64)]>, title: &str) -> Result<(Vec<f64>, usize, f64), String> {
-    // A search that starts round a known value needs fewer trials a run to narrow its range
-    let (mut ranges, trials): (Vec<(f64, f64)>, usize) = match start {
-        Some(given) => (given.to_vec(), NEAR_TRIALS),
-        None => (sides.iter().map(first_range).collect(), TRIALS),
+    let pulses = sides.iter().all(|s| matches!(s, Search::ClockHigh | Search::ClockLow | Search::ClearLow));
+    let mut ranges: Vec<(f64, f64)> = match start {
+        Some(given) => given.to_vec(),
+        None => sides.iter().map(first_range).collect(),
     };
-    let mut found: Vec<Option<f64>> = vec![None; sides.len()];
-    let mut history: Vec<Vec<(f64, bool)>> = vec![Vec::new(); sides.len()];
     let mut cpu = 0.0;
     let mut runs = 0;
-    for _ in 0..ROUNDS {
+
+    // Locate each boundary within LOCATED
+    if start.is_none() && !pulses {
+        let mut located = vec![false; sides.len()];
+        let mut history: Vec<Vec<(f64, bool)>> = vec![Vec::new(); sides.len()];
+        for _ in 0..LOCATE_ROUNDS {
+            let open: Vec<usize> = (0..sides.len()).filter(|&k| !located[k]).collect();
+            if open.is_empty() {
+                break;
+            }
+            let plan: Vec<(Search, Vec<f64>)> = open.iter().map(|&k| (sides[k].clone(), offsets(ranges[k], TRIALS))).collect();
+            let (verdicts, stimulus, count, seconds) = run_trials(folder, spec, flop, corner, settings, &plan, &settings.steps.locate, title)?;
+            runs += count;
+            cpu += seconds;
+            for (position, &k) in open.iter().enumerate() {
+                let side_works: Vec<bool> = stimulus.trials.iter().zip(&verdicts).filter(|(t, _)| t.side == position).map(|(_, v)| v.all).collect();
+                history[k].extend(plan[position].1.iter().copied().zip(side_works));
+                let published = next_bracket(&history[k], &mut ranges[k], None);
+                located[k] = published.is_some() || (history[k].iter().any(|(_, w)| !*w) && history[k].iter().any(|(_, w)| *w) && ranges[k].1 - ranges[k].0 <= LOCATED);
+                if let Some(value) = published {
+                    ranges[k] = (value - RESOLUTION, value);
+                }
+            }
+        }
+        if let Some(k) = located.iter().position(|l| !l) {
+            return Err(format!("{title}: side {k} was not located within {:.0} ps in {LOCATE_ROUNDS} runs, last range {:.4} to {:.4} ns", LOCATED * 1e12, ranges[k].0 * 1e9, ranges[k].1 * 1e9));
+        }
+        for range in &mut ranges {
+            *range = (range.0 - LOCATE_MARGIN, range.1 + LOCATE_MARGIN);
+        }
+    }
+
+    // Decide each value at the search step, from these runs' trials alone
+    let steps = deciding_steps(settings, sides);
+    let mut found: Vec<Option<f64>> = vec![None; sides.len()];
+    let mut history: Vec<Vec<(f64, bool)>> = vec![Vec::new(); sides.len()];
+    for round in 0..ROUNDS {
         let open: Vec<usize> = (0..sides.len()).filter(|&k| found[k].is_none()).collect();
-        let plan: Vec<(Search, Vec<f64>)> = open.iter().map(|&k| (sides[k].clone(), offsets(ranges[k], trials))).collect();
-        let (verdicts, stimulus, count, seconds) = run_trials(folder, spec, flop, corner, settings, &plan, title)?;
+        // The first run spreads its trials over the whole range, because the ends are still untried
+        let plan: Vec<(Search, Vec<f64>)> = open.iter().map(|&k| (sides[k].clone(), offsets(ranges[k], if round == 0 { TRIALS } else { trials_for(ranges[k]) }))).collect();
+        let (verdicts, stimulus, count, seconds) = run_trials(folder, spec, flop, corner, settings, &plan, steps, title)?;
         runs += count;
         cpu += seconds;
         for (position, &k) in open.iter().enumerate() {
             let side_works: Vec<bool> = stimulus.trials.iter().zip(&verdicts).filter(|(t, _)| t.side == position).map(|(_, v)| v.all).collect();
             // A pulse cannot be narrower than its own edges
-            let floor = matches!(sides[k], Search::ClockHigh | Search::ClockLow | Search::ClearLow).then_some(ramp(CONSTRAINT_INDEX[0]));
+            let floor = pulses.then_some(ramp(CONSTRAINT_INDEX[0]));
             history[k].extend(plan[position].1.iter().copied().zip(side_works));
             found[k] = next_bracket(&history[k], &mut ranges[k], floor).map(|v| v * 1e9);
         }
@@ -422,22 +476,8 @@ fn run_search(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &C
             return Ok((found.into_iter().map(|f| f.expect("all found")).collect(), runs, cpu));
         }
     }
-
-    // A search round a known value whose trials disagree near the boundary takes the working end of
-    // its last bracket, which a trial has seen working, and leaves it to the confirmation
-    if start.is_some() {
-        for k in 0..sides.len() {
-            if found[k].is_none() && history[k].contains(&(ranges[k].1, true)) {
-                println!("characterise: {title}: side {k} left a bracket of {:.1} ps, taking its working end", (ranges[k].1 - ranges[k].0) * 1e12);
-                found[k] = Some(ranges[k].1 * 1e9);
-            }
-        }
-        if found.iter().all(|f| f.is_some()) {
-            return Ok((found.into_iter().map(|f| f.expect("all found")).collect(), runs, cpu));
-        }
-    }
     let open: Vec<String> = (0..sides.len()).filter(|&k| found[k].is_none()).map(|k| format!("side {k} last range {:.4} to {:.4} ns", ranges[k].0 * 1e9, ranges[k].1 * 1e9)).collect();
-    Err(format!("{title}: no value that works and fails 30% short of itself was bracketed in {ROUNDS} runs of {TRIALS} trials: {}", open.join(", ")))
+    Err(format!("{title}: no value that works above every failing trial was bracketed within {:.0} ps in {ROUNDS} runs: {}", RESOLUTION * 1e12, open.join(", ")))
 }
 
 /// The offset 30% short of a constraint at which Q must be wrong, at least 10 ps short, because nearer
@@ -447,8 +487,9 @@ pub fn confirm_short(value: f64) -> f64 {
 }
 
 /// Steps above the replica core's value (s) at which the whole cell is tried in one run, because the
-/// replicas inside the cell are a few ps slower or faster than the core alone.
-const CORE_BUMPS: [f64; 4] = [0.0, 3e-12, 7e-12, 15e-12];
+/// replicas inside the cell are a few ps slower or faster than the core alone. They lie 1 ps apart where
+/// the whole cell's value usually falls, so that the value taken is within 1 ps of its own boundary there.
+const CORE_BUMPS: [f64; 9] = [0.0, 1e-12, 2e-12, 3e-12, 4e-12, 5e-12, 7e-12, 10e-12, 15e-12];
 /// Steps above a value searched on the whole cell, because a trial on the edge of working need not
 /// repeat in another run.
 const SEARCH_BUMPS: [f64; 3] = [0.0, RESOLUTION, 2.0 * RESOLUTION];
@@ -460,7 +501,8 @@ const SEARCH_BUMPS: [f64; 3] = [0.0, RESOLUTION, 2.0 * RESOLUTION];
 fn confirm(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, sides: &[Search], values: &[f64], bumps: &[f64], title: &str) -> Result<(Result<Vec<f64>, String>, usize, f64), String> {
     let tries = |v: f64| bumps.iter().map(|b| v * 1e-9 + b).collect::<Vec<f64>>();
     let at: Vec<(Search, Vec<f64>)> = sides.iter().zip(values).map(|(s, v)| (s.clone(), tries(*v))).collect();
-    let (verdicts, stimulus, runs_at, cpu_at) = run_trials(folder, spec, flop, corner, settings, &at, title)?;
+    let steps = deciding_steps(settings, sides);
+    let (verdicts, stimulus, runs_at, cpu_at) = run_trials(folder, spec, flop, corner, settings, &at, steps, title)?;
     let mut chosen = Vec::new();
     let mut works = Vec::new();
     for (side, (_, offsets)) in at.iter().enumerate() {
@@ -470,7 +512,7 @@ fn confirm(folder: &std::path::Path, spec: &CellSpec, flop: &Flop, corner: &Corn
         works.push(mine[pick]);
     }
     let short: Vec<(Search, Vec<f64>)> = sides.iter().zip(&chosen).map(|(s, v)| (s.clone(), vec![confirm_short(v * 1e-9)])).collect();
-    let (fails, _, runs_short, cpu_short) = run_trials(folder, spec, flop, corner, settings, &short, title)?;
+    let (fails, _, runs_short, cpu_short) = run_trials(folder, spec, flop, corner, settings, &short, steps, title)?;
     let judged = judge_confirmation(&works, &fails, &chosen);
     if judged.is_ok() {
         for side in fails.iter().enumerate().filter(|(_, v)| v.q).map(|(side, _)| side) {
@@ -539,7 +581,7 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
         let stop = if quiet { t3 + hw + lw } else { t2 + hw + 0.1e-9 };
         let _ = writeln!(deck, "alterparam rc={rc:e}\nalterparam hw={hw:e}\nalterparam lw={lw:e}\nalterparam load={:e}\nreset", load * 1e-12);
         let _ = writeln!(deck, "tran 1p {stop:e} 0 {:e}", settings.steps.table_step(rc, *load) * scale);
-        for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3", "c3", "c4"] {
+        for name in ["d1", "s1", "d2", "s2", "e1", "e2", "e3", "e4", "l1", "l2", "l3", "l4", "v1", "v2", "v3"] {
             let _ = writeln!(deck, "let {name} = -1e30");
         }
         let _ = writeln!(deck, "meas tran d1 TRIG v({clk}) VAL={half} RISE=1 TARG v({q}) VAL={half} RISE=1");
@@ -563,12 +605,10 @@ fn clock_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings
                 let _ = writeln!(deck, "meas tran {name} FIND i(vvdd) AT={:e}", at - 1e-11);
             }
             let _ = writeln!(deck, "meas tran v3 FIND v({q}) AT={:e}", t3 + hw + lw - 1e-11);
-            let _ = writeln!(deck, "meas tran c3 INTEG i(v{clk}) FROM={t3:e} TO={:e}", t3 + hw);
-            let _ = writeln!(deck, "meas tran c4 INTEG i(v{clk}) FROM={:e} TO={:e}", t3 + hw, t3 + hw + lw);
         } else {
-            let _ = writeln!(deck, "let e3 = 0\nlet e4 = 0\nlet l3 = 0\nlet l4 = 0\nlet v3 = 0\nlet c3 = 0\nlet c4 = 0");
+            let _ = writeln!(deck, "let e3 = 0\nlet e4 = 0\nlet l3 = 0\nlet l4 = 0\nlet v3 = 0");
         }
-        let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&e1 $&e2 $&e3 $&e4 $&l1 $&l2 $&l3 $&l4 $&v1 $&v2 $&v3 $&c3 $&c4\"");
+        let _ = writeln!(deck, "echo \"POINT {i} {j} $&d1 $&s1 $&d2 $&s2 $&e1 $&e2 $&e3 $&e4 $&l1 $&l2 $&l3 $&l4 $&v1 $&v2 $&v3\"");
     }
     deck.push_str(".endc\n.end\n");
     deck
@@ -776,33 +816,195 @@ fn operating_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, nets: &[String]
     Ok(deck)
 }
 
-/// Pin capacitances of data and clear: each toggled while the cell holds, with the clock high.
-fn pins_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, title: &str) -> String {
-    let vdd = corner.vdd;
-    let r = ramp(CONSTRAINT_INDEX[1]);
+/// The input a pin-capacitance edge moves.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+enum PinRole {
+    Data,
+    Clock,
+    Clear,
+}
+
+/// One measured input edge of the pin-capacitance run, in the side state it moves in.
+#[derive(Clone, Debug, PartialEq)]
+struct PinEdge {
+    role: PinRole,
+    rising: bool,
+    /// Levels of the other inputs and of Q as the edge starts, such as "CLK=0 RESET_B=1 Q=1".
+    state: String,
+    start: f64,
+    end: f64,
+    /// Q at the end of the window.
+    q_after: bool,
+}
+
+struct PinPlan {
+    clock: Wave,
+    data: Wave,
+    clear: Wave,
+    edges: Vec<PinEdge>,
+    stop: f64,
+}
+
+/// Walks every input through each side state in one run: D with CLK low and high, RESET_B with Q
+/// holding either value and CLK low and high, and CLK with D equal to Q and opposite to it, at Q 0
+/// and 1. Measured edges ramp over `ramp` and leave `settle` for the charge to arrive; the moves
+/// between them are quiet.
+fn pin_plan(has_clear: bool, vdd: f64, ramp: f64, settle: f64) -> Result<PinPlan, String> {
+    let mut plan = PinPlan { clock: Wave::new(0.0), data: Wave::new(0.0), clear: Wave::new(0.0), edges: Vec::new(), stop: 0.0 };
+    let high = |wave: &Wave| wave.level() > vdd / 2.0;
+
+    // Clear first, then release it with Q at 0
+    plan.clear.ramp(0.5e-9, QUIET_RAMP, if has_clear { vdd } else { 0.0 })?;
+    let mut t = 1.5e-9;
+    let mut q = false;
+
+    // Moves one input, measured or quiet, and keeps Q as the cell would
+    let step = |plan: &mut PinPlan, q: &mut bool, t: &mut f64, role: PinRole, measured: bool| -> Result<(), String> {
+        let wave = match role {
+            PinRole::Data => &plan.data,
+            PinRole::Clock => &plan.clock,
+            PinRole::Clear => &plan.clear,
+        };
+        let rising = !high(wave);
+        let mut state = Vec::new();
+        for (other, name, level) in [(PinRole::Clock, "CLK", high(&plan.clock)), (PinRole::Data, "D", high(&plan.data)), (PinRole::Clear, "RESET_B", high(&plan.clear))] {
+            if other != role && (other != PinRole::Clear || has_clear) {
+                state.push(format!("{name}={}", u8::from(level)));
+            }
+        }
+        state.push(format!("Q={}", u8::from(*q)));
+        let length = if measured { ramp } else { QUIET_RAMP };
+        let to = if rising { vdd } else { 0.0 };
+        match role {
+            PinRole::Data => plan.data.ramp(*t, length, to)?,
+            PinRole::Clock => plan.clock.ramp(*t, length, to)?,
+            PinRole::Clear => plan.clear.ramp(*t, length, to)?,
+        }
+        let cleared = has_clear && !high(&plan.clear);
+        match role {
+            PinRole::Clock if rising && !cleared => *q = high(&plan.data),
+            PinRole::Clear if !rising => *q = false,
+            _ => {}
+        }
+        let end = *t + length + settle;
+        if measured {
+            plan.edges.push(PinEdge { role, rising, state: state.join(" "), start: *t, end, q_after: *q });
+        }
+        *t = end + 0.1e-9;
+        Ok(())
+    };
+
+    for stored in [false, true] {
+        // Store the value with a quiet clock pulse, leaving the clock low
+        if high(&plan.clock) {
+            step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+        }
+        if high(&plan.data) != stored {
+            step(&mut plan, &mut q, &mut t, PinRole::Data, false)?;
+        }
+        if q != stored {
+            step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+            step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+        }
+
+        for clock_high in [false, true] {
+            if high(&plan.clock) != clock_high {
+                step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+            }
+
+            // Data both ways and back, which leaves Q as it is
+            step(&mut plan, &mut q, &mut t, PinRole::Data, true)?;
+            step(&mut plan, &mut q, &mut t, PinRole::Data, true)?;
+
+            // Clear down and up, then store the value again
+            if has_clear {
+                step(&mut plan, &mut q, &mut t, PinRole::Clear, true)?;
+                step(&mut plan, &mut q, &mut t, PinRole::Clear, true)?;
+                if q != stored {
+                    if clock_high {
+                        step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+                    }
+                    step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+                    if !clock_high {
+                        step(&mut plan, &mut q, &mut t, PinRole::Clock, false)?;
+                    }
+                }
+            }
+        }
+
+        // Clock edges with D equal to Q, then with D opposite, the rising one of which switches Q
+        step(&mut plan, &mut q, &mut t, PinRole::Clock, true)?;
+        step(&mut plan, &mut q, &mut t, PinRole::Clock, true)?;
+        step(&mut plan, &mut q, &mut t, PinRole::Data, false)?;
+        step(&mut plan, &mut q, &mut t, PinRole::Clock, true)?;
+        step(&mut plan, &mut q, &mut t, PinRole::Clock, true)?;
+    }
+    plan.stop = t + 0.1e-9;
+    Ok(plan)
+}
+
+/// Time an edge of the pin-capacitance run leaves for Q to settle into the middle load, as a table run does.
+fn pin_settle(settings: &Settings) -> f64 {
+    settings.steps.settle + settings.steps.settle_per_pf * settings.loads[settings.loads.len() / 2]
+}
+
+/// Pin capacitances: the charge each input's driver gives over every measured edge of the plan,
+/// with the middle load on Q.
+fn pins_deck(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, plan: &PinPlan, title: &str) -> String {
     let mut deck = header(spec, corner, title);
-    let (clk, d) = (node(&flop.clock), node(&flop.data));
-    let _ = writeln!(deck, "V{clk} {clk} 0 PWL(0 0 2e-9 0 2.05e-9 {vdd})");
-    let _ = writeln!(deck, "V{d} {d} 0 PWL(0 0 4e-9 0 {:e} {vdd} 8e-9 {vdd} {:e} 0)", 4e-9 + r, 8e-9 + r);
+    let (clk, d, q) = (node(&flop.clock), node(&flop.data), node(&flop.output));
+    let _ = writeln!(deck, "V{clk} {clk} 0 {}", plan.clock.pwl());
+    let _ = writeln!(deck, "V{d} {d} 0 {}", plan.data.pwl());
     if let Some(clear) = &flop.clear {
         let c = node(clear);
-        let _ = writeln!(deck, "V{c} {c} 0 PWL(0 0 1e-9 0 1.05e-9 {vdd} 12e-9 {vdd} {:e} 0 16e-9 0 {:e} {vdd})", 12e-9 + r, 16e-9 + r);
+        let _ = writeln!(deck, "V{c} {c} 0 {}", plan.clear.pwl());
     }
     deck.push_str(&instance(spec));
-    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p 20e-9 0 {:e}", settings.steps.pins);
-    let _ = writeln!(deck, "let p1 = -1e30\nlet p2 = -1e30\nlet p3 = -1e30\nlet p4 = -1e30");
-    let _ = writeln!(deck, "meas tran p1 INTEG i(v{d}) FROM=4e-9 TO=8e-9\nmeas tran p2 INTEG i(v{d}) FROM=8e-9 TO=12e-9");
-    match &flop.clear {
-        Some(clear) => {
-            let c = node(clear);
-            let _ = writeln!(deck, "meas tran p3 INTEG i(v{c}) FROM=16e-9 TO=20e-9\nmeas tran p4 INTEG i(v{c}) FROM=12e-9 TO=16e-9");
+    let _ = writeln!(deck, "Cload {q} 0 {:e}", settings.loads[settings.loads.len() / 2] * 1e-12);
+    let _ = writeln!(deck, ".control\nset num_threads=1\ntran 1p {:e} 0 {:e}", plan.stop, settings.steps.pins);
+    for (index, edge) in plan.edges.iter().enumerate() {
+        let source = match edge.role {
+            PinRole::Data => d.clone(),
+            PinRole::Clock => clk.clone(),
+            PinRole::Clear => node(flop.clear.as_ref().expect("a clear edge needs a clear pin")),
+        };
+        let _ = writeln!(deck, "let p{index} = -1e30\nlet v{index} = -1e30");
+        let _ = writeln!(deck, "meas tran p{index} INTEG i(v{source}) FROM={:e} TO={:e}", edge.start, edge.end);
+        let _ = writeln!(deck, "meas tran v{index} FIND v({q}) AT={:e}", edge.end - 1e-11);
+        let _ = writeln!(deck, "echo \"PIN {index} $&p{index} $&v{index}\"");
+    }
+    deck.push_str(".endc\n.end\n");
+    deck
+}
+
+/// The largest charge over the side states of each measured edge of one input, as (rise, fall)
+/// capacitance in pF with the side state of each. Q must stand where the plan puts it after every edge.
+fn pin_capacitance(plan: &PinPlan, rows: &[Vec<f64>], role: PinRole, vdd: f64, title: &str) -> Result<[(f64, String); 2], String> {
+    if rows.len() != plan.edges.len() {
+        return Err(format!("{title}: ngspice printed {} of {} input edges", rows.len(), plan.edges.len()));
+    }
+    let mut largest = [(f64::NEG_INFINITY, String::new()), (f64::NEG_INFINITY, String::new())];
+    for (index, (edge, row)) in plan.edges.iter().zip(rows).enumerate() {
+        if row[0] != index as f64 {
+            return Err(format!("{title}: edge {} printed where {index} was due", row[0]));
         }
-        None => {
-            let _ = writeln!(deck, "let p3 = 0\nlet p4 = 0");
+        sentinel_free(row, title, "input charge")?;
+        let target = if edge.q_after { vdd } else { 0.0 };
+        if (row[2] - target).abs() > 0.1 * vdd {
+            return Err(format!("{title}: Q stands at {:.3} V, not {target} V, after edge {index} ({} with {})", row[2], if edge.rising { "rise" } else { "fall" }, edge.state));
+        }
+        if edge.role == role {
+            let k = usize::from(!edge.rising);
+            let cap = row[1].abs() / vdd * 1e12;
+            if cap > largest[k].0 {
+                largest[k] = (cap, edge.state.clone());
+            }
         }
     }
-    let _ = writeln!(deck, "echo \"PINS $&p1 $&p2 $&p3 $&p4\"\n.endc\n.end");
-    deck
+    if largest.iter().any(|(cap, _)| !cap.is_finite()) {
+        return Err(format!("{title}: the plan moves the input {role:?} only one way"));
+    }
+    Ok(largest)
 }
 
 #[derive(Clone, Debug)]
@@ -887,7 +1089,7 @@ fn run_jobs(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
                         Job::Clock => {
                             let (log, cpu, runs) = sweep(&folder, &settings.pdk_root, title, grid, |p, scale| clock_deck(spec, flop, corner, settings, title, p, scale))?;
                             check_errors(&log, title)?;
-                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 19, title)?), runs, cpu))
+                            Ok((Outcome::Points(tagged_numbers(&log, "POINT", 17, title)?), runs, cpu))
                         }
                         Job::Clear => {
                             let clear = flop.clear.as_ref().expect("a clear job needs a clear pin");
@@ -911,9 +1113,10 @@ fn run_jobs(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
                             Ok((Outcome::Rows(tagged_numbers(&log, "LEAK", 3 + inputs, title)?), 1, walk_cpu + op_cpu))
                         }
                         Job::Pins => {
-                            let (log, cpu) = run_ngspice(&folder, &pins_deck(spec, flop, corner, settings, title), &settings.pdk_root, title)?;
+                            let plan = pin_plan(flop.clear.is_some(), corner.vdd, ramp(CONSTRAINT_INDEX[1]), pin_settle(settings)).map_err(|e| format!("{title}: {e}"))?;
+                            let (log, cpu) = run_ngspice(&folder, &pins_deck(spec, flop, corner, settings, &plan, title), &settings.pdk_root, title)?;
                             check_errors(&log, title)?;
-                            Ok((Outcome::Rows(tagged_numbers(&log, "PINS", 4, title)?), 1, cpu))
+                            Ok((Outcome::Rows(tagged_numbers(&log, "PIN", 3, title)?), 1, cpu))
                         }
                         Job::Search { sides, start, .. } => {
                             let (values, runs, cpu) = run_search(&folder, spec, flop, corner, settings, sides, start.as_deref(), title)?;
@@ -1058,7 +1261,6 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
     let (title, outcome) = find(|j| matches!(j, Job::Clock)).ok_or("no clock arc job")?;
     let Outcome::Points(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
     let clock = grid_of(rows, settings, title)?;
-    let mid_i = settings.slews.len() / 2;
     for (i, row) in clock.iter().enumerate() {
         for (j, p) in row.iter().enumerate() {
             let mut checks = vec![(p[12], vdd, "after the rising output"), (p[13], 0.0, "after the falling output")];
@@ -1089,7 +1291,6 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
     };
     let clock_rise_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy(&clock[i][0], 6, 10, i, 0, false)).collect();
     let clock_fall_energy: Vec<f64> = (0..settings.slews.len()).map(|i| energy_over(&clock[i][0], 7, 11, 0, clock_low(settings, ramp(settings.slews[i])), false)).collect();
-    let clock_cap = clock[mid_i][0][15].abs().max(clock[mid_i][0][16].abs()) / vdd * 1e12;
 
     // Clear arc: the slower of clock low and clock high at each point
     let (clear_pin, clear_fall) = match &flop.clear {
@@ -1211,20 +1412,20 @@ fn assemble(spec: &CellSpec, flop: &Flop, corner: &Corner, settings: &Settings, 
     let cell_leakage = leakage.iter().map(|l| l.value).sum::<f64>() / leakage.len() as f64;
     let (title, outcome) = find(|j| matches!(j, Job::Pins)).ok_or("no pin job")?;
     let Outcome::Rows(rows) = outcome else { return Err(format!("{title}: wrong outcome")) };
-    let pins = rows.first().ok_or(format!("{title}: no result"))?;
-    sentinel_free(pins, title, "input charge")?;
-    let cap = |q: f64| q.abs() / vdd * 1e12;
+    let plan = pin_plan(flop.clear.is_some(), vdd, ramp(CONSTRAINT_INDEX[1]), pin_settle(settings)).map_err(|e| format!("{title}: {e}"))?;
     let mut inputs = Vec::new();
     for name in &spec.inputs {
-        let (rise, fall) = if *name == flop.data {
-            (cap(pins[0]), cap(pins[1]))
+        let role = if *name == flop.data {
+            PinRole::Data
         } else if Some(name) == flop.clear.as_ref() {
-            (cap(pins[2]), cap(pins[3]))
+            PinRole::Clear
         } else if *name == flop.clock {
-            (clock_cap, clock_cap)
+            PinRole::Clock
         } else {
             return Err(format!("{}: input {name} is neither clock, data nor clear", spec.name));
         };
+        let [(rise, rise_state), (fall, fall_state)] = pin_capacitance(&plan, rows, role, vdd, title)?;
+        println!("characterise: {title}: {name} {rise:.5} pF rising with {rise_state}, {fall:.5} pF falling with {fall_state}");
         inputs.push(InputPin { name: name.clone(), capacitance: rise.max(fall), rise_capacitance: rise, fall_capacitance: fall });
     }
 
@@ -1269,6 +1470,64 @@ mod tests {
     }
 
     #[test]
+    fn pin_plan_reaches_every_side_state() {
+        println!("pins: D moves both ways with CLK low and high at Q 0 and 1, RESET_B with Q holding 0 and 1, CLK with D equal to Q and opposite");
+        let plan = pin_plan(true, 1.2, 0.5e-9, 2e-9).unwrap();
+        let has = |role: PinRole, rising: bool, state: &str| plan.edges.iter().any(|e| e.role == role && e.rising == rising && e.state == state);
+        for q in ["0", "1"] {
+            for clock in ["0", "1"] {
+                assert!(has(PinRole::Data, q == "0", &format!("CLK={clock} RESET_B=1 Q={q}")), "D away from Q, CLK={clock} Q={q}");
+                assert!(has(PinRole::Clear, false, &format!("CLK={clock} D={} Q={q}", q)), "RESET_B falling, CLK={clock} Q={q}");
+            }
+            assert!(has(PinRole::Clock, true, &format!("D={q} RESET_B=1 Q={q}")), "CLK rising with D equal to Q={q}");
+        }
+        assert!(has(PinRole::Clock, true, "D=1 RESET_B=1 Q=0") && has(PinRole::Clock, true, "D=0 RESET_B=1 Q=1"), "CLK rising with Q switching both ways");
+        assert!(has(PinRole::Clock, false, "D=1 RESET_B=1 Q=0") && has(PinRole::Clock, false, "D=0 RESET_B=1 Q=1"), "CLK falling with D opposite to Q");
+        println!("pins: Q after a falling RESET_B is 0, and after a rising CLK it is D");
+        for edge in &plan.edges {
+            if edge.role == PinRole::Clear && !edge.rising {
+                assert!(!edge.q_after);
+            }
+            if edge.role == PinRole::Clock && edge.rising {
+                assert_eq!(edge.q_after, edge.state.contains("D=1"));
+            }
+            assert!(edge.end > edge.start && edge.end <= plan.stop);
+        }
+        println!("pins: a flip-flop with no clear moves only D and CLK");
+        let plan = pin_plan(false, 1.2, 0.5e-9, 2e-9).unwrap();
+        assert!(plan.edges.iter().all(|e| e.role != PinRole::Clear && !e.state.contains("RESET_B")));
+    }
+
+    #[test]
+    fn pin_capacitance_takes_the_largest_side_state() {
+        let plan = pin_plan(true, 1.0, 0.5e-9, 2e-9).unwrap();
+        let data: Vec<usize> = plan.edges.iter().enumerate().filter(|(_, e)| e.role == PinRole::Data && e.rising).map(|(k, _)| k).collect();
+        let rows = |big: usize| -> Vec<Vec<f64>> {
+            plan.edges
+                .iter()
+                .enumerate()
+                .map(|(k, e)| vec![k as f64, if k == big { -9e-15 } else { -2e-15 }, if e.q_after { 1.0 } else { 0.0 }])
+                .collect()
+        };
+        println!("pins: the largest rising charge of D is taken, first among its edges and then last");
+        for big in [data[0], *data.last().unwrap()] {
+            let [(rise, state), (fall, _)] = pin_capacitance(&plan, &rows(big), PinRole::Data, 1.0, "t").unwrap();
+            assert!((rise - 0.009).abs() < 1e-12 && (fall - 0.002).abs() < 1e-12);
+            assert_eq!(state, plan.edges[big].state);
+        }
+        println!("pins: a missing edge, an unmeasured charge and Q on the wrong rail fail");
+        let mut short = rows(data[0]);
+        short.pop();
+        assert!(pin_capacitance(&plan, &short, PinRole::Data, 1.0, "t").unwrap_err().contains("printed"));
+        let mut unmeasured = rows(data[0]);
+        unmeasured[3][1] = -1e30;
+        assert!(pin_capacitance(&plan, &unmeasured, PinRole::Data, 1.0, "t").unwrap_err().contains("never crossed"));
+        let mut wrong = rows(data[0]);
+        wrong[5][2] = 1.0 - wrong[5][2];
+        assert!(pin_capacitance(&plan, &wrong, PinRole::Clock, 1.0, "t").unwrap_err().contains("Q stands at"));
+    }
+
+    #[test]
     fn short_of_a_constraint_in_both_signs() {
         println!("search: 30% short of 100 ps is 70 ps, of -100 ps is -130 ps");
         assert!((short_of(1.0e-10) - 0.7e-10).abs() < 1e-20);
@@ -1282,20 +1541,20 @@ mod tests {
         let mut range = (0.0, 1e-9);
         assert_eq!(next_bracket(&history, &mut range, None), None);
         assert!((range.0 - 4e-10).abs() < 1e-20 && (range.1 - 5e-10).abs() < 1e-20);
-        println!("search: a bracket 3.1 ps wide searches on, 2.9 ps wide publishes its working end");
+        println!("search: a bracket 1.1 ps wide searches on, 0.9 ps wide publishes its working end");
         let mut range = (4e-10, 5e-10);
-        assert_eq!(next_bracket(&[(4.969e-10, false), (5e-10, true)], &mut range, None), None);
-        assert_eq!(next_bracket(&[(4.971e-10, false), (5e-10, true)], &mut range, None), Some(5e-10));
+        assert_eq!(next_bracket(&[(4.989e-10, false), (5e-10, true)], &mut range, None), None);
+        assert_eq!(next_bracket(&[(4.991e-10, false), (5e-10, true)], &mut range, None), Some(5e-10));
         println!("search: a later run inside the bracket that all works publishes from the earlier failure");
         let history: Vec<(f64, bool)> = (1..=10).map(|i| i as f64 * 1e-10).map(|o| (o, o >= 1.45e-10)).collect();
         let mut later = history.clone();
         later.extend([(1.01e-10, true), (1.02e-10, true)]);
         let mut range = (1e-10, 2e-10);
         assert_eq!(next_bracket(&later, &mut range, None), Some(1.01e-10));
-        println!("search: a boundary near zero publishes the least working offset once the bracket is 3 ps wide");
+        println!("search: a boundary near zero publishes the least working offset once the bracket is 1 ps wide");
         let mut range = (-1e-11, 1e-11);
-        assert_eq!(next_bracket(&[(3e-13, false), (2.7e-12, true)], &mut range, None), Some(2.7e-12));
-        assert_eq!(next_bracket(&[(-2e-12, false), (2e-12, true)], &mut range, None), None);
+        assert_eq!(next_bracket(&[(3e-13, false), (1.2e-12, true)], &mut range, None), Some(1.2e-12));
+        assert_eq!(next_bracket(&[(-6e-13, false), (6e-13, true)], &mut range, None), None);
     }
 
     #[test]
@@ -1305,6 +1564,17 @@ mod tests {
         assert_eq!(trials.len(), TRIALS);
         assert!((trials[0] - 13e-12 / (TRIALS as f64 + 1.0)).abs() < 1e-24);
         assert!(trials[TRIALS - 1] < 13e-12);
+    }
+
+    #[test]
+    fn trials_narrow_a_range_to_the_resolution() {
+        println!("search: a deciding run places enough trials to leave a bracket within the resolution, at most TRIALS");
+        for span in [0.5e-12, 1e-12, 3e-12, 6.3e-12, 8e-12] {
+            let n = trials_for((0.0, span));
+            assert!(span / (n as f64 + 1.0) <= RESOLUTION, "{span}: {n} trials");
+            assert!(n == 1 || span / n as f64 > RESOLUTION * 0.9, "{span}: {n} trials are more than needed");
+        }
+        assert_eq!(trials_for((0.0, 100e-12)), TRIALS);
     }
 
     #[test]
