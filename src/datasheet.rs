@@ -72,10 +72,20 @@ pub fn write_datasheet(
 
     // Pins
     writeln!(out, "## Pins\n").unwrap();
+    let states = match &typical.sequential {
+        Some(flop) => format!(
+            "every state of the other inputs and of the stored value. {} draws the most with {} low, while the master latch is open",
+            flop.next_state, flop.clock
+        ),
+        None => "every state of the other inputs, whether the output follows the input or holds".to_string(),
+    };
     writeln!(
         out,
-        "Input capacitance is the larger of the rise and fall values. \
+        "Input capacitance is the largest charge an input draws over a rising or a falling swing of {} ns, \
+         with {} pF on the output, divided by the supply voltage, over {states}. \
          The outputs are characterised up to a load of {} pF.\n",
+        SLEW_INDEX[SLEW_INDEX.len() / 2],
+        LOAD_INDEX[LOAD_INDEX.len() / 2],
         trim_zeros(max_load(cell, typical)?)
     )
     .unwrap();

@@ -12,6 +12,9 @@ module livote_dfr_x1 (Q, CLK, D, RESET_B);
     if (!RESET_B) IQ <= 1'b0;
     else IQ <= D;
 
+  // Clear at time zero too, because a reset held from the start makes no edge
+  initial if (!RESET_B) IQ = 1'b0;
+
   assign Q = IQ;
 
   // Delays (rise, fall) in ns at index_1[3], index_2[3] of cell_rise and cell_fall (0.3294 ns input transition, 0.0648 pF load)
@@ -20,12 +23,12 @@ module livote_dfr_x1 (Q, CLK, D, RESET_B);
   specify
     (posedge CLK => (Q +: D)) = (0.559, 0.471);
     (negedge RESET_B => (Q +: 1'b0)) = (0.468, 0.468);
-    $setup(D, posedge CLK, 0.054);
-    $hold(posedge CLK, D, 0.051);
+    $setup(D, posedge CLK, 0.050);
+    $hold(posedge CLK, D, 0.057);
     $recovery(posedge RESET_B, posedge CLK, 0.000);
-    $removal(posedge RESET_B, posedge CLK, 0.086);
+    $removal(posedge RESET_B, posedge CLK, 0.083);
     $width(posedge CLK, 0.125);
-    $width(negedge CLK, 0.135);
+    $width(negedge CLK, 0.134);
     $width(negedge RESET_B, 0.114);
   endspecify
 endmodule

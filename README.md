@@ -32,7 +32,7 @@ Each cell has these views:
     make compare-tmr  # characterise three kit flip-flops with a kit-gate majority, write reports/tmrdfr.md
     make upsets-report # reports/upsets.md, after a signoff run of the library and make compare-flop
     make step-study   # the table steps against a 1 ps step, written to reports/steps.md
-    make step-check   # the constraints of livote_dfr_x1 at a 5 ps search step, reports/constraint_steps.md
+    make step-check   # the constraints and pulse widths of both flip-flops searched again at a 5 ps step at every corner, reports/constraint_steps.md
     make slow-ngspice # one corner (CORNER=, fast_1p32V_m40C by default) behind an ngspice that starts about 2 s of CPU late, its Liberty held to the committed one
     make fifo         # the FIFO's regular, kit_tmr and livote variants, each with its register map, placed and routed with ORFS in build/fifo/VARIANT/
     make fifo-report  # reports/fifo.md, after make signoff-fifo and make signoff-compare
@@ -40,7 +40,7 @@ Each cell has these views:
 
 You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs, prints the machine's core count, builds the library in stages and runs `make test`. Each stage prints its wall time, its CPU in core-minutes and the cores it kept busy as it ends, also when it stops with an error. These are figures to compare with the stage budgets, and nothing in the project gates on a time. The only time limits are outside it: CI's own limit on a run and signoff's time-outs for its tools. CI needs 8 cores to finish within its hour.
 
-`make compare`, `make compare-flop`, `make compare-tmr`, `make step-study`, `make step-check` and `make slow-ngspice` are measurements for the reports and are not part of `make test`. `make step-check` alone takes about 30 core-minutes.
+`make compare`, `make compare-flop`, `make compare-tmr`, `make step-study`, `make step-check` and `make slow-ngspice` are measurements for the reports and are not part of `make test`. `make step-check` alone takes about 200 core-minutes.
 
 GDS files and extracted netlists stay in `build/` and are not committed. The LEF, Liberty and Verilog files are committed. `make test` fails when the Liberty or Verilog just built differs from the committed file by a single byte, and signoff's rebuilt check holds all three equal too. After a change to a cell, the generator or the characteriser, run `make views` and commit the new views.
 
@@ -113,7 +113,7 @@ The FIFO of doc/fifo.md is the routed block of the library. `make fifo` synthesi
 
 Tables use the kit's 7 x 7 indices. Delays are measured between the 50% points, and transitions between 20% and 80% with `slew_derate_from_library` 1, so the input is a straight ramp from rail to rail that lasts the index value divided by 0.6. Each arc is simulated in every side state that makes the output follow the input, and each table point holds the slowest side state, with the transition and energy of that same run. One ngspice process sweeps a whole table in its control loop, with one thread, and the workers (one per core, each in a run folder of its own under build/char/) share out the tables.
 
-Internal energy (rise_power and fall_power) is the VDD supply's energy over each half of the run, less the leakage power over that half and less C V^2 of the load on the output's rising edge. Because each table takes its own slowest side state, rise_power and fall_power of one arc can come from different side states, so their sum can exceed the energy of every real input cycle. For livote_maj3_x1 at the typical corner and the middle point the sum is 7% and 11% above the two real cycles (`tests/check_models.sh`). The leakage taken off each half is the supply current at the end of that half, which still holds some of the charging tail, and this takes about 0.5% too much off fall_power at the middle point. Pin capacitance is the charge drawn from the input's driver over the swing, at the middle index point (0.3294 ns, 0.0648 pF), and the larger of rise and fall is given as the capacitance. Leakage is the power that all sources deliver in a DC operating point, in each input state, and that operating point also checks that each output holds the level its function gives.
+Internal energy (rise_power and fall_power) is the VDD supply's energy over each half of the run, less the leakage power over that half and less C V^2 of the load on the output's rising edge. Because each table takes its own slowest side state, rise_power and fall_power of one arc can come from different side states, so their sum can exceed the energy of every real input cycle. For livote_maj3_x1 at the typical corner and the middle point the sum is 7% and 11% above the two real cycles (`tests/check_models.sh`). The leakage taken off each half is the supply current at the end of that half, which still holds some of the charging tail, and this takes about 0.5% too much off fall_power at the middle point. Pin capacitance is the largest charge drawn from the input's driver over its swing at the middle index point (0.3294 ns, 0.0648 pF), taken in every state of the other inputs: the states of each delay arc, and in one more run the states in which the output holds (for a majority input, the other two equal). rise_capacitance and fall_capacitance are the largest over the rising and the falling swings, and capacitance is the larger of the two. A flip-flop takes its own states (Flip-flop characterisation). Leakage is the power that all sources deliver in a DC operating point, in each input state, and that operating point also checks that each output holds the level its function gives.
 
 A failed ngspice run, an unparsed output line, a measurement that never crosses its threshold or an output that has not settled within 2% of its rail at the end of a half stops the run with an error that names the cell, the corner and the table. ngspice stops a transient with "timestep too small" on a few breakpoints of the stimulus at one step and not at another. The points of a sweep that it stopped are run again in one more process at 0.6 of the step, and then at 0.35, and each such point counts as one more transient. A point that stops at every step is an error.
 
@@ -124,20 +124,22 @@ Every kind of run has its own maximum step and length, chosen by measurement at 
 | run | maximum step | length |
 |---|---|---|
 | delay, slew and energy tables | 200 ps per pF of load, at least 5 ps and at most 50 ps, and never over a tenth of the input ramp nor under half of the load's step | input ramp, then 2 ns and 50 ns per pF for each half; the flip-flop's clock stays low only for its ramp and 2 ns, because Q does not move then, and Q rising again after a clear has no ramp in its half |
-| constraint searches | 50 ps (20 ps and 10 ps where ngspice stops) | 10 trials a run, Q read 1 ns after the end of each test edge |
+| constraint searches | 50 ps to locate each boundary (20 ps and 10 ps where ngspice stops), then 10 ps to decide it (5 ps and 2 ps where ngspice stops) | 10 trials a run, fewer in the last, Q read 1 ns after the end of each test edge |
 | pulse-width searches | 5 ps (2 ps and 1 ps where ngspice stops) | as constraint searches |
-| flip-flop pin capacitance | 5 ps | 20 ns |
+| flip-flop pin capacitance | 5 ps | for each edge, its ramp, then 2 ns and 50 ns per pF of the 0.0648 pF on Q (1 ns and 25 ns per pF for a redundant cell) |
 | leakage | DC operating point | none |
 
-The table steps were first tried on three slews and three loads of livote_maj3n_x1 against a 1 ps step. A fixed 5 ps step came within 0.01% on delay, 0.9% on slew and 1.4% on energy, and a fixed 20 ps step was 14.7% off on the output slew at 1 fF, where the edge lasts 37 ps. A step of a sixth of the input ramp put the energy at the fastest ramp and 0.3 pF 6.8% off, and a tenth kept it within 1.4%. `make step-study` compares the steps chosen with a 1 ps step for every cell, on all seven slews at 0.001, 0.0648 and 0.3 pF, and writes reports/steps.md. In its run of 22 December 2026 delays came within 0.4% and slews within 0.1% in every cell, at 15% to 37% of the CPU time of the 1 ps runs. Internal energy at 0.3 pF is a small remainder of the supply's energy after the load's C V^2, and there the chosen steps put fall_power of the CLK to Q arc of livote_dfr_x1 20% (6.4 fJ) high and rise_power of one arc of livote_maj3_x1 21% (1.4 fJ) high. That miss is listed in `signoff/pending`.
+The table steps were first tried on three slews and three loads of livote_maj3n_x1 against a 1 ps step. A fixed 5 ps step came within 0.01% on delay, 0.9% on slew and 1.4% on energy, and a fixed 20 ps step was 14.7% off on the output slew at 1 fF, where the edge lasts 37 ps. A step of a sixth of the input ramp put the energy at the fastest ramp and 0.3 pF 6.8% off, and a tenth kept it within 1.4%. `make step-study` compares the steps chosen with a 1 ps step for every cell, on all seven slews at 0.001, 0.0648 and 0.3 pF, and writes reports/steps.md. In its run of 22 December 2026 delays came within 0.4% and slews within 0.1% in every cell, at 15% to 37% of the CPU time of the 1 ps runs. Internal energy at the larger loads is a small remainder of the supply's energy after the load's C V^2, and it is not held within 5% from 0.108 pF up. It fails there at the fast corner: at fast_1p32V_m40C, 0.174 ns and 0.108 pF, fall_power of the CLK to Q arc of livote_dfr_x1 and rise_power of the A to Y arc of livote_maj3_x1 do not re-simulate within 5%, with the Liberty low, and a finer simulation step does not move the re-simulated figure. At 0.3 pF the chosen steps put fall_power of the CLK to Q arc of livote_dfr_x1 20% (6.4 fJ) high and rise_power of one arc of livote_maj3_x1 21% (1.4 fJ) high. That miss is listed in `signoff/pending`.
 
 The tenth of the ramp held a fast ramp into a large load at a few ps through the many ns of the output's settling, where the load's own step is 25 to 50 ps. The step is therefore never shorter than half of the load's step. On livote_tmrdfr_x1 at slow_1p08V_125C, at the fastest slew and all seven loads, this cut the ngspice CPU of the clock and clear arcs from 79 s to 45 s, and moved them by at most 0.11% in delay and 0.47% in energy from a 1 ps step, where the tenth of the ramp gave 0.01% and 0.06% (runs of 23 December 2026 on the decks of `make libs`). The step study above was made with this rule in its run of 23 December 2026: delays and slews of the voters and of livote_dfr_x1 did not move, and their largest energy differences came out at 13.6% to 18.6%. livote_tmrdfr_x1 is in the study from that run on, with its delay 0.71% and its slew at the smallest load 3.2% (0.56 ps of a 17 ps edge) from the 1 ps step, both at points whose step the rule does not change, and its energy 10% high.
 
 The length of a table half was measured too. The slowest output to settle is the falling output of livote_maj3n_x1 at the slow corner, 2.5074 ns and 0.3 pF, which takes 9.1 ns from the input's 50% point to within 2% of VSS. A half of 30 ns per pF passed the 2% check, but at 0.3 pF it still left part of the load's charge and of its charging current in the next half, and rise_power of livote_dfr_x1 at 0.3 pF came out 17% low. The half therefore stays at 50 ns per pF.
 
-A search run at a 50 ps step gives the same outcome as at 5 ps in every trial but those within a few ps of the cell's own threshold. Each search narrows its bracket to 3 ps, so the value published does not hang on where the trials fell. `make step-check` searches every constraint of livote_dfr_x1 at the typical corner again at a 5 ps step and writes both values side by side to reports/constraint_steps.md, and each pair must agree within 5 ps. That check takes about 20 core-minutes and is not part of `make test`. In its run of 22 December 2026, 48 of the 54 figures agreed within 4.6 ps. The other six are holds at the two slower data slews, which moved by 7.7 to 17.4 ps. Over 17 ps a data ramp of 4.18 ns moves only 5 mV, so those holds hang on millivolts of simulation error, and they stay on `signoff/pending` as a miss of this check. signoff's own test of them, which works at the value and fails 30% short of it, passes.
+A search run at a 50 ps step moves a boundary by up to 20 ps where the data and clock edges are fast, so that step only locates it: in a run of 24 December 2026 of the earlier search, which decided at 50 ps, the hold of livote_dfr_x1 with rising data and 0.3294 ns on both pins at fast_1p32V_m40C came out at 27.9 ps against 37.1 ps with every run at 5 ps, and 17 of the 78 constraint figures of both flip-flops at that corner differed by more than 2 ps and 5%. Each value is therefore decided at a 10 ps step, and each search narrows its bracket to 1 ps, so that the value published does not hang on where the trials fell. `make step-check` searches every constraint of livote_dfr_x1 and livote_tmrdfr_x1 again at every corner with every search run at a 5 ps step (4 ps and 3 ps where ngspice stops) and writes both values side by side to reports/constraint_steps.md. Each pair must agree within 2 ps or 5% of the smaller value, whichever is greater, and within 5 ps. In its run of 24 December 2026 all 78 constraint figures of the two cells agreed within 2 ps or 5% at each corner, and all 6 pulse widths within 5 ps. One constraint is more than 5 ps apart: recovery of livote_tmrdfr_x1 at 2.5074 ns on RESET_B and 0.0186 ns on CLK at slow_1p08V_125C, 492.6 ps with the library's steps against 485.6 ps at 5 ps (1.4%), the library's value the larger. That miss is listed in `signoff/pending`. The 5 ps searches took 65 to 67 core-minutes of ngspice CPU a corner for the two cells, run beside another characterisation, and the check is not part of `make test`.
 
-signoff does not simulate the least pulse widths again, and at a 50 ps step the CLK low width came out 10.5 ps (8.5%) short of the one searched at 5 ps, so pulse widths are searched at 5 ps. They cost about 27 s of CPU per corner that way. `make step-check` searches them again at 1 ps and holds them to the same 5 ps.
+signoff does not simulate the least pulse widths again, and at a 50 ps step the CLK low width came out 10.5 ps (8.5%) short of the one searched at 5 ps, so pulse widths are searched at 5 ps from the first run. `make step-check` searches them again at 1 ps and holds them within 5 ps.
+
+`tests/check_hold.sh`, run by `make test`, holds that hold of livote_dfr_x1 (fast_1p32V_m40C, rising data, 0.3294 ns on both pins) to a deck of its own. One transient at a 5 ps step holds 36 copies of the extracted cell, one per offset on a 1 ps grid from the Liberty value less 10 ps to the Liberty value plus 25 ps, each with the characteriser's hold trial and 23.4 fF on Q, and the Liberty value must lie within 2 ps or 5% of the least working offset. A window in which the copies do not fail and then work exactly once is undecided and fails. On the Liberty of this change the copies failed up to 35.15 ps and worked from 36.15 ps, the Liberty value, in the run of 24 December 2026. `tests/test_check_hold.sh` judges that run's log again against Liberty copies just inside and just past the tolerance on both sides and against edited logs.
 
 ### Characterisation bounds
 
@@ -149,7 +151,7 @@ The build stops on a count, never on a time. Each cell may run a bounded number 
 | flip-flop | livote_dfr_x1 | 400 | 6 core-minutes |
 | redundant | livote_tmrdfr_x1 and every self-voting cell | 400 | 6 core-minutes |
 
-A voter runs 294 transients (three inputs, two edges, 49 points), and the 26 above that leave room for points that ngspice stops with "timestep too small" and that run again. No voter cell is added by the plan. livote_dfr_x1 runs 215 transients, and 272 in a trial of searches with 4 trials of each side a run and at most 7 runs (`make libs`, 24 December 2026), so 400 leaves room for a cheaper search. A redundant cell runs 134 to 140 transients, the confirmation runs of its 2 x 2 constraints included.
+A voter runs 295 transients (three inputs, two edges, 49 points, and one run for the input charge in the states where the output holds), and the 25 above that leave room for points that ngspice stops with "timestep too small" and that run again. No voter cell is added by the plan. livote_dfr_x1 runs 247 transients, most constraint points in four runs, two to locate and two to decide (`make libs`, 24 December 2026). A redundant cell runs 134 to 140 transients, the confirmation runs of its 2 x 2 constraints included.
 
 In CI on a clean clone of the change that made the bound a count (24 December 2026, 8 cores, 1,167 s in all), each voter ran 294 transients in 1.08 to 1.45 core-minutes a corner, livote_dfr_x1 215 in 3.84 to 4.13 and livote_tmrdfr_x1 134 to 140 in 4.52 to 4.84, against a later aim of 3 for a redundant cell. The characterisation stage took 541 s and 33.6 core-minutes and kept 3.7 of the 8 cores busy, against an aim of 6, because the corners run one after another. The other stages kept 4.9 (Rust build and cell generation), 6.0 (the FIFO flows, 25.8 core-minutes) and 4.3 (tests and sign-offs, 24.7 core-minutes) busy.
 
@@ -173,16 +175,22 @@ The characteriser writes build/char/<corner>/effort.txt, reads it back and stops
 
 A cell whose stick source has an `ff` line goes to the sequential characteriser (src/sequential.rs): CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns on both pins, and the least pulse widths of CLK high, CLK low and RESET_B low. The arcs sweep their tables in one ngspice process each, as for the voters.
 
-Each constraint is searched at each table point with runs of 10 trials on one transient, at most 4 runs, the rising and falling data sharing the runs. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. The value published is the least offset that worked above every offset that failed, once the two lie within 3 ps. Beyond 10 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 215 transients per corner and 4.2 to 4.8 core-minutes of ngspice CPU against its budget of 6 (`make all`, 22 December 2026, 8 workers). The CPU time of the same work varies widely on this machine, whose cores are shared with other machines: one and the same 20 ns deck took 1.1 s in one run and 2.4 s in another, and the flip-flop at the fast corner once took 6.04 core-minutes and 4.2 in the next run.
+Each constraint is searched at each table point, the rising and falling data sharing each run of trials on one transient. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. A search first locates each boundary at a 50 ps step, with 10 trials a run, until it lies in a bracket of at most 50 ps (at most 3 runs). It then decides the value afresh at a 10 ps step over the located bracket widened by 25 ps on each side, from those runs' trials alone, with 10 trials in the first run and then only as many as narrow the bracket to 1 ps (at most 5 runs). The value published is the least offset that worked above every offset that failed, once the two lie within 1 ps. Beyond 3.3 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 247 transients per corner. In `make -j3 libs` of 24 December 2026, run beside the 5 ps searches of `make step-check` on 8 cores, it took 13.3 to 13.6 core-minutes of ngspice CPU a corner, over its budget of 6, while the voters took 1.95 to 2.48, about twice their figures on a quiet machine.
 
 Leakage of a flip-flop is found in two runs. A transient walks the cell through its static states, and the level of every inner net at the end of each state is kept. One operating point then holds a copy of the cell for each state, with its own supply and inputs, and each copy is started from its state's levels with `.nodeset`, so that the latches stay as the walk left them. The supply and input currents of that operating point give each state's leakage.
+
+A flip-flop's pin capacitances come from one transient that moves each input through its side states at 0.3294 ns with 0.0648 pF on Q: D both ways with CLK low and with CLK high, at Q 0 and 1, RESET_B down and up with CLK low and with CLK high, at Q 0 and 1, so that it also clears a stored 1, and CLK both ways with D equal to Q and opposite to it, at Q 0 and 1, so that Q switches on one rising edge. Q is checked after every edge. The rise and fall capacitance of each pin is the largest charge over its edges of that direction, divided by VDD. D draws the most with CLK low, while the master's transmission gate is open: 8.94 fF against 1.79 fF with CLK high in livote_dfr_x1 at typ_1p20V_25C, and 35.1 fF in livote_tmrdfr_x1. In livote_dfr_x1 RESET_B draws the most as it clears a stored 1 (4.87 fF) and CLK as Q switches (3.08 fF).
+
+`tests/check_pin_charge.sh` measures the charge that D of livote_dfr_x1 and livote_tmrdfr_x1 draws from its source at every corner, in a deck of its own (`tests/cases/check_pin_charge.sp`, at a 2.5 ps step). Q is cleared with RESET_B and loaded with 0.0648 pF, and D rises and falls rail to rail in 0.549 ns (the 0.3294 ns slew), first with CLK held low and then with CLK held high. Each swing is integrated over 4 ns, and the charge must change by less than 1% in the last nanosecond. The capacitance of D in build/lib must lie within 5% of the largest of the four charges divided by VDD, and rise_capacitance and fall_capacitance, where the Liberty has them, within 5% of the larger rising and the larger falling charge. An AC run of livote_dfr_x1 at the typical corner (`tests/cases/check_pin_charge_ac.sp`) gives 8.03 fF with CLK low and 1.82 fF with CLK high, each the mean of D low and D high, and these must lie within 25% of the transient figures. The check runs 7 ngspice processes, two at a time, in about 1 core-minute. `tests/test_check_pin_charge.sh` runs it once with `--keep`, then judges Liberty copies and edited logs with `--logs` and no further simulation. Values 4.5% off pass and 5.5% off fail, a charge made the largest on another edge or side state must be the one the Liberty gives, and a missing or garbled input, an ngspice error, a swapped port list and an unsettled charge fail. On the Liberty of this change every row passed, each capacitance within 0.1% of the largest charge, in the run of 24 December 2026.
+
+The Verilog model of a flip-flop clears Q while RESET_B is low, also when RESET_B is low from time zero and the clock has not run. `tests/test_verilog_reset.sh` runs the models of livote_dfr_x1 and livote_tmrdfr_x1 in verilog/ on the testbench tests/cases/verilog_reset.v, in Icarus with SystemVerilog and Verilog-2005 semantics, each with and without specify, and in Verilator with every register starting at 1. Q must be 0 in reset, 1 once a clock edge after the release has captured D=1, 0 as soon as RESET_B falls again, and still 0 after a clock edge in reset.
 
 ## Redundant-cell characterisation
 
 A cell built from flip-flop blocks is a redundant cell, and its replica core is the flip-flop cell of those blocks (livote_dfr_x1 for livote_tmrdfr_x1). The core is characterised first, in the same run, and left out of the library if the run does not name it. The redundant cell's arcs, pin capacitances and leakage are simulated on its own extracted netlist as for a flip-flop. Its constraint tables are 2 x 2, at the ends of the constraint index (0.0186 and 2.5074 ns on both pins), under the library's constraint template with their own `index_1` and `index_2`.
 
-Each constraint point and the least pulse widths are taken from the core's Liberty and confirmed on the whole cell in two runs. The first run tries the core's value and 3, 7 and 15 ps above it, and takes the least that works. The second run, 30% short of that (and at least 10 ps short, because nearer zero 30% cannot be told from the value), must fail. Only where no tried value works, or the short one does not fail, is the point searched again on the whole cell, starting from 20 ps below to 40 ps above the core's value with 5 trials a run. A searched value is confirmed in the same two runs, at itself and 3 and 6 ps above. On the whole cell a trial works only when Q and all three replica outputs (`qa`, `qb` and `qc` in the extracted netlist) end on the right rail, and it fails when any of them does not. The voter hides one late replica at Q, so a check judged at Q alone, such as signoff's, can see no failure at a point where one replica fails, and the characteriser prints a note for each such point.
+Each constraint point and the least pulse widths are taken from the core's Liberty and confirmed on the whole cell in two runs. The first run, at the search step, tries the core's value and 1, 2, 3, 4, 5, 7, 10 and 15 ps above it, and takes the least that works. The second run, 30% short of that (and at least 10 ps short, because nearer zero 30% cannot be told from the value), must fail. Only where no tried value works, or the short one does not fail, is the point searched again on the whole cell, at the search step from 20 ps below to 40 ps above the core's value, as the deciding runs of a flip-flop's search. A searched value is confirmed in the same two runs, at itself and 1 and 2 ps above. On the whole cell a trial works only when Q and all three replica outputs (`qa`, `qb` and `qc` in the extracted netlist) end on the right rail, and it fails when any of them does not. The voter hides one late replica at Q, so a check judged at Q alone, such as signoff's, can see no failure at a point where one replica fails, and the characteriser prints a note for each such point.
 
-Redundant cells let their table runs settle for 1 ns and 25 ns per pF, half the time of the other cells, because each run of the whole cell costs about three times a replica's. livote_tmrdfr_x1 at the typical corner took 253 to 302 s of ngspice CPU with these times and 395 s with the other cells' 2 ns and 50 ns per pF, over its budget of 360 s (23 December 2026). Between the two, delays differ by at most 0.03%, slews by 0.4%, and constraints, pulse widths, pin capacitance and leakage not at all, but internal energy at the larger loads comes out up to 14% higher with the shorter times (rise_power of the CLK to Q arc at 0.3294 ns and 0.18 pF, 161 against 139 fJ), because the load's charging tail has not died away. That miss is listed in `signoff/pending`.
+Redundant cells let their table runs settle for 1 ns and 25 ns per pF, half the time of the other cells, because each run of the whole cell costs about three times a replica's. livote_tmrdfr_x1 at the typical corner took 253 to 302 s of ngspice CPU with these times and 395 s with the other cells' 2 ns and 50 ns per pF, over its budget of 360 s (23 December 2026). Between the two, delays differ by at most 0.03%, slews by 0.4%, and constraints, pulse widths, pin capacitance and leakage not at all, but internal energy at the larger loads comes out up to 14% higher with the shorter times (rise_power of the CLK to Q arc at 0.3294 ns and 0.18 pF, 161 against 139 fJ), because the load's charging tail has not died away. As for every cell, internal energy is not held within 5% from 0.108 pF up (Simulation steps). That miss is listed in `signoff/pending`.
 
 livote_tmrdfr_x1 takes 134 to 140 transients and 4.3 to 4.6 core-minutes per corner (`make libs`, 23 December 2026, 8 workers, with the step floor of half the load's step), against its count of 400 transients and its budget of 6 core-minutes. Before that floor it took 5.0 to 5.1, and twice in CI on a clean clone 6.19 and 6.03 core-minutes at the slow corner, over its budget. CI on a clean clone then put it at 4.80, 5.01 and 5.42 core-minutes (typical, slow, fast; 23 December 2026), and a later clean-clone run the same day at 5.24, 5.74 and 5.29. CI has measured the same work at 1.1 to 1.3 times the figures of a quiet run. At the fast corner one hold point of rising D at the largest data slew was not confirmed on the whole cell, because Q and every replica were still right 30% short of the core's value, and the whole-cell search took 6 more transients there. Every other constraint and pulse width of the core confirmed on the whole cell. `tests/check_tmr_constraint.sh` runs a deck of its own (`tests/cases/check_tmr_setup.sp`) at the published setup of rising D (D 2.5074 ns, CLK 0.0186 ns) and 30% short of it, and prints Q and all three replica outputs, which must all be right at the value, while one of them must be wrong short of it.

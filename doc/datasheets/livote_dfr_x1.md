@@ -6,13 +6,13 @@ The cell is 17.760 um wide and 3.780 um high, with an area of 67.133 um2.
 
 ## Pins
 
-Input capacitance is the larger of the rise and fall values. The outputs are characterised up to a load of 0.3 pF.
+Input capacitance is the largest charge an input draws over a rising or a falling swing of 0.3294 ns, with 0.0648 pF on the output, divided by the supply voltage, over every state of the other inputs and of the stored value. D draws the most with CLK low, while the master latch is open. The outputs are characterised up to a load of 0.3 pF.
 
 | Pin | Direction | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) | fast_1p32V_m40C (pF) |
 |---|---|---|---|---|
-| CLK | input | 0.0028 | 0.0027 | 0.0029 |
-| D | input | 0.0018 | 0.0019 | 0.0017 |
-| RESET_B | input | 0.0039 | 0.0037 | 0.0041 |
+| CLK | input | 0.0031 | 0.0030 | 0.0032 |
+| D | input | 0.0089 | 0.0090 | 0.0089 |
+| RESET_B | input | 0.0049 | 0.0047 | 0.0051 |
 | Q | output | - | - | - |
 
 ## Timing and energy
@@ -41,20 +41,20 @@ A negative setup means that the data may arrive after the clock edge, and a nega
 
 | Pin | Check | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|---|
-| D | setup_rising | rise_constraint | 7.5 | -18.6 | 21.4 |
-| D | setup_rising | fall_constraint | 53.7 | 64.5 | 38.3 |
-| D | hold_rising | rise_constraint | 51.0 | 86.4 | 27.9 |
-| D | hold_rising | fall_constraint | -13.7 | -22.9 | -1.4 |
-| RESET_B | recovery_rising | rise_constraint | -84.8 | -121.8 | -47.9 |
-| RESET_B | removal_rising | rise_constraint | 86.4 | 129.5 | 49.4 |
+| D | setup_rising | rise_constraint | 6.4 | -21.4 | 17.7 |
+| D | setup_rising | fall_constraint | 49.8 | 60.7 | 35.5 |
+| D | hold_rising | rise_constraint | 57.0 | 90.9 | 36.2 |
+| D | hold_rising | fall_constraint | -9.0 | -19.0 | 6.2 |
+| RESET_B | recovery_rising | rise_constraint | -82.2 | -124.7 | -50.0 |
+| RESET_B | removal_rising | rise_constraint | 83.0 | 129.1 | 50.9 |
 
 ### Minimum pulse width
 
 | Pin | Level | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| CLK | high | 124.7 | 203.6 | 84.0 |
-| CLK | low | 135.2 | 214.1 | 85.0 |
-| RESET_B | low | 114.2 | 182.6 | 73.6 |
+| CLK | high | 124.9 | 203.9 | 83.6 |
+| CLK | low | 134.1 | 214.0 | 84.6 |
+| RESET_B | low | 113.9 | 182.7 | 73.7 |
 
 ### Clock energy
 

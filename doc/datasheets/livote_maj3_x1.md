@@ -6,7 +6,7 @@ The cell is 7.680 um wide and 3.780 um high, with an area of 29.030 um2.
 
 ## Pins
 
-Input capacitance is the larger of the rise and fall values. The outputs are characterised up to a load of 0.3 pF.
+Input capacitance is the largest charge an input draws over a rising or a falling swing of 0.3294 ns, with 0.0648 pF on the output, divided by the supply voltage, over every state of the other inputs, whether the output follows the input or holds. The outputs are characterised up to a load of 0.3 pF.
 
 | Pin | Direction | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) | fast_1p32V_m40C (pF) |
 |---|---|---|---|---|

@@ -6,13 +6,13 @@ The cell is 10.560 um wide and 3.780 um high, with an area of 39.917 um2.
 
 ## Pins
 
-Input capacitance is the larger of the rise and fall values. The outputs are characterised up to a load of 0.3 pF.
+Input capacitance is the largest charge an input draws over a rising or a falling swing of 0.3294 ns, with 0.0648 pF on the output, divided by the supply voltage, over every state of the other inputs, whether the output follows the input or holds. The outputs are characterised up to a load of 0.3 pF.
 
 | Pin | Direction | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) | fast_1p32V_m40C (pF) |
 |---|---|---|---|---|
-| A | input | 0.0068 | 0.0066 | 0.0070 |
-| B | input | 0.0055 | 0.0053 | 0.0058 |
-| C | input | 0.0060 | 0.0058 | 0.0062 |
+| A | input | 0.0079 | 0.0077 | 0.0082 |
+| B | input | 0.0062 | 0.0059 | 0.0064 |
+| C | input | 0.0068 | 0.0066 | 0.0071 |
 | Y | output | - | - | - |
 
 ## Timing and energy

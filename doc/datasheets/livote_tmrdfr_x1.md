@@ -6,13 +6,13 @@ The cell is 60.960 um wide and 3.780 um high, with an area of 230.429 um2.
 
 ## Pins
 
-Input capacitance is the larger of the rise and fall values. The outputs are characterised up to a load of 0.3 pF.
+Input capacitance is the largest charge an input draws over a rising or a falling swing of 0.3294 ns, with 0.0648 pF on the output, divided by the supply voltage, over every state of the other inputs and of the stored value. D draws the most with CLK low, while the master latch is open. The outputs are characterised up to a load of 0.3 pF.
 
 | Pin | Direction | typ_1p20V_25C (pF) | slow_1p08V_125C (pF) | fast_1p32V_m40C (pF) |
 |---|---|---|---|---|
-| CLK | input | 0.0246 | 0.0243 | 0.0249 |
-| D | input | 0.0134 | 0.0138 | 0.0132 |
-| RESET_B | input | 0.0235 | 0.0230 | 0.0241 |
+| CLK | input | 0.0302 | 0.0299 | 0.0305 |
+| D | input | 0.0352 | 0.0354 | 0.0351 |
+| RESET_B | input | 0.0258 | 0.0253 | 0.0263 |
 | Q | output | - | - | - |
 
 ## Timing and energy
@@ -41,20 +41,20 @@ A negative setup means that the data may arrive after the clock edge, and a nega
 
 | Pin | Check | Table | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|---|
-| D | setup_rising | rise_constraint | -22.0 | -31.2 | -13.3 |
-| D | setup_rising | fall_constraint | 11.3 | 19.4 | 6.7 |
-| D | hold_rising | rise_constraint | 40.4 | 69.9 | 28.9 |
-| D | hold_rising | fall_constraint | -1.0 | -4.4 | 1.3 |
-| RESET_B | recovery_rising | rise_constraint | -64.6 | -96.8 | -38.1 |
-| RESET_B | removal_rising | rise_constraint | 68.7 | 111.9 | 42.3 |
+| D | setup_rising | rise_constraint | -18.9 | -29.3 | -12.9 |
+| D | setup_rising | fall_constraint | 11.5 | 21.3 | 6.7 |
+| D | hold_rising | rise_constraint | 40.1 | 65.4 | 28.4 |
+| D | hold_rising | fall_constraint | -1.7 | -4.8 | 1.2 |
+| RESET_B | recovery_rising | rise_constraint | -61.6 | -99.2 | -36.3 |
+| RESET_B | removal_rising | rise_constraint | 66.5 | 109.4 | 40.2 |
 
 ### Minimum pulse width
 
 | Pin | Level | typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | fast_1p32V_m40C (ps) |
 |---|---|---|---|---|
-| CLK | high | 124.7 | 203.6 | 84.0 |
-| CLK | low | 138.2 | 217.1 | 88.0 |
-| RESET_B | low | 114.2 | 182.6 | 73.6 |
+| CLK | high | 124.9 | 203.9 | 84.6 |
+| CLK | low | 134.1 | 214.0 | 84.6 |
+| RESET_B | low | 113.9 | 182.7 | 73.7 |
 
 ### Clock energy
 
