@@ -38,7 +38,7 @@ Each cell has these views:
     make fifo-report  # reports/fifo.md, after make signoff-fifo and make signoff-compare
     make test         # cargo test, the script tests, the byte check of the views, and signoff of the library and the FIFO
 
-You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs, prints the machine's core count, builds the library in stages and runs `make test`. Each stage prints its wall time, its CPU in core-minutes and the cores it kept busy as it ends, also when it stops with an error. These are figures to compare with the stage budgets, and nothing in the project gates on a time. The only time limits are outside it: CI's own limit on a run and signoff's time-outs for its tools. CI needs 8 cores to finish within its hour.
+You need Rust (cargo), ngspice, KLayout's Python module in `$PYTHON_EXE`, the kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off tool. `make test` fails when the signoff verdict is FAIL or ERROR. Only a last line of `SIGNOFF PASS` is signed off. A verdict of `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending` with its reason, so the library is not signed off while that list holds a row. `.ci/run` installs what CI needs, prints the machine's core count, builds the library in stages, with the three corners characterised at once (`make -j3 libs verilog`), and runs `make test`. Each stage prints its wall time, its CPU in core-minutes and the cores it kept busy as it ends, also when it stops with an error. These are figures to compare with the stage budgets, and nothing in the project gates on a time. The only time limits are outside it: CI's own limit on a run and signoff's time-outs for its tools. CI needs 8 cores to finish within its hour.
 
 `make compare`, `make compare-flop`, `make compare-tmr`, `make step-study`, `make step-check` and `make slow-ngspice` are measurements for the reports and are not part of `make test`. `make step-check` alone takes about 200 core-minutes.
 
