@@ -153,6 +153,8 @@ The build stops on a count, never on a time. Each cell may run a bounded number 
 
 A voter runs 295 transients (three inputs, two edges, 49 points, and one run for the input charge in the states where the output holds), and the 25 above that leave room for points that ngspice stops with "timestep too small" and that run again. No voter cell is added by the plan. livote_dfr_x1 runs 247 transients, most constraint points in four runs, two to locate and two to decide (`make libs`, 24 December 2026). A redundant cell runs 134 to 140 transients, the confirmation runs of its 2 x 2 constraints included.
 
+In the clean-clone CI of the change that decided searches at 10 ps (commit eb1813a, 24 December 2026, 8 cores) the three corners ran at once, and the characterisation stage took 799 s and 101.7 core-minutes with 7.6 cores busy, against its budget of 170. The whole run passed in 2,030 s. Each voter ran 295 transients in 2.1 to 2.8 core-minutes a corner, livote_dfr_x1 247 in 14.1 to 14.7 and livote_tmrdfr_x1 134 in 14.3 to 14.6, both over their budget of 6. The voters' work is the morning's but for one run and took about twice its CPU then, so part of the rise is the machine. The flip-flops' excess is listed in `signoff/pending`.
+
 In CI on a clean clone of the change that made the bound a count (24 December 2026, 8 cores, 1,167 s in all), each voter ran 294 transients in 1.08 to 1.45 core-minutes a corner, livote_dfr_x1 215 in 3.84 to 4.13 and livote_tmrdfr_x1 134 to 140 in 4.52 to 4.84, against a later aim of 3 for a redundant cell. The characterisation stage took 541 s and 33.6 core-minutes and kept 3.7 of the 8 cores busy, against an aim of 6, because the corners run one after another. The other stages kept 4.9 (Rust build and cell generation), 6.0 (the FIFO flows, 25.8 core-minutes) and 4.3 (tests and sign-offs, 24.7 core-minutes) busy.
 
 A second clean-clone CI run of the same change the same morning ran beside a full `make libs` of another clone and then `make slow-ngspice` in that clone. It passed in 1,264 s, and its characterisation stage took 640 s and 31.8 core-minutes with 3.0 cores busy, livote_tmrdfr_x1 4.15 to 4.56 core-minutes a corner. `make slow-ngspice` at fast_1p32V_m40C put a wrapper first in PATH that spends 50,000,000 awk loop turns (about 2 s of CPU) before each of the corner's 179 ngspice processes. The corner took 950 s of ngspice CPU in 270 s, livote_dfr_x1 7.22 core-minutes, over its budget of 6, and the build went on and wrote a Liberty equal byte for byte to the committed one.
@@ -175,7 +177,7 @@ The characteriser writes build/char/<corner>/effort.txt, reads it back and stops
 
 A cell whose stick source has an `ff` line goes to the sequential characteriser (src/sequential.rs): CLK to Q and RESET_B to Q tables on the 7 x 7 indices (the clear arc takes the slower of the clock held low and held high), setup and hold of D and recovery and removal of RESET_B as 3 x 3 tables at slews of 0.0186, 0.3294 and 2.5074 ns on both pins, and the least pulse widths of CLK high, CLK low and RESET_B low. The arcs sweep their tables in one ngspice process each, as for the voters.
 
-Each constraint is searched at each table point, the rising and falling data sharing each run of trials on one transient. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. A search first locates each boundary at a 50 ps step, with 10 trials a run, until it lies in a bracket of at most 50 ps (at most 3 runs). It then decides the value afresh at a 10 ps step over the located bracket widened by 25 ps on each side, from those runs' trials alone, with 10 trials in the first run and then only as many as narrow the bracket to 1 ps (at most 5 runs). The value published is the least offset that worked above every offset that failed, once the two lie within 1 ps. Beyond 3.3 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 247 transients per corner. In `make -j3 libs` of 24 December 2026, run beside the 5 ps searches of `make step-check` on 8 cores, it took 13.3 to 13.6 core-minutes of ngspice CPU a corner, over its budget of 6, while the voters took 1.95 to 2.48, about twice their figures on a quiet machine.
+Each constraint is searched at each table point, the rising and falling data sharing each run of trials on one transient. Every trial first clocks the opposite value into the flip-flop with fast edges, and only the test edge has the table's slews. A search first locates each boundary at a 50 ps step, with 10 trials a run, until it lies in a bracket of at most 50 ps (at most 3 runs). It then decides the value afresh at a 10 ps step over the located bracket widened by 25 ps on each side, from those runs' trials alone, with 10 trials in the first run and then only as many as narrow the bracket to 1 ps (at most 5 runs). The value published is the least offset that worked above every offset that failed, once the two lie within 1 ps. Beyond 3.3 ps from zero that width already makes the value fail 30% short of itself (30% short of a negative value is 30% further below zero), and nearer zero 30% short cannot be told apart from the value. Pulse widths use the kit's fastest transition, 0.0186 ns, on the pulsed pin, and no pulse is tried narrower than that pin's own ramp. livote_dfr_x1 takes 247 transients per corner, and 14.1 to 14.7 core-minutes of ngspice CPU a corner in the clean-clone CI of 24 December 2026 (Characterisation bounds), over its budget of 6.
 
 Leakage of a flip-flop is found in two runs. A transient walks the cell through its static states, and the level of every inner net at the end of each state is kept. One operating point then holds a copy of the cell for each state, with its own supply and inputs, and each copy is started from its state's levels with `.nodeset`, so that the latches stay as the walk left them. The supply and input currents of that operating point give each state's leakage.
 
